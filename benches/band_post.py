@@ -1,0 +1,73 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# band_post.py  Sub-band figures from the band bench tables
+# ==============================================================================
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from sahna.subband import COLUMNS, analyse_band, interpolate
+from sahna.tables import TableError, read_table
+
+CODES = range(8)
+S11_PROBES = (("code0_s11_1p65_db", 1.65e9), ("code0_s11_1p70_db", 1.70e9))
+
+
+def fail(message):
+    print(f"band_post: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def number(value):
+    if isinstance(value, int):
+        return str(value)
+    if math.isnan(value):
+        return "nan"
+    return f"{value:.10g}"
+
+
+def main():
+    # environment
+    directory = os.environ.get("SIGNOFF_DIR")
+    if not directory:
+        fail("SIGNOFF_DIR is not set")
+    limit_text = os.environ.get("SIGNOFF_NF_LIMIT_DB")
+    if not limit_text:
+        fail("SIGNOFF_NF_LIMIT_DB is not set")
+    try:
+        nf_limit = float(limit_text)
+    except ValueError:
+        fail(f"SIGNOFF_NF_LIMIT_DB is not a number: '{limit_text}'")
+    if not math.isfinite(nf_limit):
+        fail(f"SIGNOFF_NF_LIMIT_DB is not finite: '{limit_text}'")
+
+    # tables and analysis
+    try:
+        sweeps = [read_table(Path(directory) / f"band_c{code}.txt", COLUMNS) for code in CODES]
+        report = analyse_band(sweeps, nf_limit)
+        probes = [(name, interpolate(sweeps[0]["frequency"], sweeps[0]["s11_db"], hertz))
+                  for name, hertz in S11_PROBES]
+    except (TableError, ValueError) as error:
+        fail(str(error))
+
+    # results
+    lines = list(report.figures().items())
+    for band in report.subbands:
+        prefix = f"code{band.code}"
+        lines += [
+            (f"{prefix}_low_ghz",      band.low_ghz),
+            (f"{prefix}_high_ghz",     band.high_ghz),
+            (f"{prefix}_centre_ghz",   band.centre_ghz),
+            (f"{prefix}_width_mhz",    band.width_mhz),
+            (f"{prefix}_nf_min_db",    band.nf_min_db),
+            (f"{prefix}_nf_centre_db", band.nf_centre_db),
+        ]
+    lines += probes
+    for name, value in lines:
+        print(f"{name} = {number(value)}")
+
+
+if __name__ == "__main__":
+    main()

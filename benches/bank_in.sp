@@ -1,0 +1,35 @@
+* Sahna bank_in two-port: series capacitance and shunt loads at codes 0 and 7
+* ==============================================================================
+* bank_in.sp  Two-port characterisation of the input bank
+* ==============================================================================
+
+.include ../circuits/bank_in.sp
+
+.param code = 0
+vb0     b0      0      {vdd*(code - 2*floor(code/2))}
+vb1     b1      0      {vdd*(floor(code/2) - 2*floor(code/4))}
+vb2     b2      0      {vdd*floor(code/4)}
+vdd     vdd     0      {vdd}
+
+* rf_in at 0 V as the shunt coil holds it, mid at the M1 gate level through L_g
+vin     rf_in   0      dc 0   ac 1 portnum 1 z0 50
+vmid    mid     0      dc 0.75 ac 0 portnum 2 z0 50
+
+xdut    rf_in   mid    b0 b1 b2 vdd 0 bank_in
+
+.control
+let pi2 = 2*3.14159265358979
+foreach k 0 7
+  alterparam code = $k
+  reset
+  sp lin 3 1.7e9 2.7e9
+  let w = 2*3.14159265358979*frequency
+  let c_bank_pf = -imag(y_1_2)/w*1e12
+  let c_in_pf   = imag(y_1_1 + y_1_2)/w*1e12
+  let c_mid_pf  = imag(y_2_2 + y_1_2)/w*1e12
+  let r_series  = real(-1/y_1_2)
+  print c_bank_pf c_in_pf c_mid_pf r_series
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,20 @@
+* ==============================================================================
+* bias.sp  Current mirror and gate feed of the core
+* ==============================================================================
+
+.subckt bias iref vbias vdd vss
+
+* diode device, 2 fingers of M1's 112: mirror ratio 56
+xm3     iref    iref   vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=10 nf=2
++       ad=1.45 as=1.45 pd=1.2 ps=1.2
+
+* 20 x 20 um MIM on the diode gate, shorts the mirror noise at RF
+xcdec   iref    vss           sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* gate feed, 20 kohm: noise at the gate falls as the resistance rises
+xrbias  iref    vbias  vss    sky130_fd_pr__res_high_po  w=0.35 l=21
+
+* estimated wire load
+cwbias  vbias   vss    10f
+
+.ends bias

@@ -1,0 +1,37 @@
+* ==============================================================================
+* lna_core.sp  Inductively degenerated cascode core
+* ==============================================================================
+
+.subckt lna_core gate src tank vdd vss
+
+* ------------------------------------------------------------------------------
+* Common-source device M1
+* ------------------------------------------------------------------------------
+* 112 fingers of 5 um: about 0.6 pF of C_gs, so X_opt lands near 70 ohm at 2.2 GHz
+xm1     drain1 gint  src    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=560 nf=112
++       ad=81.2 as=81.2 pd=65 ps=65
+* distributed poly gate resistance, fingers contacted at both ends
+* 48 ohm/sq x 33 sq / 12 / 112 fingers
+rgate   gate    gint   1.2
+
+* ------------------------------------------------------------------------------
+* Cascode device M2
+* ------------------------------------------------------------------------------
+* half the width of M1: less drain capacitance on the tank, still saturated at ss_cold
+xm2     tank    casc   drain1 vss  sky130_fd_pr__nfet_01v8  l=0.15 w=280 nf=56
++       ad=40.6 as=40.6 pd=33 ps=33
+
+* cascode gate feed from vdd, 5 kohm against the decoupling MIM
+xrcasc  vdd     casc   vss    sky130_fd_pr__res_high_po  w=0.35 l=5.0
+* 20 x 20 um MIM, 0.8 pF: below 1 ohm at 2 GHz
+xccasc  casc    vss           sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+cwgate  gate    vss    30f
+cwdrain drain1  vss    15f
+cwtank  tank    vss    25f
+cwsrc   src     vss    20f
+
+.ends lna_core

@@ -1,0 +1,202 @@
+# ==============================================================================
+# tuning.py  Arithmetic of the input-match tuning procedure
+# ==============================================================================
+
+import math
+
+import numpy as np
+
+
+def _finite(name, values):
+    array = np.asarray(values, dtype=float)
+    if array.size == 0:
+        raise ValueError(f"{name} is empty")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds a value that is not finite")
+    return array
+
+
+def _frequency(values):
+    f = _finite("frequency", values)
+    if np.any(f <= 0.0):
+        raise ValueError("frequency must be positive")
+    return f
+
+
+def _same_shape(**arrays):
+    shapes = {name: np.shape(array) for name, array in arrays.items()}
+    if len(set(shapes.values())) != 1:
+        raise ValueError(f"unequal lengths {shapes}")
+
+
+def _scalar(array):
+    return float(array) if np.ndim(array) == 0 else array
+
+
+# ------------------------------------------------------------------------------
+# Shunt section and C_m equation
+# ------------------------------------------------------------------------------
+
+def shunt_section(f, l_c, r_source=50.0):
+    """R' and X' of the source in parallel with the shunt coil L_c."""
+    f = _frequency(f)
+    l_c = float(_finite("l_c", l_c))
+    r_source = float(_finite("r_source", r_source))
+    if l_c <= 0.0 or r_source <= 0.0:
+        raise ValueError("l_c and r_source must be positive")
+
+    q = r_source / (2.0 * math.pi * f * l_c)
+    resistance = r_source / (1.0 + q * q)
+    reactance = resistance * q
+    return _scalar(resistance), _scalar(reactance)
+
+
+def cm_equation(f, l_c, l_g, x_opt, r_source=50.0):
+    """Bank capacitance C_m (F) that puts X_opt at the gate, and D (ohm)."""
+    f = _frequency(f)
+    l_g = float(_finite("l_g", l_g))
+    x_opt = _finite("x_opt", x_opt)
+    if l_g < 0.0:
+        raise ValueError("l_g must not be negative")
+    if x_opt.ndim:
+        _same_shape(frequency=f, x_opt=x_opt)
+
+    omega = 2.0 * math.pi * f
+    _, reactance = shunt_section(f, l_c, r_source)
+    difference = reactance + omega * l_g - x_opt
+    if np.any(difference <= 0.0):
+        raise ValueError(f"D = X' + w L_g - X_opt is {np.min(difference):.4g} ohm, "
+                         "so no positive C_m exists")
+    return _scalar(1.0 / (omega * difference)), _scalar(difference)
+
+
+# ------------------------------------------------------------------------------
+# Lowest-NF frequency
+# ------------------------------------------------------------------------------
+
+def refine_minimum(f, nf_db):
+    """Lowest point of a sweep, refined by a parabola through its neighbours.
+
+    Returns (f_star, nf_star). The lowest point must not be the first or last
+    of the sweep, because the parabola would then extrapolate.
+    """
+    f = _finite("frequency", f)
+    nf_db = _finite("nf_db", nf_db)
+    if f.ndim != 1 or nf_db.ndim != 1:
+        raise ValueError("frequency and nf_db must be one-dimensional")
+    _same_shape(frequency=f, nf_db=nf_db)
+    if f.size < 3:
+        raise ValueError(f"{f.size} points, at least 3 are needed")
+    if np.any(np.diff(f) <= 0.0):
+        raise ValueError("frequency is not strictly increasing")
+
+    index = int(np.argmin(nf_db))
+    if index == 0 or index == f.size - 1:
+        raise ValueError(f"lowest NF is at the sweep edge ({f[index]:.6g} Hz)")
+
+    # vertex of the parabola through three unequally spaced points
+    x0, x1, x2 = f[index - 1:index + 2]
+    y0, y1, y2 = nf_db[index - 1:index + 2]
+    left = (y1 - y0) / (x1 - x0)
+    right = (y2 - y1) / (x2 - x1)
+    curvature = (right - left) / (x2 - x0)
+    slope = left - curvature * (x0 + x1)
+    f_star = -slope / (2.0 * curvature)
+    nf_star = y1 + left * (f_star - x1) + curvature * (f_star - x0) * (f_star - x1)
+    return float(f_star), float(nf_star)
+
+
+# ------------------------------------------------------------------------------
+# Bank two-port
+# ------------------------------------------------------------------------------
+
+def bank_two_port(f, y11, y12, y21, y22, reciprocity=0.01):
+    """Series capacitance and the two shunt loads (F) of the bank.
+
+    Returns (c_bank, c_in, c_mid), where c_in loads the rf_in side and c_mid the
+    mid side. Y21 must equal Y12 within reciprocity (relative to |Y12|), which
+    catches a column taken from the wrong port.
+    """
+    f = _frequency(f)
+    admittances = {}
+    for name, values in (("y11", y11), ("y12", y12), ("y21", y21), ("y22", y22)):
+        array = np.asarray(values, dtype=complex)
+        if not np.all(np.isfinite(array)):
+            raise ValueError(f"{name} holds a value that is not finite")
+        admittances[name] = array
+    _same_shape(frequency=f, **admittances)
+    y11, y12, y21, y22 = (admittances[name] for name in ("y11", "y12", "y21", "y22"))
+
+    mismatch = np.abs(y21 - y12)
+    if np.any(mismatch > reciprocity * np.abs(y12)):
+        raise ValueError(f"Y21 differs from Y12 by up to {np.max(mismatch):.4g} S")
+
+    omega = 2.0 * math.pi * f
+    c_bank = -np.imag(y12) / omega
+    c_in = np.imag(y11 + y12) / omega
+    c_mid = np.imag(y22 + y12) / omega
+    return _scalar(c_bank), _scalar(c_in), _scalar(c_mid)
+
+
+# ------------------------------------------------------------------------------
+# Errors against the C_m equation
+# ------------------------------------------------------------------------------
+
+def cm_error_pct(c_bank, c_equation):
+    """Signed error of the bank capacitance against the C_m equation (%)."""
+    c_bank = _finite("c_bank", c_bank)
+    c_equation = _finite("c_equation", c_equation)
+    if np.any(c_equation <= 0.0):
+        raise ValueError("c_equation must be positive")
+    return _scalar(100.0 * (c_bank - c_equation) / c_equation)
+
+
+def worst_error(errors_by_code):
+    """Code and signed value of the error with the largest magnitude."""
+    if not errors_by_code:
+        raise ValueError("no errors given")
+    worst_code, worst_value = None, None
+    for code, value in errors_by_code.items():
+        value = float(value)
+        if not math.isfinite(value):
+            raise ValueError(f"error of code {code} is {value}")
+        if worst_value is None or abs(value) > abs(worst_value):
+            worst_code, worst_value = code, value
+    return worst_code, worst_value
+
+
+# ------------------------------------------------------------------------------
+# Reactance-match frequency
+# ------------------------------------------------------------------------------
+
+def reactance_match_frequency(f, x_source, x_opt):
+    """Frequency where the source reactance at the gate crosses X_opt.
+
+    x_source is X' + w L_g - 1/(w C_bank) on the grid f, x_opt the optimum
+    reactance on the same grid. More than one crossing raises, because the
+    match frequency would then be ambiguous.
+    """
+    f = _finite("frequency", f)
+    x_source = _finite("x_source", x_source)
+    x_opt = _finite("x_opt", x_opt)
+    if f.ndim != 1:
+        raise ValueError("frequency must be one-dimensional")
+    _same_shape(frequency=f, x_source=x_source, x_opt=x_opt)
+    if f.size < 2:
+        raise ValueError("at least 2 points are needed")
+    if np.any(np.diff(f) <= 0.0):
+        raise ValueError("frequency is not strictly increasing")
+
+    difference = x_source - x_opt
+    crossings = [float(f[index]) for index in np.flatnonzero(difference == 0.0)]
+    for index in np.flatnonzero(difference[:-1] * difference[1:] < 0.0):
+        fraction = difference[index] / (difference[index] - difference[index + 1])
+        crossings.append(float(f[index] + fraction * (f[index + 1] - f[index])))
+
+    if not crossings:
+        raise ValueError(f"source reactance does not cross X_opt from "
+                         f"{f[0]:.6g} to {f[-1]:.6g} Hz")
+    if len(crossings) > 1:
+        raise ValueError(f"source reactance crosses X_opt {len(crossings)} times "
+                         f"at {sorted(crossings)} Hz")
+    return crossings[0]

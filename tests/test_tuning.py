@@ -1,0 +1,281 @@
+# ==============================================================================
+# test_tuning.py  Tests of the input-match tuning arithmetic
+# ==============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from sahna import tuning
+
+L_C   = 3.6e-9
+L_G   = 7.0e-9
+X_OPT = 67.0
+F0    = 2.2e9
+
+
+# ------------------------------------------------------------------------------
+# Shunt section and C_m equation
+# ------------------------------------------------------------------------------
+
+def test_shunt_section_known_answer():
+    # w = 1.382301e10 rad/s, w L_c = 49.7628, Q = 50/49.7628 = 1.004766, R' = 50/(1 + Q^2) = 24.8811, X' = R' Q = 24.99972
+    resistance, reactance = tuning.shunt_section(F0, L_C)
+    assert resistance == pytest.approx(24.8811, rel=1e-5)
+    assert reactance == pytest.approx(24.99972, rel=1e-5)
+
+
+def test_shunt_section_is_parallel_combination():
+    f = np.linspace(1.7e9, 2.7e9, 11)
+    coil = 1j * 2 * math.pi * f * L_C
+    expected = 50.0 * coil / (50.0 + coil)
+    resistance, reactance = tuning.shunt_section(f, L_C)
+    np.testing.assert_allclose(resistance, expected.real, rtol=1e-12)
+    np.testing.assert_allclose(reactance, expected.imag, rtol=1e-12)
+
+
+def test_cm_equation_known_answer():
+    # X' = 24.99972, w L_g = 1.382301e10 * 7e-9 = 96.76105, D = 24.99972 + 96.76105 - 67 = 54.76077, C_m = 1/(1.382301e10 * 54.76077) = 1.321076 pF
+    c_m, difference = tuning.cm_equation(F0, L_C, L_G, X_OPT)
+    assert difference == pytest.approx(54.76077, rel=1e-6)
+    assert c_m == pytest.approx(1.321076e-12, rel=1e-6)
+
+
+def test_cm_equation_puts_x_opt_at_gate():
+    f = np.linspace(1.7e9, 2.7e9, 6)
+    x_opt = np.linspace(80.0, 40.0, 6)
+    c_m, _ = tuning.cm_equation(f, L_C, L_G, x_opt)
+    omega = 2 * math.pi * f
+    _, reactance = tuning.shunt_section(f, L_C)
+    gate = reactance + omega * L_G - 1.0 / (omega * c_m)
+    np.testing.assert_allclose(gate, x_opt, rtol=1e-12)
+
+
+def test_cm_equation_without_positive_solution_raises():
+    with pytest.raises(ValueError, match="no positive C_m"):
+        tuning.cm_equation(F0, L_C, L_G, 200.0)
+    _, reactance = tuning.shunt_section(F0, L_C)
+    with pytest.raises(ValueError):
+        tuning.cm_equation(F0, L_C, L_G, reactance + 2 * math.pi * F0 * L_G)
+
+
+@pytest.mark.parametrize("arguments", [
+    (math.nan, L_C, L_G, X_OPT),
+    (F0, math.nan, L_G, X_OPT),
+    (F0, L_C, L_G, math.inf),
+    (-F0, L_C, L_G, X_OPT),
+    (F0, 0.0, L_G, X_OPT),
+    ([1.7e9, 2.2e9], L_C, L_G, [60.0, 61.0, 62.0]),
+])
+def test_cm_equation_garbled_input_raises(arguments):
+    with pytest.raises(ValueError):
+        tuning.cm_equation(*arguments)
+
+
+# ------------------------------------------------------------------------------
+# Lowest-NF frequency
+# ------------------------------------------------------------------------------
+
+STEP = 10e6
+
+
+def _parabola(f, f_true, nf_true=1.4, curvature=2e-18):
+    return nf_true + curvature * (f - f_true) ** 2
+
+
+@pytest.mark.parametrize("offset", [0.37, -0.37, 0.5, -0.12])
+def test_refine_minimum_between_grid_points(offset):
+    f = 2.1e9 + STEP * np.arange(21)
+    f_true = 2.2e9 + offset * STEP
+    f_star, nf_star = tuning.refine_minimum(f, _parabola(f, f_true))
+    assert abs(f_star - f_true) < 1e-3 * STEP
+    assert nf_star == pytest.approx(1.4, abs=1e-9)
+
+
+def test_refine_minimum_unequal_spacing():
+    f = np.array([2.10e9, 2.15e9, 2.17e9, 2.20e9, 2.21e9, 2.26e9, 2.30e9])
+    f_true = 2.2063e9
+    f_star, nf_star = tuning.refine_minimum(f, _parabola(f, f_true))
+    assert abs(f_star - f_true) < 1e-3 * 10e6
+    assert nf_star == pytest.approx(1.4, abs=1e-9)
+
+
+@pytest.mark.parametrize("f_true", [2.05e9, 2.1e9, 2.3e9, 2.4e9])
+def test_refine_minimum_at_edge_raises(f_true):
+    f = 2.1e9 + STEP * np.arange(21)
+    with pytest.raises(ValueError, match="edge"):
+        tuning.refine_minimum(f, _parabola(f, f_true))
+
+
+@pytest.mark.parametrize("f, nf_db", [
+    ([2.1e9, 2.2e9], [1.5, 1.4]),
+    ([2.1e9, 2.2e9, 2.3e9, 2.4e9], [1.5, 1.4, 1.45]),
+    ([2.1e9, 2.3e9, 2.2e9, 2.4e9], [1.5, 1.4, 1.45, 1.6]),
+    ([2.1e9, 2.2e9, 2.2e9, 2.4e9], [1.5, 1.4, 1.45, 1.6]),
+    ([2.1e9, 2.2e9, 2.3e9, 2.4e9], [1.5, math.nan, 1.45, 1.6]),
+    ([2.1e9, math.inf, 2.3e9, 2.4e9], [1.5, 1.4, 1.45, 1.6]),
+    ([], []),
+])
+def test_refine_minimum_garbled_input_raises(f, nf_db):
+    with pytest.raises(ValueError):
+        tuning.refine_minimum(f, nf_db)
+
+
+# ------------------------------------------------------------------------------
+# Bank two-port
+# ------------------------------------------------------------------------------
+
+BAND = np.linspace(1.7e9, 2.7e9, 5)
+
+
+def _pi_network(f, c_series, c_in, c_mid):
+    omega = 2 * math.pi * np.asarray(f)
+    y11 = 1j * omega * (c_in + c_series)
+    y12 = -1j * omega * c_series
+    y22 = 1j * omega * (c_mid + c_series)
+    return y11, y12, np.array(y12), y22
+
+
+def test_bank_series_capacitor():
+    c_bank, c_in, c_mid = tuning.bank_two_port(BAND, *_pi_network(BAND, 1.32e-12, 0.0, 0.0))
+    np.testing.assert_allclose(c_bank, 1.32e-12, rtol=1e-12)
+    np.testing.assert_allclose(c_in, 0.0, atol=1e-27)
+    np.testing.assert_allclose(c_mid, 0.0, atol=1e-27)
+
+
+def test_bank_pi_network_unequal_shunts():
+    c_bank, c_in, c_mid = tuning.bank_two_port(BAND, *_pi_network(BAND, 1.5e-12, 0.3e-12, 0.1e-12))
+    np.testing.assert_allclose(c_bank, 1.5e-12, rtol=1e-12)
+    np.testing.assert_allclose(c_in, 0.3e-12, rtol=1e-9)
+    np.testing.assert_allclose(c_mid, 0.1e-12, rtol=1e-9)
+
+
+def test_bank_scalar_frequency():
+    c_bank, c_in, c_mid = tuning.bank_two_port(F0, *_pi_network(F0, 0.8e-12, 0.05e-12, 0.2e-12))
+    assert isinstance(c_bank, float)
+    assert c_bank == pytest.approx(0.8e-12, rel=1e-12)
+    assert c_in == pytest.approx(0.05e-12, rel=1e-9)
+    assert c_mid == pytest.approx(0.2e-12, rel=1e-9)
+
+
+def test_bank_non_reciprocal_raises():
+    y11, y12, _, y22 = _pi_network(BAND, 1.5e-12, 0.3e-12, 0.1e-12)
+    with pytest.raises(ValueError, match="Y21"):
+        tuning.bank_two_port(BAND, y11, y12, y11, y22)
+
+
+def test_bank_garbled_input_raises():
+    y11, y12, y21, y22 = _pi_network(BAND, 1.5e-12, 0.3e-12, 0.1e-12)
+    garbled = y11.copy()
+    garbled[2] = complex(math.nan, 0.0)
+    with pytest.raises(ValueError):
+        tuning.bank_two_port(BAND, garbled, y12, y21, y22)
+    with pytest.raises(ValueError):
+        tuning.bank_two_port(BAND, y11[:-1], y12[:-1], y21[:-1], y22[:-1])
+    with pytest.raises(ValueError):
+        tuning.bank_two_port(-BAND, y11, y12, y21, y22)
+
+
+# ------------------------------------------------------------------------------
+# Errors against the C_m equation
+# ------------------------------------------------------------------------------
+
+def test_cm_error_pct_sign_and_order():
+    assert tuning.cm_error_pct(1.1e-12, 1.0e-12) == pytest.approx(10.0, rel=1e-12)
+    assert tuning.cm_error_pct(0.9e-12, 1.0e-12) == pytest.approx(-10.0, rel=1e-12)
+    assert tuning.cm_error_pct(1.0e-12, 1.25e-12) == pytest.approx(-20.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("c_bank, c_equation", [
+    (1e-12, 0.0),
+    (1e-12, -1e-12),
+    (math.nan, 1e-12),
+    (1e-12, math.inf),
+])
+def test_cm_error_pct_garbled_input_raises(c_bank, c_equation):
+    with pytest.raises(ValueError):
+        tuning.cm_error_pct(c_bank, c_equation)
+
+
+def test_worst_error_both_orders():
+    assert tuning.worst_error({0: 1.0, 1: 3.0}) == (1, 3.0)
+    assert tuning.worst_error({0: 3.0, 1: 1.0}) == (0, 3.0)
+
+
+def test_worst_error_negative_of_larger_magnitude():
+    assert tuning.worst_error({0: 2.0, 1: -5.0, 2: 4.0}) == (1, -5.0)
+    assert tuning.worst_error({2: 4.0, 1: -5.0, 0: 2.0}) == (1, -5.0)
+    assert tuning.worst_error({5: -1.5, 6: 0.5}) == (5, -1.5)
+
+
+def test_worst_error_garbled_input_raises():
+    with pytest.raises(ValueError):
+        tuning.worst_error({})
+    with pytest.raises(ValueError):
+        tuning.worst_error({0: 1.0, 1: math.nan})
+
+
+# ------------------------------------------------------------------------------
+# Reactance-match frequency
+# ------------------------------------------------------------------------------
+
+def _gate_reactance(f, c_bank):
+    omega = 2 * math.pi * f
+    _, reactance = tuning.shunt_section(f, L_C)
+    return reactance + omega * L_G - 1.0 / (omega * c_bank)
+
+
+def test_reactance_match_linear_crossing():
+    f = 1.7e9 + 50e6 * np.arange(21)
+    x_source = 40.0 + 4e-8 * (f - 1.7e9)
+    x_opt = 70.0 - 1e-8 * (f - 1.7e9)
+    # 40 + 4e-8 d = 70 - 1e-8 d gives d = 600 MHz
+    assert tuning.reactance_match_frequency(f, x_source, x_opt) == pytest.approx(2.3e9, rel=1e-12)
+
+
+def test_reactance_match_falling_crossing():
+    f = 1.7e9 + 50e6 * np.arange(21)
+    x_source = 90.0 - 5e-8 * (f - 1.7e9)
+    x_opt = np.full_like(f, 65.0)
+    assert tuning.reactance_match_frequency(f, x_source, x_opt) == pytest.approx(2.2e9, rel=1e-12)
+
+
+def test_reactance_match_recovers_cm_equation():
+    c_m, _ = tuning.cm_equation(F0, L_C, L_G, X_OPT)
+    f = 1.7e9 + 1e6 * np.arange(1001) + 0.37e6
+    x_source = _gate_reactance(f, c_m)
+    f_match = tuning.reactance_match_frequency(f, x_source, np.full_like(f, X_OPT))
+    assert f_match == pytest.approx(F0, abs=1e3)
+
+
+def test_reactance_match_on_grid_point():
+    f = np.array([1.0e9, 2.0e9, 3.0e9])
+    assert tuning.reactance_match_frequency(f, [1.0, 5.0, 9.0], [5.0, 5.0, 5.0]) == 2.0e9
+
+
+def test_reactance_match_without_crossing_raises():
+    f = 1.7e9 + 50e6 * np.arange(21)
+    with pytest.raises(ValueError, match="does not cross"):
+        tuning.reactance_match_frequency(f, np.full_like(f, 30.0), np.full_like(f, 67.0))
+
+
+def test_reactance_match_two_crossings_raises():
+    f = 1.7e9 + 50e6 * np.arange(21)
+    x_source = 60.0 + 1e-16 * (f - 2.2e9) ** 2
+    with pytest.raises(ValueError, match="2 times"):
+        tuning.reactance_match_frequency(f, x_source, np.full_like(f, 70.0))
+
+
+def test_reactance_match_garbled_input_raises():
+    f = 1.7e9 + 50e6 * np.arange(21)
+    x_source = 40.0 + 4e-8 * (f - 1.7e9)
+    x_opt = np.full_like(f, 67.0)
+    garbled = x_opt.copy()
+    garbled[7] = math.nan
+    with pytest.raises(ValueError):
+        tuning.reactance_match_frequency(f, x_source, garbled)
+    with pytest.raises(ValueError):
+        tuning.reactance_match_frequency(f, x_source[:-1], x_opt)
+    with pytest.raises(ValueError):
+        tuning.reactance_match_frequency(f[::-1], x_source, x_opt)
