@@ -8,10 +8,10 @@
 * Input match
 * ------------------------------------------------------------------------------
 * shunt coil: R' near 25 ohm at mid-band
-xlc     rf_in   vss                 coil      l=3.6n q=12
+xlc     rf_in   vss                 coil      l=5n   q=12
 xbin    rf_in   mid  b0 b1 b2 vdd vss  bank_in
 * gate coil: D of 30 ohm or more at code 0
-xlg     mid     gate                coil      l=9n   q=12
+xlg     mid     gate                coil      l=10.5n q=12
 
 * ------------------------------------------------------------------------------
 * Core and bias
