@@ -18,17 +18,19 @@ vmid    mid     0      dc 0.75 ac 0 portnum 2 z0 50
 xdut    rf_in   mid    b0 b1 b2 vdd 0 bank_in
 
 .control
-let pi2 = 2*3.14159265358979
 foreach k 0 7
   alterparam code = $k
   reset
   sp lin 3 1.7e9 2.7e9
   let w = 2*3.14159265358979*frequency
-  let c_bank_pf = -imag(y_1_2)/w*1e12
-  let c_in_pf   = imag(y_1_1 + y_1_2)/w*1e12
-  let c_mid_pf  = imag(y_2_2 + y_1_2)/w*1e12
-  let r_series  = real(-1/y_1_2)
-  print c_bank_pf c_in_pf c_mid_pf r_series
+  let c_bank = -imag(y_1_2)/w*1e12
+  let c_in   = imag(y_1_1 + y_1_2)/w*1e12
+  let c_mid  = imag(y_2_2 + y_1_2)/w*1e12
+  let r_on   = real(-1/y_1_2)
+  meas sp code{$k}_c_bank_pf find c_bank at=2.2e9
+  meas sp code{$k}_c_in_pf   find c_in   at=2.2e9
+  meas sp code{$k}_c_mid_pf  find c_mid  at=2.2e9
+  meas sp code{$k}_r_series_ohm find r_on at=2.2e9
   destroy all
 end
 .endc

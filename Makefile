@@ -1,0 +1,42 @@
+# ==============================================================================
+# Makefile  Simulation, tests and sign-off of the Sahna LNA
+# ==============================================================================
+
+PYTHON  ?= python3
+CONFIG  := signoff/sahna.toml
+BANDLOG := build/signoff/sahna.sim.band/spec/band/tt/post.log
+
+.PHONY: all install sim test signoff tuning corners clean
+
+all: test signoff
+
+install:
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+
+# main job: the whole amplifier at tt, one sub-band per code
+sim:
+	signoff sim $(CONFIG) band --corner tt
+	@awk -F' = ' '/^code[0-7]_(low|high|centre)_ghz|^code[0-7]_nf_min_db/ { \
+	    split($$1, part, "_"); code = substr(part[1], 5); key = substr($$1, length(part[1]) + 2); \
+	    value[code, key] = $$2 } \
+	  END { printf "%-5s %9s %9s %9s %10s\n", "code", "low GHz", "centre", "high GHz", "NF min dB"; \
+	    for (c = 0; c < 8; c++) printf "%-5d %9s %9s %9s %10.2f\n", c, value[c, "low_ghz"], \
+	      value[c, "centre_ghz"], value[c, "high_ghz"], value[c, "nf_min_db"] }' $(BANDLOG)
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# Longer runs, outside CI
+# ------------------------------------------------------------------------------
+tuning:
+	signoff sim $(CONFIG) tuning
+
+corners:
+	signoff sim $(CONFIG) band
+
+clean:
+	rm -rf build
