@@ -10,7 +10,7 @@
 * ------------------------------------------------------------------------------
 * Fixed capacitance, code 7
 * ------------------------------------------------------------------------------
-* 0.33 pF, 0.38 pF with the off units: top of the band at code 7
+* 0.33 pF: the top of the band at code 7
 xcf     mid     rf_in        sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
 
 * ------------------------------------------------------------------------------
@@ -18,9 +18,9 @@ xcf     mid     rf_in        sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
 * ------------------------------------------------------------------------------
 xca0a1   mid     na0          sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
 xca0b1   rf_in   nb0          sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
-* 25 um: 31 ohm on, Q of 14 at 2.3 GHz
-xsw0    na0     g0     nb0    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=25 nf=5
-+       ad=3.62 as=3.62 pd=2.9 ps=2.9
+* 12 um: 64 ohm on, Q of 6 at 2.6 GHz; a wider switch loads mid
+xsw0    na0     g0     nb0    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=12 nf=3
++       ad=1.74 as=1.74 pd=1.74 ps=1.74
 * 93 kohm bias feeds: their noise reaches mid through the off units
 xra0    b0      na0    vss    sky130_fd_pr__res_high_po  w=0.35 l=100
 xrb0    b0      nb0    vss    sky130_fd_pr__res_high_po  w=0.35 l=100
@@ -32,9 +32,9 @@ xca1a1   mid     na1          sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
 xca1a2   mid     na1          sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
 xca1b1   rf_in   nb1          sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
 xca1b2   rf_in   nb1          sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
-* 45 um: 17 ohm on, Q of 14 at 2.1 GHz
-xsw1    na1     g1     nb1    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=45 nf=9
-+       ad=6.52 as=6.52 pd=5.22 ps=5.22
+* 22 um: 35 ohm on, Q of 6 at 2.3 GHz
+xsw1    na1     g1     nb1    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=22 nf=5
++       ad=3.19 as=3.19 pd=2.9 ps=2.9
 * 93 kohm bias feeds: their noise reaches mid through the off units
 xra1    b1      na1    vss    sky130_fd_pr__res_high_po  w=0.35 l=100
 xrb1    b1      nb1    vss    sky130_fd_pr__res_high_po  w=0.35 l=100
@@ -50,9 +50,9 @@ xca2b1   rf_in   nb2          sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
 xca2b2   rf_in   nb2          sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
 xca2b3   rf_in   nb2          sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
 xca2b4   rf_in   nb2          sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
-* 80 um: 9.5 ohm on, Q of 14 at 1.9 GHz
-xsw2    na2     g2     nb2    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=80 nf=16
-+       ad=11.6 as=11.6 pd=9.28 ps=9.28
+* 40 um: 19 ohm on, Q of 6 at 2.0 GHz
+xsw2    na2     g2     nb2    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=40 nf=8
++       ad=5.8 as=5.8 pd=4.64 ps=4.64
 * 93 kohm bias feeds: their noise reaches mid through the off units
 xra2    b2      na2    vss    sky130_fd_pr__res_high_po  w=0.35 l=100
 xrb2    b2      nb2    vss    sky130_fd_pr__res_high_po  w=0.35 l=100

@@ -7,10 +7,10 @@
 * ------------------------------------------------------------------------------
 * Input match
 * ------------------------------------------------------------------------------
-* shunt coil: R' near 25 ohm at mid-band
-xlc     rf_in   vss                 coil      l=5n   q=12
+* shunt coil: R' of 25 to 35 ohm across the band, near R_opt
+xlc     rf_in   vss                 coil      l=4.5n   q=12
 xbin    rf_in   mid  b0 b1 b2 vdd vss  bank_in
-* gate coil: D of 30 ohm or more at code 0
+* gate coil: D of 55 ohm or more at every centre
 xlg     mid     gate                coil      l=10.5n q=12
 
 * ------------------------------------------------------------------------------
