@@ -1,0 +1,48 @@
+# ==============================================================================
+# breakdown_post.py  Share of each noise source in F - 1
+# ==============================================================================
+
+import math
+import os
+import re
+import sys
+
+BOLTZMANN = 1.380649e-23
+SOURCE_OHM = 50.0
+LISTED = 12
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("breakdown_post: SIGNOFF_DIR is not set")
+    try:
+        text = open(os.path.join(folder, "breakdown.txt")).read()
+    except OSError as error:
+        sys.exit(f"breakdown_post: {error}")
+
+    values = {name: float(value) for name, value in re.findall(r"(?m)^(\S+) = ([-+0-9.eE]+)\s*$", text)}
+    if "onoise_spectrum" not in values or not values.get("inoise_spectrum"):
+        sys.exit("breakdown_post: no noise spectrum in breakdown.txt")
+    gain = values["onoise_spectrum"] / values["inoise_spectrum"]
+    source = 4 * BOLTZMANN * 290 * SOURCE_OHM * gain ** 2
+
+    # totals only: a resistor's _thermal part and a transistor's parts repeat them
+    shares = {}
+    for name, value in values.items():
+        resistor = name.startswith("onoise_r.") and not name.endswith("_thermal")
+        transistor = name.startswith("onoise.m.") and re.search(r"(nfet|pfet)_01v8$", name)
+        if resistor or transistor:
+            device = re.sub(r"^onoise[._][rm]\.xdut\.|\.msky130_fd_pr__[np]fet_01v8$", "", name)
+            shares[device.replace(".", "_")] = value ** 2 / source
+
+    total = values["onoise_spectrum"] ** 2 / source
+    print(f"nf_db = {10 * math.log10(1 + total):.4f}")
+    print(f"f_minus_1 = {total:.4f}")
+    print(f"listed_f_minus_1 = {sum(shares.values()):.4f}")
+    for device, share in sorted(shares.items(), key=lambda item: -item[1])[:LISTED]:
+        print(f"share_{device} = {share:.4f}")
+
+
+if __name__ == "__main__":
+    main()

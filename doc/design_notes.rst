@@ -1,0 +1,211 @@
+=========================
+Sahna design notes
+=========================
+
+Every figure in these notes is from the schematic (estimated wire loads and
+junction areas, no extraction). Unless a section names another run, the
+figures come from ``signoff run signoff/sahna.toml`` at the corner named, and
+the bench that printed each one is given beside its table.
+
+1. Operation
+============
+
+The 50 ohm source sees the shunt coil L_c first. Together they present
+R' + jX' with Q = R_s/(wL_c), R' = R_s/(1 + Q^2) and X' = R'Q. The series bank
+C_m and the gate coil L_g follow, so the source reactance at the gate is
+X' + wL_g - 1/(wC_m). The noise figure at a frequency is lowest when that
+reactance equals X_opt of the degenerated core, which gives the C_m equation
+
+    C_m = 1/(w D),  D = X' + wL_g - X_opt.
+
+Each code selects one C_m and with it the frequency where the reactance matches.
+R' is not tuned. L_c places it near R_opt, and the S11 that this costs at the
+sub-band edges is accepted within the -6 dB limit. The output bank tunes the
+load tank with the same code, so the gain peak follows the sub-band.
+
+2. Core and bias
+================
+
+The core and its bias were sized first. The sizes are listed in the following
+table, with the operating point of the power bench at tt.
+
+================  ==========================  ====================================
+device            size                        reason
+================  ==========================  ====================================
+M1                112 x 5 um / 0.15 um        C_gs near 0.6 pF, X_opt of 86 ohm at 2.2 GHz
+gate resistance   1.2 ohm, noisy              poly gate, fingers contacted at both ends
+M2                56 x 5 um / 0.15 um         half of M1, less drain load on the tank
+mirror device     2 x 5 um / 0.15 um          1:56 of M1, same finger and length
+R_bias            20 kohm res_high_po         0.016 of F - 1 at the code 4 centre
+L_s               0.4 nH, Q 12                real part of the input near R'
+core current      6.09 mA at tt               iref of 100 uA
+M1 gate           0.762 V at tt
+================  ==========================  ====================================
+
+The gate resistance is the distributed resistance of the poly fingers,
+48 ohm/sq x 33 squares / 12 / 112 fingers, and sits in series with the gate in
+every simulation, because the kit model has none.
+
+3. Noise parameters and the C_m curve
+=====================================
+
+The tuning bench fits the four noise parameters of the degenerated core
+(core, L_s, bias feed and the whole output side) from a source-pull of 16
+impedances at the gate, at every 10 MHz from 1.2 to 3.4 GHz. The fit at code 4,
+tt, gives the curve in the following table, with L_c = 4.5 nH and
+L_g = 10.5 nH.
+
+==========  =======  =======  =====  =====  =======  ======
+f (GHz)     R_opt    X_opt    R'     X'     D        C_m
+==========  =======  =======  =====  =====  =======  ======
+1.6         52.1     117.4    22.5   24.9   13.0     7.64 pF
+1.7         48.9     110.8    24.0   25.0   26.3     3.56 pF
+1.8         46.1     104.9    25.4   25.0   38.9     2.27 pF
+1.9         43.7     99.5     26.8   24.9   50.8     1.65 pF
+2.0         41.5     94.6     28.1   24.8   62.1     1.28 pF
+2.2         37.9     86.1     30.4   24.4   83.5     0.87 pF
+2.4         35.0     78.9     32.4   23.9   103.3    0.64 pF
+2.6         32.7     72.7     34.2   23.3   122.1    0.50 pF
+2.8         30.8     67.4     35.7   22.6   139.9    0.41 pF
+3.0         29.2     62.7     37.1   21.9   157.1    0.34 pF
+==========  =======  =======  =====  =====  =======  ======
+
+Resistances and reactances are in ohm. R' crosses R_opt near 2.5 GHz, below the
+top of the band. L_g was raised from the 7 nH of the first estimate to 10.5 nH
+so that D stays above 55 ohm at every centre and the curve is shallow enough
+for a binary bank (section 4).
+
+4. Ladder
+=========
+
+A binary bank steps C_m in equal amounts, and the curve of section 3 is steep,
+so the ladder was chosen from sweeps of an ideal series capacitor before the
+bank was drawn. Eight equal steps from 1.5 pF to 0.33 pF with L_g = 10.5 nH
+put the centres 40 to 330 MHz apart with sub-bands of 450 to 550 MHz. The bank
+then realises C_bank of 1.51 pF at code 0 and 0.33 pF at code 7.
+
+The resulting ladder at tt is listed in the following table (band and tuning
+benches). C_bank and D are taken at each code's lowest-NF frequency f*.
+
+====  ======  ======  ======  ========  ========  =======
+code  low     centre  high    f*        C_bank    D
+====  ======  ======  ======  ========  ========  =======
+0     1.62    1.890   2.16    1.954     1.509 pF  57.0
+1     1.67    1.930   2.19    1.992     1.341 pF  61.3
+2     1.72    1.980   2.24    2.040     1.171 pF  66.6
+3     1.79    2.055   2.32    2.102     1.003 pF  73.2
+4     1.89    2.160   2.43    2.181     0.831 pF  81.5
+5     2.01    2.295   2.58    2.298     0.664 pF  93.3
+6     2.22    2.505   2.79    2.474     0.496 pF  110.4
+7     2.56    2.835   3.11    2.779     0.331 pF  138.1
+====  ======  ======  ======  ========  ========  =======
+
+Frequencies are in GHz and D in ohm. The largest step between centres is
+330 MHz (code 6 to 7) and the narrowest sub-band is 520 MHz, so the step is
+below the narrowest sub-band less 80 MHz. The design targets at tt are met:
+code 0 reaches down to 1.62 GHz, code 7 up to 3.11 GHz (above 2.88 GHz), the
+least overlap is 230 MHz, every sub-band is 520 MHz or wider, S11 at the outer
+edges of codes 0 and 7 is -6 dB by definition of the edge and -9 dB at the worst
+point of the band, and D is 57 ohm or more at every centre.
+
+The same ladder at the corners that set the band edges is listed in the
+following table (band bench).
+
+=========  ===================  ===================  ===============  ===========
+corner     code 0 lowest point  code 7 highest point  least overlap   least step
+=========  ===================  ===================  ===============  ===========
+tt         1.62 GHz             3.11 GHz             230 MHz          40 MHz
+ss_hot     1.60 GHz             3.04 GHz             260 MHz          30 MHz
+ss_cold    1.61 GHz             3.04 GHz             270 MHz          20 MHz
+ff_cold    1.67 GHz             3.19 GHz             170 MHz          55 MHz
+=========  ===================  ===================  ===============  ===========
+
+The bottom of the band has the least margin, 30 MHz at ff_cold, where the MIM
+capacitance is low.
+
+5. Banks
+========
+
+Each input unit is a MIM on each side of an nfet_01v8 switch, top plates
+outward, so that no switch junction sits across L_c. The unit cell is a
+13.3 um square MIM of 0.362 pF, and units 0, 1 and 2 use one, two and four
+cells a side. Both switch nodes are biased from the bit through 93 kohm of
+res_high_po. A lower value was tried first, and its noise reached mid through
+the off units (doc/failures.rst). The switches are 12, 22 and 40 um wide,
+a Q of about 5 for each unit. Wider switches load mid more, which moved the
+sub-band centres together at the low codes and the NF up at code 7.
+
+The two-port figures of the input bank at 2.2 GHz and tt are listed in the
+following table (bank_in bench, ``signoff sim signoff/sahna.toml bank_in``).
+
+====  ========  =================  ==============
+code  C_bank    shunt at rf_in     shunt at mid
+====  ========  =================  ==============
+0     1.50 pF   0.127 pF           0.123 pF
+7     0.33 pF   0.094 pF           0.089 pF
+====  ========  =================  ==============
+
+The load at mid at code 7 is within the 0.15 pF budget, bottom plates
+included. The output bank has units of 0.21, 0.41 and 0.82 pF with switches of
+40, 80 and 160 um, and puts the gain peak within 60 MHz of every centre at tt.
+
+6. Noise budget
+===============
+
+The contributions at the code 4 centre (2.16 GHz, tt) are listed in the
+following table, as shares of F - 1 (breakdown bench,
+``signoff sim signoff/sahna.toml breakdown --corner tt``). The NF there is
+3.49 dB.
+
+=================================  ==========
+source                             F - 1
+=================================  ==========
+L_g, both resistors                0.511
+M1                                 0.217
+bank_in switches (units 0 and 1)   0.251
+M2                                 0.069
+gate resistance                    0.047
+L_c, both resistors                0.070
+R_bias                             0.016
+inverters, L_d, L_s and the rest   0.053
+total                              1.234
+=================================  ==========
+
+L_g is the largest loss after the device, as planned, and the small bank
+switches cost about 0.6 dB at the codes where their units are in. NF stays at
+3.76 dB or below over the band at tt, which leaves 0.74 dB to the limit.
+
+7. The C_m equation row
+=======================
+
+The C_m equation misses by more than the 15% that the row allows. The errors at
+tt, in percent of the equation, are +5.5, +2.8, -0.1, -3.1, -7.1, -10.5, -14.8
+and -20.2 from code 0 to 7 (tuning bench), and the worst is 22.2% at ff_cold.
+The equation leaves out the load of the bank at mid. At code 7, 0.089 pF from
+mid to ground beside a C_bank of 0.33 pF changes the source reactance at the
+gate by about 30 ohm, which to first order is an error of C_sh/C_bank in C_m.
+The lowest-NF frequency also lies 20 to 240 MHz below the reactance match at
+the upper codes. Three attempts are recorded in the following table, each a
+tuning run at tt.
+
+=======  ===================================================  ===========
+attempt  change                                               worst error
+=======  ===================================================  ===========
+1        switches 25, 45 and 80 um, L_c 5 nH                  23.8 %
+2        L_c 4.5 nH                                           23.0 %
+3        switches 12, 22 and 40 um, unit cells 11% larger     20.2 %
+=======  ===================================================  ===========
+
+A smaller load at mid needs smaller switches, whose resistance adds to the NF
+at the codes where the units are in, and the wire at mid alone is 15 fF. The
+row therefore stays on the list of open items, with the NF rows taking
+priority.
+
+8. Power, stability and linearity
+=================================
+
+Supply power is 10.97 mW at tt and 12.40 mW at ff_cold, both at 1.8 V and 27 C
+with the reference current included (power bench). The least Rollett K from
+0.1 to 10 GHz over all codes is 2.29 at ff_cold, and the largest delta is 0.901,
+at 0.1 GHz (stability bench). IIP3 at 2.2 GHz is +1.0 dBm at tt, from a
+two-tone transient at -30 dBm a tone with code 4 (twotone bench).
