@@ -38,8 +38,8 @@ M2                56 x 5 um / 0.15 um         half of M1, less drain load on the
 mirror device     2 x 5 um / 0.15 um          1:56 of M1, same finger and length
 R_bias            20 kohm res_high_po         0.016 of F - 1 at the code 4 centre
 L_s               0.4 nH, Q 12                real part of the input near R'
-core current      6.09 mA at tt               iref of 100 uA
-M1 gate           0.762 V at tt
+core current      5.95 mA at tt               iref of 100 uA
+M1 gate           0.76 V at tt
 ================  ==========================  ====================================
 
 The gate resistance is the distributed resistance of the poly fingers,
@@ -79,10 +79,13 @@ for a binary bank (section 4).
 =========
 
 A binary bank steps C_m in equal amounts, and the curve of section 3 is steep,
-so the ladder was chosen from sweeps of an ideal series capacitor before the
-bank was drawn. Eight equal steps from 1.5 pF to 0.33 pF with L_g = 10.5 nH
-put the centres 40 to 330 MHz apart with sub-bands of 450 to 550 MHz. The bank
-then realises C_bank of 1.51 pF at code 0 and 0.33 pF at code 7.
+so the ladder was chosen before the bank was sized, from band runs in which an
+ideal series capacitor and fixed shunt loads stood in for the bank. Those runs
+showed that equal steps from about 1.5 pF down to about 0.4 pF, with L_g of
+10.5 nH, keep every centre step positive, while a range reaching 2.2 pF or more
+bunches the lowest codes, whose upper edges then no longer move. The bank
+realises C_bank of 1.51 pF at code 0 and 0.33 pF at code 7. The stand-in runs
+are not kept, and the table below is from the transistor bank.
 
 The resulting ladder at tt is listed in the following table (band and tuning
 benches). C_bank and D are taken at each code's lowest-NF frequency f*.
@@ -90,38 +93,39 @@ benches). C_bank and D are taken at each code's lowest-NF frequency f*.
 ====  ======  ======  ======  ========  ========  =======
 code  low     centre  high    f*        C_bank    D
 ====  ======  ======  ======  ========  ========  =======
-0     1.62    1.890   2.16    1.954     1.509 pF  57.0
-1     1.67    1.930   2.19    1.992     1.341 pF  61.3
-2     1.72    1.980   2.24    2.040     1.171 pF  66.6
-3     1.79    2.055   2.32    2.102     1.003 pF  73.2
-4     1.89    2.160   2.43    2.181     0.831 pF  81.5
-5     2.01    2.295   2.58    2.298     0.664 pF  93.3
-6     2.22    2.505   2.79    2.474     0.496 pF  110.4
-7     2.56    2.835   3.11    2.779     0.331 pF  138.1
+0     1.61    1.930   2.25    1.953     1.509 pF  56.9
+1     1.66    1.960   2.26    1.991     1.341 pF  61.2
+2     1.72    2.000   2.28    2.039     1.171 pF  66.5
+3     1.79    2.060   2.33    2.101     1.003 pF  73.2
+4     1.88    2.155   2.43    2.181     0.831 pF  81.5
+5     2.01    2.295   2.58    2.297     0.664 pF  93.3
+6     2.21    2.500   2.79    2.474     0.496 pF  110.4
+7     2.56    2.840   3.12    2.779     0.331 pF  138.1
 ====  ======  ======  ======  ========  ========  =======
 
 Frequencies are in GHz and D in ohm. The largest step between centres is
-330 MHz (code 6 to 7) and the narrowest sub-band is 520 MHz, so the step is
+340 MHz (code 6 to 7) and the narrowest sub-band is 540 MHz, so the step is
 below the narrowest sub-band less 80 MHz. The design targets at tt are met:
-code 0 reaches down to 1.62 GHz, code 7 up to 3.11 GHz (above 2.88 GHz), the
-least overlap is 230 MHz, every sub-band is 520 MHz or wider, S11 at the outer
-edges of codes 0 and 7 is -6 dB by definition of the edge and -9 dB at the worst
-point of the band, and D is 57 ohm or more at every centre.
+code 0 reaches down to 1.61 GHz, code 7 up to 3.12 GHz (above 2.88 GHz), the
+least overlap is 230 MHz, every sub-band is 540 MHz or wider, S11 of code 0 is
+-7.5 dB at 1.65 GHz and -10.0 dB at 1.70 GHz, S11 of code 7 is -11.1 dB at
+2.70 GHz, and D is 57 ohm or more at every centre.
 
 The same ladder at the corners that set the band edges is listed in the
 following table (band bench).
 
-=========  ===================  ===================  ===============  ===========
-corner     code 0 lowest point  code 7 highest point  least overlap   least step
-=========  ===================  ===================  ===============  ===========
-tt         1.62 GHz             3.11 GHz             230 MHz          40 MHz
-ss_hot     1.60 GHz             3.04 GHz             260 MHz          30 MHz
-ss_cold    1.61 GHz             3.04 GHz             270 MHz          20 MHz
-ff_cold    1.67 GHz             3.19 GHz             170 MHz          55 MHz
-=========  ===================  ===================  ===============  ===========
+=========  ===================  ====================  ===============  ===========
+corner     code 0 lowest point  code 7 highest point  least overlap    least step
+=========  ===================  ====================  ===============  ===========
+tt         1.61 GHz             3.12 GHz              230 MHz          30 MHz
+ss_hot     1.59 GHz             3.04 GHz              260 MHz          35 MHz
+ss_cold    1.57 GHz             3.04 GHz              270 MHz          35 MHz
+ff_cold    1.65 GHz             3.21 GHz              170 MHz          50 MHz
+=========  ===================  ====================  ===============  ===========
 
-The bottom of the band has the least margin, 30 MHz at ff_cold, where the MIM
-capacitance is low.
+The bottom of the band has the least margin, 50 MHz at ff_cold, where the MIM
+capacitance is low. The NF at ss_hot sets the widths there (5.02 dB at worst
+against 5.5 dB).
 
 5. Banks
 ========
@@ -146,8 +150,11 @@ code  C_bank    shunt at rf_in     shunt at mid
 ====  ========  =================  ==============
 
 The load at mid at code 7 is within the 0.15 pF budget, bottom plates
-included. The output bank has units of 0.21, 0.41 and 0.82 pF with switches of
-40, 80 and 160 um, and puts the gain peak within 60 MHz of every centre at tt.
+included. The output bank has units of 0.25, 0.50 and 0.99 pF with switches of
+40, 80 and 160 um. Smaller units left the gain peak 20 to 135 MHz above the
+centres and S21 at 10.46 dB at ss_hot, and these units raise it to 10.54 dB.
+Larger ones (0.29 pF a cell) moved the upper sub-band edges at ss_cold so
+that two centres fell together.
 
 6. Noise budget
 ===============
@@ -179,7 +186,7 @@ switches cost about 0.6 dB at the codes where their units are in. NF stays at
 =======================
 
 The C_m equation misses by more than the 15% that the row allows. The errors at
-tt, in percent of the equation, are +5.5, +2.8, -0.1, -3.1, -7.1, -10.5, -14.8
+tt, in percent of the equation, are +5.3, +2.6, -0.2, -3.2, -7.2, -10.6, -14.9
 and -20.2 from code 0 to 7 (tuning bench), and the worst is 22.2% at ff_cold.
 The equation leaves out the load of the bank at mid. At code 7, 0.089 pF from
 mid to ground beside a C_bank of 0.33 pF changes the source reactance at the
@@ -204,8 +211,8 @@ priority.
 8. Power, stability and linearity
 =================================
 
-Supply power is 10.97 mW at tt and 12.40 mW at ff_cold, both at 1.8 V and 27 C
-with the reference current included (power bench). The least Rollett K from
-0.1 to 10 GHz over all codes is 2.29 at ff_cold, and the largest delta is 0.901,
-at 0.1 GHz (stability bench). IIP3 at 2.2 GHz is +1.0 dBm at tt, from a
-two-tone transient at -30 dBm a tone with code 4 (twotone bench).
+Supply power is 10.88 mW at tt and 12.40 mW with ff_cold transistors, both at
+1.8 V and 27 C with the reference current included (power bench). The least
+Rollett K from 0.1 to 10 GHz over all codes is 2.35 at ff_cold, and the largest
+delta is 0.901, at 0.1 GHz (stability bench). IIP3 at 2.2 GHz is +0.9 dBm at
+tt, from a two-tone transient at -30 dBm a tone with code 4 (twotone bench).

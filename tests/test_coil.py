@@ -73,6 +73,7 @@ HIGH_Q = "Q at 100 MHz is 0.091 Q in this model, so it exceeds 1 when Q is above
 @pytest.mark.parametrize("q", [
     5.0,
     10.0,
+    pytest.param(12.0, marks=pytest.mark.xfail(strict=True, reason=HIGH_Q)),
     pytest.param(15.0, marks=pytest.mark.xfail(strict=True, reason=HIGH_Q)),
     pytest.param(20.0, marks=pytest.mark.xfail(strict=True, reason=HIGH_Q)),
 ])

@@ -1,0 +1,59 @@
+=====================
+Sahna design failures
+=====================
+
+Each failure met while designing the first cut is listed below with its cause
+and its fix. Figures are from the schematic at tt unless a corner is named,
+from band, bank_in and tuning runs (``signoff sim signoff/sahna.toml BENCH``).
+
+1. Code 7 had no sub-band
+=========================
+
+The first input bank had 100 to 400 um switches, sized to a Q of 25 to 30, and
+20 kohm bias resistors on the switch nodes. NF at code 7 was 4.87 dB at best,
+so its sub-band was empty. Two causes were found in a .noise breakdown and a
+bank_in run. The off units hung 0.32 pF from mid to ground, which turned the
+source resistance seen by L_g down to about 12 ohm, so the loss of L_g counted
+double. The 20 kohm resistors, seen through the capacitive switch nodes, also
+put noise on mid. The switches were cut to 12, 22 and 40 um and the resistors
+raised to 93 kohm. Mid now carries 0.089 pF at code 7 and NF there is 3.60 dB.
+
+2. Sub-band centres fell at the low codes
+=========================================
+
+With L_g at 9 nH and a bank of 2.6 to 0.46 pF, codes 0 to 2 had sub-bands over
+1 GHz wide, all ending near 2.7 GHz, and the centre fell by 130 MHz from code 2
+to code 3. At large C_m the series reactance hardly changes from code to code,
+so the upper edges stay put on the slow upper tail of S11. The range was cut to
+1.5 to 0.33 pF and L_g raised to 10.5 nH, and the least centre step is now
+25 MHz over every corner and sample.
+
+3. Gate coil of 12 nH
+=====================
+
+A 12 nH gate coil made the ladder more even, but its loss raised NF at code 7
+to 4.57 dB, so code 7 had no sub-band. L_g was set back to 10.5 nH.
+
+4. Bottom-plate estimate
+========================
+
+The first bank schematic estimated the MIM bottom plates at 4% of each MIM,
+which put 0.43 pF on mid at code 7 together with the switches. The kit's
+metal3 area and fringe capacitance give about 1.5% for a 13 um cell, and that
+estimate is used now.
+
+5. Output bank too large
+========================
+
+Output bank cells of 0.29 pF raised S21 at the low codes but moved two
+sub-band centres together at one corner (a step of -5 MHz). Cells of 0.25 pF
+keep the least step at 25 MHz and S21 at 10.54 dB at ss_hot.
+
+6. C_m equation row
+===================
+
+The bank capacitance misses the C_m equation by 22.2% at worst (ff_cold),
+against 15%. The cause is the load of the bank at mid, which the equation
+leaves out, and the lowest-NF frequency lying below the reactance match at the
+upper codes. Three attempts are recorded in section 7 of the design notes. The
+row is open.
