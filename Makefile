@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/sahna.toml
 BANDLOG := build/signoff/sahna.sim.band/spec/band/tt/post.log
 
-.PHONY: all install sim test signoff tuning corners clean
+.PHONY: all install sim test signoff tuning corners crossings clean
 
 all: test signoff
 
@@ -37,6 +37,11 @@ tuning:
 
 corners:
 	signoff sim $(CONFIG) band
+
+# corners at the crossings of the ranges, added to the four of the configuration
+crossings:
+	status=0; for bench in band stability power; do \
+	    signoff sim tests/cases/crossings.toml $$bench --samples 0 || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -2,180 +2,16 @@
 # tuning.py  Bank capacitance against the C_m equation, every code
 # ==============================================================================
 
-import math
 import os
-import re
 import sys
 import tempfile
 from pathlib import Path
 
-import numpy as np
-
-from sahna.fitter import FitError, fit
+from sahna.fitter import FitError
+from sahna.procedure import (CODES, COMMON, CURRENT_MATCH, ROOT, TOP, amplifier_deck, analyse,
+                             coil_value, core_currents, pull_circuit, pull_deck)
 from sahna.spice import SpiceError, run_deck
-from sahna.tables import TableError, read_table
-from sahna.tuning import (bank_two_port, cm_equation, cm_error_pct,
-                          reactance_match_frequency, refine_minimum, shunt_section)
-
-ROOT = Path(__file__).resolve().parents[1]
-TOP = ROOT / "circuits" / "sahna_lna.sp"
-CODES = range(8)
-BOLTZMANN = 1.380649e-23
-REFERENCE_A = 100e-6
-CURRENT_MATCH = 1e-3
-
-# ------------------------------------------------------------------------------
-# Sweeps
-# ------------------------------------------------------------------------------
-# amplifier: 2 MHz steps, so the parabola spans 4 MHz around the lowest point
-AMP_POINTS, AMP_START, AMP_STOP = 1101, 1.2e9, 3.4e9
-# source-pull grid: noise parameters are fitted at each point, then interpolated
-PULL_POINTS, PULL_START, PULL_STOP = 221, 1.2e9, 3.4e9
-
-# source resistance and series inductance of each source-pull point
-# (reactance from 15 to 200 ohm at 2.2 GHz)
-SOURCES = [(r, l) for r in (10.0, 20.0, 40.0, 80.0) for l in (1.1e-9, 4.0e-9, 7.5e-9, 11e-9)]
-
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def spice_number(word):
-    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", word.lower())
-    if not match:
-        raise ValueError(f"'{word}' is not a SPICE number")
-    return float(match[1]) * SUFFIX.get(match[2] or "", 1.0)
-
-
-def coil_value(text, name):
-    match = re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+coil\s+l=(\S+)", text)
-    if not match:
-        raise SystemExit(f"tuning: no coil {name} in {TOP.name}")
-    return spice_number(match[1])
-
-
-def pull_circuit(text):
-    """The amplifier with the gate coil cut from the gate, blocks in the same order."""
-    text = re.sub(r"(?im)^\.subckt\s+sahna_lna\s+rf_in\s+rf_out",
-                  ".subckt sahna_pull gate rf_in mid rf_out", text)
-    text, cuts = re.subn(r"(?im)^(xlg\s+mid\s+)gate\b", r"\1lg_open", text)
-    text = re.sub(r"(?im)^\.ends\s+sahna_lna", ".ends sahna_pull", text)
-    if cuts != 1 or ".subckt sahna_pull" not in text:
-        raise SystemExit(f"tuning: {TOP.name} does not have the expected gate coil and ports")
-    return text
-
-
-# ------------------------------------------------------------------------------
-# Decks
-# ------------------------------------------------------------------------------
-COMMON = """.include "{header}"
-.include "{netlist}"
-.include "{root}/circuits/coil.sp"
-{circuit}
-.param code = 0
-vb0     b0      0      {{vdd*(code - 2*floor(code/2))}}
-vb1     b1      0      {{vdd*(floor(code/2) - 2*floor(code/4))}}
-vb2     b2      0      {{vdd*floor(code/4)}}
-vdd     vdd     0      {{vdd}}
-iref    vdd     iref   dc 100u
-vout    rf_out  0      dc 0 ac 0 portnum 2 z0 200
-cmixer  rf_out  0      300f
-"""
-
-NF = "let nf_db = 10*log10(1 + inoise_spectrum^2/(4*{k}*290*{{r}}))".format(k=BOLTZMANN)
-
-
-def amplifier_deck(common):
-    lines = ["* Sahna tuning: lowest-NF frequency of every code", common,
-             "vin     rf_in   0      dc 0 ac 1 portnum 1 z0 50",
-             "xdut    rf_in   rf_out vdd 0 iref b0 b1 b2 sahna_lna",
-             ".control", "set wr_singlescale", "set wr_vecnames"]
-    for code in CODES:
-        lines += [f"alterparam code = {code}", "reset", "op",
-                  f"let core_ma_{code} = (-i(vdd) - {REFERENCE_A})*1e3", f"print core_ma_{code}",
-                  f"noise v(rf_out) vin lin {AMP_POINTS} {AMP_START} {AMP_STOP}",
-                  "setplot noise1", NF.format(r=50), f"wrdata amp_c{code}.txt nf_db", "destroy all"]
-    return "\n".join(lines + [".endc", ".end", ""])
-
-
-def pull_deck(common):
-    lines = ["* Sahna tuning: source-pull of the core at its gate", common,
-             ".param rsource = 50 lsource = 1n",
-             "vgate   gsource 0      dc 0 ac 1 portnum 1 z0 {rsource}",
-             "lsource gsource gblock {lsource}",
-             "cblock  gblock  gate   1u",
-             "vbin    bankin  0      dc 0 ac 0 portnum 3 z0 50",
-             "vbmid   bankmid 0      dc 0 ac 0 portnum 4 z0 50",
-             "xdut    gate bankin bankmid rf_out vdd 0 iref b0 b1 b2 sahna_pull",
-             ".control", "set wr_singlescale", "set wr_vecnames"]
-    for code in CODES:
-        lines += [f"alterparam code = {code}", "reset", "op",
-                  f"let core_ma_{code} = (-i(vdd) - {REFERENCE_A})*1e3", f"print core_ma_{code}",
-                  f"sp lin {PULL_POINTS} {PULL_START} {PULL_STOP}",
-                  "let y11_re = real(y_3_3)", "let y11_im = imag(y_3_3)",
-                  "let y12_re = real(y_3_4)", "let y12_im = imag(y_3_4)",
-                  "let y21_re = real(y_4_3)", "let y21_im = imag(y_4_3)",
-                  "let y22_re = real(y_4_4)", "let y22_im = imag(y_4_4)",
-                  f"wrdata bank_c{code}.txt y11_re y11_im y12_re y12_im y21_re y21_im y22_re y22_im",
-                  "destroy all"]
-        for index, (resistance, inductance) in enumerate(SOURCES):
-            lines += [f"alterparam rsource = {resistance}", f"alterparam lsource = {inductance}", "reset",
-                      f"noise v(rf_out) vgate lin {PULL_POINTS} {PULL_START} {PULL_STOP}",
-                      "setplot noise1", NF.format(r=resistance),
-                      f"wrdata pull_c{code}_s{index}.txt nf_db", "destroy all"]
-    return "\n".join(lines + [".endc", ".end", ""])
-
-
-def core_currents(log):
-    found = {int(code): float(value) for code, value in re.findall(r"(?m)^core_ma_(\d) = (\S+)", log)}
-    if sorted(found) != list(CODES):
-        raise SystemExit("tuning: a core current is missing from the log")
-    return found
-
-
-# ------------------------------------------------------------------------------
-# Analysis
-# ------------------------------------------------------------------------------
-def noise_parameters(folder, code):
-    """Fitted (R_opt, X_opt) at every pull frequency."""
-    tables = [read_table(folder / f"pull_c{code}_s{index}.txt", ["frequency", "nf_db"])
-              for index in range(len(SOURCES))]
-    frequency = np.array(tables[0]["frequency"])
-    r_opt, x_opt = [], []
-    for point, f in enumerate(frequency):
-        w = 2 * math.pi * f
-        z_source = [complex(r, w * l - 1 / (w * 1e-6)) for r, l in SOURCES]
-        nf_db = [table["nf_db"][point] for table in tables]
-        parameters = fit(z_source, nf_db)
-        r_opt.append(parameters.r_opt)
-        x_opt.append(parameters.x_opt)
-    return frequency, np.array(r_opt), np.array(x_opt)
-
-
-def analyse(folder, code, l_c, l_g):
-    amp = read_table(folder / f"amp_c{code}.txt", ["frequency", "nf_db"])
-    f_star, nf_star = refine_minimum(amp["frequency"], amp["nf_db"])
-
-    frequency, r_opt, x_opt = noise_parameters(folder, code)
-    bank = read_table(folder / f"bank_c{code}.txt")
-    y = {name: np.array(bank[f"{name}_re"]) + 1j * np.array(bank[f"{name}_im"])
-         for name in ("y11", "y12", "y21", "y22")}
-    c_bank, _, _ = bank_two_port(np.array(bank["frequency"]), y["y11"], y["y12"], y["y21"], y["y22"])
-
-    x_opt_star = float(np.interp(f_star, frequency, x_opt))
-    r_opt_star = float(np.interp(f_star, frequency, r_opt))
-    c_bank_star = float(np.interp(f_star, frequency, c_bank))
-    c_equation, d_ohm = cm_equation(f_star, l_c, l_g, x_opt_star)
-
-    w = 2 * math.pi * frequency
-    x_source = shunt_section(frequency, l_c)[1] + w * l_g - 1 / (w * c_bank)
-    try:
-        f_match = reactance_match_frequency(frequency, x_source, x_opt)
-    except ValueError:
-        f_match = math.nan
-    return {"error_pct": cm_error_pct(c_bank_star, c_equation), "d_ohm": d_ohm,
-            "x_opt_ohm": x_opt_star, "r_opt_ohm": r_opt_star, "f_star_ghz": f_star / 1e9,
-            "f_match_ghz": f_match / 1e9, "nf_star_db": nf_star,
-            "c_bank_pf": c_bank_star * 1e12, "c_equation_pf": c_equation * 1e12}
+from sahna.tables import TableError
 
 
 def main():
@@ -183,11 +19,15 @@ def main():
     if not header or not netlist:
         sys.exit("tuning: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and the cells")
     folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="tuning_"))
-    top = TOP.read_text()
-    l_c, l_g = coil_value(top, "xlc"), coil_value(top, "xlg")
+    try:
+        top = TOP.read_text()
+        l_c, l_g = coil_value(top, "xlc"), coil_value(top, "xlg")
+        pull = pull_circuit(top)
+    except (OSError, ValueError) as error:
+        sys.exit(f"tuning: {TOP.name}: {error}")
 
     logs = {}
-    for name, circuit, make in (("amp", top, amplifier_deck), ("pull", pull_circuit(top), pull_deck)):
+    for name, circuit, make in (("amp", top, amplifier_deck), ("pull", pull, pull_deck)):
         common = COMMON.format(header=header, netlist=netlist, root=ROOT, circuit=circuit)
         deck = folder / f"{name}.sp"
         deck.write_text(make(common))
@@ -196,7 +36,10 @@ def main():
         except SpiceError as error:
             sys.exit(f"tuning: {error}")
 
-    amp_ma, pull_ma = core_currents(logs["amp"]), core_currents(logs["pull"])
+    try:
+        amplifier_ma, pull_ma = core_currents(logs["amp"]), core_currents(logs["pull"])
+    except ValueError as error:
+        sys.exit(f"tuning: {error}")
     results = {}
     for code in CODES:
         try:
@@ -209,10 +52,10 @@ def main():
     for code, result in results.items():
         for name, value in result.items():
             print(f"code{code}_{name} = {value:.6g}")
-        print(f"code{code}_core_ma_amp = {amp_ma[code]:.6g}")
+        print(f"code{code}_core_ma_amp = {amplifier_ma[code]:.6g}")
         print(f"code{code}_core_ma_pull = {pull_ma[code]:.6g}")
 
-    spread = max(abs(amp_ma[code] - pull_ma[code]) / amp_ma[code] for code in CODES)
+    spread = max(abs(amplifier_ma[code] - pull_ma[code]) / amplifier_ma[code] for code in CODES)
     if spread > CURRENT_MATCH:
         sys.exit(f"tuning: core currents of the two decks differ by {100 * spread:.3f}%, "
                  "so they do not simulate one sample")

@@ -1,41 +1,43 @@
 * ==============================================================================
 * bank_out.sp  Switched load-tank capacitor and output coupling
 * ==============================================================================
-* Unit i is in when bit i is low, as in the input bank. MIM cell: 11 x 11 um,
-* 0.249 pF.
+* Unit i is in when bit i is low, as in the input bank. MIM cell: 10 x 10 um,
+* 0.206 pF.
 
 .subckt bank_out tank rf_out b0 b1 b2 vdd vss
 
 * ------------------------------------------------------------------------------
-* Output coupling, 1.0 pF
+* Output coupling, 2.6 pF
 * ------------------------------------------------------------------------------
-xcc1    tank    rf_out       sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* two cells: S21 at ss_hot and at fast, hot and 1.62 V rises with the coupling
+xcc1    tank    rf_out       sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc2    tank    rf_out       sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ------------------------------------------------------------------------------
-* Unit 0, 0.25 pF
+* Unit 0, 0.21 pF
 * ------------------------------------------------------------------------------
-xcu0a   tank    n0           sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-* 40 um: 19 ohm on, Q of 14 at 2.4 GHz
+xcu0a   tank    n0           sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 40 um: 19 ohm on, Q of 17 at 2.4 GHz
 xsw0    n0      g0     vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=40 nf=8
 +       ad=5.8 as=5.8 pd=4.8 ps=4.8
 xr0     b0      n0     vss    sky130_fd_pr__res_high_po  w=0.35 l=21
 
 * ------------------------------------------------------------------------------
-* Unit 1, 0.50 pF
+* Unit 1, 0.41 pF
 * ------------------------------------------------------------------------------
-xcu1a   tank    n1           sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xcu1b   tank    n1           sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcu1a   tank    n1           sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcu1b   tank    n1           sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xsw1    n1      g1     vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=80 nf=16
 +       ad=11.6 as=11.6 pd=9.6 ps=9.6
 xr1     b1      n1     vss    sky130_fd_pr__res_high_po  w=0.35 l=21
 
 * ------------------------------------------------------------------------------
-* Unit 2, 0.99 pF
+* Unit 2, 0.82 pF
 * ------------------------------------------------------------------------------
-xcu2a   tank    n2           sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xcu2b   tank    n2           sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xcu2c   tank    n2           sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xcu2d   tank    n2           sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcu2a   tank    n2           sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcu2b   tank    n2           sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcu2c   tank    n2           sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcu2d   tank    n2           sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xsw2    n2      g2     vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=160 nf=32
 +       ad=23.2 as=23.2 pd=19.2 ps=19.2
 xr2     b2      n2     vss    sky130_fd_pr__res_high_po  w=0.35 l=21
@@ -54,10 +56,10 @@ xn2     g2      b2     vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 ad=0.29 a
 * Estimated bottom plates and wire loads
 * ------------------------------------------------------------------------------
 * bottom plate: 1.5% of the MIM, from the kit's metal3 area and fringe
-cbp0    n0      vss    4f
-cbp1    n1      vss    7f
-cbp2    n2      vss    15f
-cbpc    rf_out  vss    15f
+cbp0    n0      vss    3f
+cbp1    n1      vss    6f
+cbp2    n2      vss    12f
+cbpc    rf_out  vss    40f
 cwtank  tank    vss    30f
 cwout   rf_out  vss    15f
 

@@ -49,7 +49,17 @@ Output bank cells of 0.29 pF raised S21 at the low codes but moved two
 sub-band centres together at one corner (a step of -5 MHz). Cells of 0.25 pF
 keep the least step at 25 MHz and S21 at 10.54 dB at ss_hot.
 
-6. C_m equation row
+6. Core width
+=============
+
+Two core widths were tried after the ladder was set, to gain S21 at ss_hot.
+124 fingers of 5 um raised the current by 11% but lowered S21 to 10.18 dB at
+ss_hot, since C_gs grew with gm. 96 fingers, with the mirror device at
+2 x 4.3 um, raised S21 to 11.38 dB but moved the whole band up, so that 20 MHz
+at the bottom was uncovered at one corner and S11 reached -5.7 dB. Both were
+set back to 112 fingers, because either would need the ladder chosen again.
+
+7. C_m equation row
 ===================
 
 The bank capacitance misses the C_m equation by 22.2% at worst (ff_cold),

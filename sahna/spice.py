@@ -27,8 +27,9 @@ def run_deck(deck, timeout=TIMEOUT_S):
 
     text = done.stdout + done.stderr
     deck.with_suffix(".log").write_text(text)
-    errors = [line for line in text.splitlines()
-              if "error" in line.lower() or "no such" in line.lower() or "failed" in line.lower()]
+    # a missing vector in print is only a checkvalid warning
+    words = ("error", "no such", "failed", "is not available")
+    errors = [line for line in text.splitlines() if any(word in line.lower() for word in words)]
     if done.returncode != 0 or errors:
         raise SpiceError(f"{deck.name}: {errors[0] if errors else f'exit code {done.returncode}'}")
     return text

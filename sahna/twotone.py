@@ -6,6 +6,9 @@ import math
 
 import numpy as np
 
+# products below this share of their tone are rounding noise of the record
+FLOOR = 1e-7
+
 
 def tone_amplitude(time, signal, frequency):
     """Peak amplitude of one tone, by a single-bin DFT over the whole record.
@@ -41,5 +44,7 @@ def measure(time, signal, low, high, pin_dbm):
     """IIP3 from both third-order products, the worse one taken."""
     tones = [tone_amplitude(time, signal, f) for f in (low, high)]
     products = [tone_amplitude(time, signal, f) for f in (2 * low - high, 2 * high - low)]
+    if any(product < FLOOR * tone for tone, product in zip(tones, products)):
+        raise ValueError("a third-order product is below the numerical floor of the record")
     values = [iip3_dbm(pin_dbm, tone, product) for tone, product in zip(tones, products)]
     return min(values), tones, products

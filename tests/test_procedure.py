@@ -1,0 +1,327 @@
+# ==============================================================================
+# test_procedure.py  Tests of the input-match tuning procedure
+# ==============================================================================
+
+import math
+import re
+
+import numpy as np
+import pytest
+
+from sahna import procedure
+from sahna.tables import TableError
+
+TOP_TEXT = procedure.TOP.read_text()
+
+
+# ------------------------------------------------------------------------------
+# SPICE numbers and coils
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("word, value", [
+    ("4.5n",   4.5e-9),
+    ("10.5N",  10.5e-9),
+    ("400p",   0.4e-9),
+    ("1u",     1e-6),
+    ("3m",     3e-3),
+    ("3meg",   3e6),
+    ("2.2MEG", 2.2e6),
+    ("12k",    12e3),
+    ("1.7g",   1.7e9),
+    ("300f",   300e-15),
+    ("50",     50.0),
+    ("-1.5e-3", -1.5e-3),
+])
+def test_spice_number(word, value):
+    assert procedure.spice_number(word) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("word", ["coil", "4.5x", "10nH", "", "n", "1..2", "meg3"])
+def test_spice_number_garbled_raises(word):
+    with pytest.raises(ValueError):
+        procedure.spice_number(word)
+
+
+COILS = """
+* input match
+xlc     rf_in   vss     coil   l=4.5n   q=12
+XLG     mid     gate    coil   L=10.5n  q=12
+xls src vss coil l=400p q=12
+xbin    rf_in   mid  b0 b1 b2 vdd vss  bank_in
+"""
+
+
+@pytest.mark.parametrize("name, value", [("xlc", 4.5e-9), ("xlg", 10.5e-9), ("xls", 0.4e-9)])
+def test_coil_value(name, value):
+    assert procedure.coil_value(COILS, name) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("name", ["xld", "xl", "xbin"])
+def test_coil_value_missing_raises(name):
+    with pytest.raises(ValueError, match="no coil"):
+        procedure.coil_value(COILS, name)
+
+
+def test_coil_value_garbled_raises():
+    with pytest.raises(ValueError):
+        procedure.coil_value("xlg mid gate coil l=ten q=12\n", "xlg")
+
+
+def test_coils_of_the_top_level():
+    assert procedure.coil_value(TOP_TEXT, "xlc") > 0.0
+    assert procedure.coil_value(TOP_TEXT, "xlg") > 0.0
+
+
+# ------------------------------------------------------------------------------
+# Source-pull circuit
+# ------------------------------------------------------------------------------
+
+def card(text, prefix):
+    lines = [line.split() for line in text.splitlines() if line.lower().startswith(prefix)]
+    assert len(lines) == 1, f"{len(lines)} lines start with {prefix}"
+    return lines[0]
+
+
+def instances(text):
+    return [line.split()[0] for line in text.splitlines() if line[:1].lower() == "x"]
+
+
+def test_pull_circuit_of_the_top_level():
+    pulled = procedure.pull_circuit(TOP_TEXT)
+
+    # ports
+    ports = card(TOP_TEXT, ".subckt")
+    assert ports[:3] == [".subckt", "sahna_lna", "rf_in"]
+    assert card(pulled, ".subckt") == [".subckt", "sahna_pull", "gate", "rf_in", "mid"] + ports[3:]
+    assert card(pulled, ".ends") == [".ends", "sahna_pull"]
+
+    # gate coil cut, core still on the gate
+    assert card(TOP_TEXT, "xlg")[1:3] == ["mid", "gate"]
+    assert card(pulled, "xlg") == ["xlg", "mid", "lg_open"] + card(TOP_TEXT, "xlg")[3:]
+    assert len(re.findall(r"\blg_open\b", pulled)) == 1
+    assert card(pulled, "xcore") == card(TOP_TEXT, "xcore")
+
+    # everything else untouched
+    assert instances(pulled) == instances(TOP_TEXT)
+    before, after = TOP_TEXT.splitlines(), pulled.splitlines()
+    assert len(before) == len(after)
+    changed = [old.split()[0] for old, new in zip(before, after) if old != new]
+    assert changed == [".subckt", "xlg", ".ends"]
+
+
+@pytest.mark.parametrize("text", [
+    re.sub(r"(?im)^xlg\s.*$", "", TOP_TEXT),
+    re.sub(r"(?im)^(xlg\s+mid\s+)gate\b", r"\1gate_in", TOP_TEXT),
+    re.sub(r"(?im)^(xlg\s+)mid(\s+)gate\b", r"\1gate\2mid", TOP_TEXT),
+    re.sub(r"(?im)^\.subckt\s+sahna_lna\s+rf_in\s+rf_out", ".subckt sahna_lna rf_out rf_in", TOP_TEXT),
+    "",
+], ids=["no_gate_coil", "other_far_end", "coil_reversed", "other_ports", "empty"])
+def test_pull_circuit_without_gate_coil_raises(text):
+    with pytest.raises(ValueError):
+        procedure.pull_circuit(text)
+
+
+# ------------------------------------------------------------------------------
+# Decks and core currents
+# ------------------------------------------------------------------------------
+
+def test_decks_write_every_table_the_analysis_reads():
+    amplifier = procedure.amplifier_deck("")
+    pull = procedure.pull_deck("")
+    for code in procedure.CODES:
+        assert f"wrdata amp_c{code}.txt nf_db" in amplifier
+        assert f"wrdata bank_c{code}.txt " in pull
+        for index in range(len(procedure.SOURCES)):
+            assert f"wrdata pull_c{code}_s{index}.txt nf_db" in pull
+    assert amplifier.count("alterparam code") == pull.count("alterparam code") == 8
+
+
+CURRENTS = {code: 5.9 + 0.013 * code for code in range(8)}
+
+
+def current_log(codes):
+    lines = ["Circuit: * Sahna tuning", "Doing analysis at TEMP = 27.000000"]
+    for code in codes:
+        lines += [f"core_ma_{code} = {CURRENTS[code]:.10e}", "No. of Data Rows : 1101"]
+    return "\n".join(lines) + "\n"
+
+
+def test_core_currents_every_code():
+    found = procedure.core_currents(current_log([3, 0, 1, 2, 7, 4, 6, 5]))
+    assert sorted(found) == list(range(8))
+    for code, value in CURRENTS.items():
+        assert found[code] == pytest.approx(value, rel=1e-10)
+
+
+@pytest.mark.parametrize("missing", [0, 5, 7])
+def test_core_currents_missing_code_raises(missing):
+    with pytest.raises(ValueError, match="missing"):
+        procedure.core_currents(current_log([code for code in range(8) if code != missing]))
+
+
+def test_core_currents_empty_log_raises():
+    with pytest.raises(ValueError):
+        procedure.core_currents("ngspice-45 done\n")
+
+
+# ------------------------------------------------------------------------------
+# Analysis on synthetic tables
+# ------------------------------------------------------------------------------
+
+L_C        = 4.5e-9
+L_G        = 10.5e-9
+F_STAR     = 2.0313e9     # between grid points of the amplifier sweep
+NF_STAR    = 1.1          # dB
+FMIN       = 1.25         # factor
+RN         = 30.0         # ohm
+C_IN       = 0.3e-12
+C_MID      = 0.7e-12
+CODE       = 3
+AMPLIFIER  = np.linspace(1.8e9, 2.3e9, 251)
+PULL       = np.linspace(1.2e9, 3.4e9, 45)
+
+
+def z_opt(f):
+    # linear in f, so interpolation at f* is exact
+    offset = (np.asarray(f) - 2.0e9) / 1e9
+    return (42.0 - 4.0 * offset) + 1j * (95.0 - 20.0 * offset)
+
+
+def c_equation(f):
+    # X' of 50 ohm in parallel with L_c, then C_m = 1/(w (X' + w L_g - X_opt))
+    w = 2 * math.pi * f
+    shunt = 50.0 * 1j * w * L_C / (50.0 + 1j * w * L_C)
+    difference = shunt.imag + w * L_G - z_opt(f).imag
+    return 1.0 / (w * difference), difference
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = [" " + "".join(f"{name:<18}" for name in names)]
+    for values in zip(*columns.values()):
+        rows.append(" " + "".join(f"{value: .10e}  " for value in values))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def write_tables(folder, c_bank):
+    # amplifier NF, a parabola around F_STAR
+    nf_db = NF_STAR + 2.0 * ((AMPLIFIER - F_STAR) / 1e9) ** 2
+    write_table(folder / f"amp_c{CODE}.txt", {"frequency": AMPLIFIER, "nf_db": nf_db})
+
+    # source-pull NF from the four noise parameters
+    w = 2 * math.pi * PULL
+    y_opt = 1.0 / z_opt(PULL)
+    for index, (resistance, inductance) in enumerate(procedure.SOURCES):
+        y_source = 1.0 / (resistance + 1j * (w * inductance - 1.0 / (w * 1e-6)))
+        factor = FMIN + RN / y_source.real * np.abs(y_source - y_opt) ** 2
+        write_table(folder / f"pull_c{CODE}_s{index}.txt",
+                    {"frequency": PULL, "nf_db": 10.0 * np.log10(factor)})
+
+    # bank, a series capacitor with unequal shunt capacitors
+    y11, y12, y22 = 1j * w * (c_bank + C_IN), -1j * w * c_bank, 1j * w * (c_bank + C_MID)
+    write_table(folder / f"bank_c{CODE}.txt", {
+        "frequency": PULL,
+        "y11_re": y11.real, "y11_im": y11.imag, "y12_re": y12.real, "y12_im": y12.imag,
+        "y21_re": y12.real, "y21_im": y12.imag, "y22_re": y22.real, "y22_im": y22.imag})
+
+
+def match_frequency(c_bank):
+    # bisection on the exact source reactance minus X_opt
+    def difference(f):
+        w = 2 * math.pi * f
+        return 1.0 / (w * c_equation(f)[0]) - 1.0 / (w * c_bank)
+
+    low, high = PULL[0], PULL[-1]
+    assert difference(low) * difference(high) < 0.0
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        if difference(low) * difference(middle) <= 0.0:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def test_noise_parameters_on_synthetic_pull(tmp_path):
+    write_tables(tmp_path, 1e-12)
+    frequency, r_opt, x_opt = procedure.noise_parameters(tmp_path, CODE)
+    np.testing.assert_allclose(frequency, PULL, rtol=1e-10)
+    np.testing.assert_allclose(r_opt, z_opt(PULL).real, rtol=1e-6)
+    np.testing.assert_allclose(x_opt, z_opt(PULL).imag, rtol=1e-6)
+
+
+@pytest.mark.parametrize("ratio, error_pct", [(0.9, -10.0), (1.1, 10.0), (1.0, 0.0)])
+def test_analyse_known_answer(tmp_path, ratio, error_pct):
+    c_m, difference = c_equation(F_STAR)
+    c_bank = ratio * c_m
+    write_tables(tmp_path, c_bank)
+    result = procedure.analyse(tmp_path, CODE, L_C, L_G)
+
+    assert list(result) == ["error_pct", "d_ohm", "x_opt_ohm", "r_opt_ohm", "f_star_ghz",
+                            "f_match_ghz", "nf_star_db", "c_bank_pf", "c_equation_pf"]
+    assert result["error_pct"] == pytest.approx(error_pct, abs=1e-4)
+    assert result["f_star_ghz"] == pytest.approx(F_STAR / 1e9, abs=1e-6)
+    assert result["nf_star_db"] == pytest.approx(NF_STAR, abs=1e-6)
+    assert result["x_opt_ohm"] == pytest.approx(z_opt(F_STAR).imag, rel=1e-6)
+    assert result["r_opt_ohm"] == pytest.approx(z_opt(F_STAR).real, rel=1e-6)
+    assert result["d_ohm"] == pytest.approx(difference, rel=1e-6)
+    assert result["c_bank_pf"] == pytest.approx(c_bank * 1e12, rel=1e-6)
+    assert result["c_equation_pf"] == pytest.approx(c_m * 1e12, rel=1e-6)
+    assert result["f_match_ghz"] == pytest.approx(match_frequency(c_bank) / 1e9, abs=5e-4)
+
+
+def test_analyse_match_frequency_follows_bank(tmp_path):
+    # a smaller bank needs a higher frequency to bring the gate back to X_opt
+    c_m, _ = c_equation(F_STAR)
+    matches = []
+    for ratio in (0.9, 1.1):
+        write_tables(tmp_path, ratio * c_m)
+        matches.append(procedure.analyse(tmp_path, CODE, L_C, L_G)["f_match_ghz"])
+    assert matches[0] > F_STAR / 1e9 > matches[1]
+
+
+def test_analyse_missing_table_raises(tmp_path):
+    write_tables(tmp_path, 1e-12)
+    (tmp_path / f"pull_c{CODE}_s7.txt").unlink()
+    with pytest.raises(TableError):
+        procedure.analyse(tmp_path, CODE, L_C, L_G)
+
+
+def test_analyse_missing_bank_column_raises(tmp_path):
+    write_tables(tmp_path, 1e-12)
+    path = tmp_path / f"bank_c{CODE}.txt"
+    path.write_text(path.read_text().replace("y21_im", "y31_im", 1))
+    with pytest.raises(TableError):
+        procedure.analyse(tmp_path, CODE, L_C, L_G)
+
+
+def test_analyse_garbled_table_raises(tmp_path):
+    write_tables(tmp_path, 1e-12)
+    path = tmp_path / f"amp_c{CODE}.txt"
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e+09", "e+0x")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(TableError):
+        procedure.analyse(tmp_path, CODE, L_C, L_G)
+
+
+def test_analyse_tables_on_other_grids_raise(tmp_path):
+    write_tables(tmp_path, 1e-12)
+    path = tmp_path / f"bank_c{CODE}.txt"
+    path.write_text(path.read_text().replace(f"{PULL[10]: .10e}", f"{PULL[10] + 1e6: .10e}"))
+    with pytest.raises(ValueError, match="grid"):
+        procedure.analyse(tmp_path, CODE, L_C, L_G)
+
+    write_tables(tmp_path, 1e-12)
+    path = tmp_path / f"pull_c{CODE}_s5.txt"
+    path.write_text(path.read_text().replace(f"{PULL[10]: .10e}", f"{PULL[10] + 1e6: .10e}"))
+    with pytest.raises(ValueError, match="grid"):
+        procedure.analyse(tmp_path, CODE, L_C, L_G)
+
+
+def test_analyse_lowest_nf_at_sweep_edge_raises(tmp_path):
+    write_tables(tmp_path, 1e-12)
+    nf_db = 1.1 + (AMPLIFIER - AMPLIFIER[0]) / 1e9
+    write_table(tmp_path / f"amp_c{CODE}.txt", {"frequency": AMPLIFIER, "nf_db": nf_db})
+    with pytest.raises(ValueError, match="edge"):
+        procedure.analyse(tmp_path, CODE, L_C, L_G)
