@@ -93,38 +93,39 @@ benches). C_bank and D are taken at each code's lowest-NF frequency f*.
 ====  ======  ======  ======  ========  ========  =======
 code  low     centre  high    f*        C_bank    D
 ====  ======  ======  ======  ========  ========  =======
-0     1.61    1.930   2.25    1.953     1.509 pF  56.9
-1     1.66    1.960   2.26    1.991     1.341 pF  61.2
-2     1.72    2.000   2.28    2.039     1.171 pF  66.5
-3     1.79    2.060   2.33    2.101     1.003 pF  73.2
-4     1.88    2.155   2.43    2.181     0.831 pF  81.5
-5     2.01    2.295   2.58    2.297     0.664 pF  93.3
-6     2.21    2.500   2.79    2.474     0.496 pF  110.4
+0     1.62    1.910   2.20    1.953     1.509 pF  56.9
+1     1.67    1.945   2.22    1.991     1.341 pF  61.2
+2     1.72    1.995   2.27    2.039     1.171 pF  66.5
+3     1.79    2.065   2.34    2.101     1.003 pF  73.2
+4     1.88    2.165   2.45    2.181     0.831 pF  81.5
+5     2.01    2.300   2.59    2.297     0.664 pF  93.3
+6     2.21    2.505   2.80    2.474     0.496 pF  110.4
 7     2.56    2.840   3.12    2.779     0.331 pF  138.1
 ====  ======  ======  ======  ========  ========  =======
 
 Frequencies are in GHz and D in ohm. The largest step between centres is
-340 MHz (code 6 to 7) and the narrowest sub-band is 540 MHz, so the step is
+335 MHz (code 6 to 7) and the narrowest sub-band is 550 MHz, so the step is
 below the narrowest sub-band less 80 MHz. The design targets at tt are met:
-code 0 reaches down to 1.61 GHz, code 7 up to 3.12 GHz (above 2.88 GHz), the
-least overlap is 230 MHz, every sub-band is 540 MHz or wider, S11 of code 0 is
--7.5 dB at 1.65 GHz and -10.0 dB at 1.70 GHz, S11 of code 7 is -11.1 dB at
+code 0 reaches down to 1.62 GHz, code 7 up to 3.12 GHz (above 2.88 GHz), the
+least overlap is 240 MHz, every sub-band is 550 MHz or wider, S11 of code 0 is
+-7.0 dB at 1.65 GHz and -9.1 dB at 1.70 GHz, S11 of code 7 is -11.3 dB at
 2.70 GHz, and D is 57 ohm or more at every centre.
 
 The same ladder at the corners that set the band edges is listed in the
 following table (band bench).
 
-=========  ===================  ====================  ===============  ===========
-corner     code 0 lowest point  code 7 highest point  least overlap    least step
-=========  ===================  ====================  ===============  ===========
-tt         1.61 GHz             3.12 GHz              230 MHz          30 MHz
-ss_hot     1.59 GHz             3.04 GHz              260 MHz          35 MHz
-ss_cold    1.57 GHz             3.04 GHz              270 MHz          35 MHz
-ff_cold    1.65 GHz             3.21 GHz              170 MHz          50 MHz
-=========  ===================  ====================  ===============  ===========
+==========  ===================  ====================  ===============  ===========
+corner      code 0 lowest point  code 7 highest point  least overlap    least step
+==========  ===================  ====================  ===============  ===========
+tt          1.62 GHz             3.12 GHz              240 MHz          35 MHz
+ss_hot      1.60 GHz             3.05 GHz              270 MHz          30 MHz
+ss_cold     1.58 GHz             3.04 GHz              280 MHz          25 MHz
+ff_cold     1.66 GHz             3.21 GHz              190 MHz          55 MHz
+ff_hot_low  1.67 GHz             3.21 GHz              210 MHz          45 MHz
+==========  ===================  ====================  ===============  ===========
 
-The bottom of the band has the least margin, 50 MHz at ff_cold, where the MIM
-capacitance is low. The NF at ss_hot sets the widths there (5.02 dB at worst
+The bottom of the band has the least margin, 30 MHz at ff_hot_low, where the
+MIM capacitance is low. NF sets the widths at the hot corners (5.02 dB at worst
 against 5.5 dB).
 
 5. Banks
@@ -150,11 +151,12 @@ code  C_bank    shunt at rf_in     shunt at mid
 ====  ========  =================  ==============
 
 The load at mid at code 7 is within the 0.15 pF budget, bottom plates
-included. The output bank has units of 0.25, 0.50 and 0.99 pF with switches of
-40, 80 and 160 um. Smaller units left the gain peak 20 to 135 MHz above the
-centres and S21 at 10.46 dB at ss_hot, and these units raise it to 10.54 dB.
-Larger ones (0.29 pF a cell) moved the upper sub-band edges at ss_cold so
-that two centres fell together.
+included. The output bank has units of 0.21, 0.41 and 0.82 pF with switches of
+40, 80 and 160 um, and couples the tank to the load through 2.6 pF of MIM.
+S21 falls with frequency, from 16.4 dB at the code 0 centre to 12.7 dB at
+code 7 at tt, as the input network's gain does, and the gain peak lies within
+130 MHz of every centre. A 1 pF coupling capacitor gave 9.7 dB at the code 6
+centre at ff_hot_low (doc/failures.rst).
 
 6. Noise budget
 ===============
@@ -213,6 +215,23 @@ priority.
 
 Supply power is 10.88 mW at tt and 12.40 mW with ff_cold transistors, both at
 1.8 V and 27 C with the reference current included (power bench). The least
-Rollett K from 0.1 to 10 GHz over all codes is 2.35 at ff_cold, and the largest
-delta is 0.901, at 0.1 GHz (stability bench). IIP3 at 2.2 GHz is +0.9 dBm at
-tt, from a two-tone transient at -30 dBm a tone with code 4 (twotone bench).
+Rollett K from 0.1 to 10 GHz over all codes is 2.29 at ff_cold, and the largest
+delta is 0.900, at 0.1 GHz (stability bench). IIP3 at 2.2 GHz is +1.5 dBm at
+tt, from a two-tone transient at -30 dBm a tone with code 4 (twotone bench). A
+run at -25 dBm a tone gave the same intercept within 0.1 dB.
+
+9. Crossings of the ranges
+==========================
+
+The band, stability and power benches were run once, outside CI, at the
+crossings of the ranges with ``make crossings``, which adds the corners of
+tests/cases/crossings.toml to the configuration. The corners are fast
+transistors and passives at 125 C and 1.62 V, slow transistors with fast
+passives at 27 C and at -40 C, and fast transistors with slow passives at 27 C
+and at 125 C, all at 1.98 V or 1.62 V as named there. The first run found S21
+of 9.72 dB at the code 6 centre at fast, hot and 1.62 V. The output coupling
+was raised from 1 pF to 2.6 pF, and that corner is now a corner of every row
+(ff_hot_low in signoff/sahna.toml). Every row of these benches then held at
+every crossing: S21 10.83 dB, NF 5.02 dB and S11 -7.04 dB at worst, the least
+centre step 25 MHz and power 12.40 mW at most. The tuning and two-tone benches
+were not run at the crossings.

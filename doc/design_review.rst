@@ -25,13 +25,13 @@ figure quoted is from the schematic.
      - Equal capacitance steps crowd the low centres and spread the high ones
      - high
      - With L_g of 7 to 9 nH the needed C_m spans about 10:1, so equal steps leave the top of the band uncovered.
-     - L_g raised to 10.5 nH and the bank range cut to 1.51 to 0.33 pF, chosen from ideal-capacitor runs before sizing. The largest step (340 MHz) is below the narrowest sub-band less 80 MHz (460 MHz).
+     - L_g raised to 10.5 nH and the bank range cut to 1.51 to 0.33 pF, chosen from ideal-capacitor runs before sizing. The largest step (335 MHz) is below the narrowest sub-band less 80 MHz (470 MHz).
      - band bench, per-code edges and centres; ladder table in the design notes
    * - 2
      - The MIM-corner margin assumed an LC-tank shift
      - medium
      - A 11 to 14% MIM shift moves the noise match only 1 to 4%, because C_m is in series with the gate.
-     - Targets at tt set from the corner shifts. Code 0 reaches 1.65 GHz at ff_cold and code 7 reaches 3.04 GHz at ss_hot.
+     - Targets at tt set from the corner shifts. Code 0 reaches 1.66 GHz at ff_cold and 1.67 GHz at ff_hot_low, and code 7 reaches 3.05 GHz at ss_hot.
      - band bench at ss_hot and ff_cold
    * - 3
      - The C_m equation row has little headroom at low codes
@@ -49,7 +49,7 @@ figure quoted is from the schematic.
      - S11 misses -6 dB at the bottom of the band
      - high
      - With L_g of 6 nH, code 0 at 1.70 GHz gave -3.7 dB.
-     - L_c 4.5 nH and L_g 10.5 nH. Code 0 has -7.5 dB at 1.65 GHz and -10.0 dB at 1.70 GHz at tt.
+     - L_c 4.5 nH and L_g 10.5 nH. Code 0 has -7.0 dB at 1.65 GHz and -9.1 dB at 1.70 GHz at tt.
      - band bench, code0_s11_1p65_db and code0_s11_1p70_db
    * - 6
      - Switch junctions load mid and L_c
@@ -61,7 +61,7 @@ figure quoted is from the schematic.
      - The noise budget understated the passive losses
      - medium
      - L_g at Q 12 costs over 1 dB, leaving little room to 4.5 dB at the edges.
-     - Budget redone from the schematic. NF is 3.76 dB at worst over the band at tt and 5.02 dB at ss_hot.
+     - Budget redone from the schematic. NF is 3.76 dB at worst over the band at tt and 5.02 dB at the hot corners.
      - band bench at tt and ss_hot; breakdown bench at the code 4 centre
    * - 8
      - The tuning bench could mix two mismatch samples
@@ -79,7 +79,7 @@ figure quoted is from the schematic.
      - CI time holds only with one ngspice session per deck
      - low
      - One ngspice start per source impedance would take minutes per corner.
-     - Every bench runs one ngspice session per deck, with its loops inside it. The whole run takes about 20 s on 8 cores.
+     - Every bench runs one ngspice session per deck, with its loops inside it. The whole sign-off run takes about 25 s on 8 cores.
      - the CI log
 
 2. Second review
@@ -114,5 +114,5 @@ result of each is listed in the following table.
      - The tt ladder targets leave the top of the band bare at ss_hot
      - high
      - Fixed. The ladder is set with code 7 reaching 3.12 GHz at tt, and the table is written at ss_hot and ff_cold too.
-     - Code 7 reaches 3.04 GHz at ss_hot, and overlaps are 170 MHz or more at every corner.
+     - Code 7 reaches 3.05 GHz at ss_hot, and overlaps are 190 MHz or more at every corner.
      - band bench at every corner; ladder table in the design notes

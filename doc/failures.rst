@@ -46,8 +46,8 @@ estimate is used now.
 ========================
 
 Output bank cells of 0.29 pF raised S21 at the low codes but moved two
-sub-band centres together at one corner (a step of -5 MHz). Cells of 0.25 pF
-keep the least step at 25 MHz and S21 at 10.54 dB at ss_hot.
+sub-band centres together at one corner (a step of -5 MHz). Cells of 0.21 pF
+are used, with the wider coupling of section 7.
 
 6. Core width
 =============
@@ -59,7 +59,18 @@ ss_hot, since C_gs grew with gm. 96 fingers, with the mirror device at
 at the bottom was uncovered at one corner and S11 reached -5.7 dB. Both were
 set back to 112 fingers, because either would need the ladder chosen again.
 
-7. C_m equation row
+7. S21 at fast, hot and low supply
+==================================
+
+The run at the crossings of the ranges gave S21 of 9.72 dB at the code 6
+centre with fast transistors and passives at 125 C and 1.62 V. Gain falls with
+temperature and with frequency, and the low MIM corner moves the sub-bands up.
+A larger mirror ratio gave only 0.15 dB and moved two centres together. The
+output coupling was raised from 1 pF to 2.6 pF, which transfers more of the
+tank voltage to the 200 ohm load, and S21 there is now 10.83 dB. That corner is
+kept as a corner of every row.
+
+8. C_m equation row
 ===================
 
 The bank capacitance misses the C_m equation by 22.2% at worst (ff_cold),

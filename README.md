@@ -18,7 +18,7 @@ The blocks are hand-written SPICE subcircuits, one a file, in circuits/. The coi
 |---|---|---|
 | lna_core | circuits/lna_core.sp | M1 (112 fingers of 5 um) and cascode M2, gate resistance, cascode gate feed and decoupling |
 | bank_in | circuits/bank_in.sp | 0.33 pF fixed MIM and three binary units of 0.18, 0.36 and 0.72 pF, each a switch between two MIMs |
-| bank_out | circuits/bank_out.sp | three binary MIM units of 0.25, 0.50 and 0.99 pF switched to vss, and the 1 pF output coupling MIM |
+| bank_out | circuits/bank_out.sp | three binary MIM units of 0.21, 0.41 and 0.82 pF switched to vss, and 2.6 pF of output coupling MIM |
 | bias | circuits/bias.sp | mirror device at 1/56 of M1, MIM decoupling, 20 kohm res_high_po gate feed |
 | coil | circuits/coil.sp | L in parallel with R_p = 2Qw0L, in series with R_s = w0L/(2Q), w0 at 2.2 GHz |
 | sahna_lna | circuits/sahna_lna.sp | top level: the four blocks and the four coils (L_c 4.5 nH, L_g 10.5 nH, L_s 0.4 nH at Q 12, L_d 3 nH at Q 10) |
@@ -38,40 +38,42 @@ The top-level pins are listed in the following table.
 
 ## 3. Results
 
-Every figure below is from the schematic, with estimated wire loads and junction areas, and was made by `signoff run signoff/sahna.toml` (benches band, stability, power, tuning, twotone and fitter). No layout is drawn yet, so no figure is extracted. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), and the mismatch run has ten fixed-seed samples at tt.
+Every figure below is from the schematic, with estimated wire loads and junction areas, and was made by `signoff run signoff/sahna.toml` (benches band, stability, power, tuning, twotone and fitter). No layout is drawn yet, so no figure is extracted. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot_low (fast transistors and passives at 1.62 V and 125 C), and the mismatch run has ten fixed-seed samples at tt.
 
 | figure | value (worst) | where | limit | status |
 |---|---|---|---|---|
 | span of 1.7 to 2.7 GHz in no sub-band, tt | 0 MHz | tt | 0 MHz | met |
 | span in no sub-band | 0 MHz | every corner and sample | 0 MHz | met |
-| least overlap of adjacent sub-bands | 170 MHz | ff_cold | 20 MHz or more | met |
-| least rise of the centre from code to code | 25 MHz | sample 5 | 5 MHz or more | met |
-| least S21 at a centre | 10.54 dB | ss_hot | 10 dB or more | met |
+| least overlap of adjacent sub-bands | 190 MHz | ff_cold | 20 MHz or more | met |
+| least rise of the centre from code to code | 25 MHz | ss_cold | 5 MHz or more | met |
+| least S21 at a centre | 10.83 dB | ff_hot_low | 10 dB or more | met |
 | worst NF of the serving code, tt | 3.76 dB | tt | 4.5 dB | met |
-| worst NF of the serving code | 5.02 dB | ss_hot | 5.5 dB | met |
+| worst NF of the serving code | 5.02 dB | ff_hot_low | 5.5 dB | met |
 | worst NF, mismatch | 3.78 dB | sample 2 | 4.5 dB | met |
-| worst S11 of the serving code | -8.29 dB | ff_cold | -6 dB | met |
-| worst S11, tt (stretch) | -9.17 dB | tt | -10 dB | not met |
-| C_bank against the C_m equation | 22.2 % | ff_cold | 15 % | not met, pending |
-| least Rollett K, 0.1 to 10 GHz | 2.35 | ff_cold | above 1 | met |
-| largest delta, 0.1 to 10 GHz | 0.901 | ff_cold | below 1 | met |
+| worst S11 of the serving code | -7.04 dB | ff_hot_low | -6 dB | met |
+| worst S11, tt (stretch) | -9.12 dB | tt | -10 dB | not met |
+| C_bank against the C_m equation | 22.2 % | ff_cold | 15 % | not met, open |
+| least Rollett K, 0.1 to 10 GHz | 2.29 | ff_cold | above 1 | met |
+| largest delta, 0.1 to 10 GHz | 0.900 | ff_hot_low | below 1 | met |
 | supply power at 1.8 V and 27 C | 12.40 mW | ff_cold | 15 mW | met |
-| IIP3 at 2.2 GHz, tt (stretch) | +0.9 dBm | tt | -12 dBm | met |
+| IIP3 at 2.2 GHz, tt (stretch) | +1.5 dBm | tt | -12 dBm | met |
 | fitter error on a synthetic two-port | 0.0015 % | no corner | 5 % | met |
-| model NF against the transistors | not built | | 0.5 dB | pending |
+| model NF against the transistors | not built | | 0.5 dB | open |
 
 The sub-bands at tt, from `make sim` (band bench, schematic), are listed in the following table.
 
 | code | lowest point | centre | highest point | lowest NF |
 |---|---|---|---|---|
-| 0 | 1.61 GHz | 1.930 GHz | 2.25 GHz | 3.22 dB |
-| 1 | 1.66 GHz | 1.960 GHz | 2.26 GHz | 3.29 dB |
-| 2 | 1.72 GHz | 2.000 GHz | 2.28 GHz | 3.35 dB |
-| 3 | 1.79 GHz | 2.060 GHz | 2.33 GHz | 3.45 dB |
-| 4 | 1.88 GHz | 2.155 GHz | 2.43 GHz | 3.49 dB |
-| 5 | 2.01 GHz | 2.295 GHz | 2.58 GHz | 3.62 dB |
-| 6 | 2.21 GHz | 2.500 GHz | 2.79 GHz | 3.68 dB |
+| 0 | 1.62 GHz | 1.910 GHz | 2.20 GHz | 3.22 dB |
+| 1 | 1.67 GHz | 1.945 GHz | 2.22 GHz | 3.29 dB |
+| 2 | 1.72 GHz | 1.995 GHz | 2.27 GHz | 3.35 dB |
+| 3 | 1.79 GHz | 2.065 GHz | 2.34 GHz | 3.45 dB |
+| 4 | 1.88 GHz | 2.165 GHz | 2.45 GHz | 3.49 dB |
+| 5 | 2.01 GHz | 2.300 GHz | 2.59 GHz | 3.62 dB |
+| 6 | 2.21 GHz | 2.505 GHz | 2.80 GHz | 3.68 dB |
 | 7 | 2.56 GHz | 2.840 GHz | 3.12 GHz | 3.60 dB |
+
+NF and S11 of every code at tt are plotted in doc/band_tt.png, which doc/plot_band.py makes from the tables of `make sim`.
 
 The open items, with their figures and reasons, are in signoff/pending, which CI prints.
 
@@ -86,7 +88,7 @@ make install && make sim
 make install && make test
 ```
 
-`make signoff` runs every bench at every corner and the mismatch run, as CI does after the tests. `make tuning` and `make corners` run the tuning and band benches at every corner.
+`make signoff` runs every bench at every corner and the mismatch run, as CI does after the tests. `make tuning` and `make corners` run the tuning and band benches at every corner, and `make crossings` runs the band, stability and power benches at the crossings of the ranges as well (tests/cases/crossings.toml), outside CI.
 
 ## 5. Files
 
