@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from sahna.subband import COLUMNS, analyse_band, interpolate
+from sahna.report import fail as report_failure, print_figures
 from sahna.tables import TableError, read_table
 
 CODES = range(8)
@@ -16,16 +17,7 @@ S11_PROBES = (("code0_s11_1p65_db", 1.65e9), ("code0_s11_1p70_db", 1.70e9))
 
 
 def fail(message):
-    print(f"band_post: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def number(value):
-    if isinstance(value, int):
-        return str(value)
-    if math.isnan(value):
-        return "nan"
-    return f"{value:.10g}"
+    report_failure("band_post", message)
 
 
 def main():
@@ -65,8 +57,7 @@ def main():
             (f"{prefix}_nf_centre_db", band.nf_centre_db),
         ]
     lines += probes
-    for name, value in lines:
-        print(f"{name} = {number(value)}")
+    print_figures(lines)
 
 
 if __name__ == "__main__":

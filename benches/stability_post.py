@@ -3,28 +3,19 @@
 # stability_post.py  Least K and largest |Delta| over all codes
 # ==============================================================================
 
-import math
 import os
 import sys
 from pathlib import Path
 
 from sahna.stability import COLUMNS, from_table, summarise
+from sahna.report import fail as report_failure, print_figures
 from sahna.tables import TableError, read_table
 
 CODES = range(8)
 
 
 def fail(message):
-    print(f"stability_post: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def number(value):
-    if isinstance(value, int):
-        return str(value)
-    if math.isnan(value):
-        return "nan"
-    return f"{value:.10g}"
+    report_failure("stability_post", message)
 
 
 def main():
@@ -49,8 +40,7 @@ def main():
         ("delta_max_code", summary.delta_max_code),
         ("delta_max_ghz",  summary.delta_max_hz / 1e9),
     ]
-    for name, value in lines:
-        print(f"{name} = {number(value)}")
+    print_figures(lines)
 
 
 if __name__ == "__main__":

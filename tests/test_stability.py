@@ -251,3 +251,13 @@ def test_post_unset_directory():
     result = run_post(None)
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Figure lines
+# ------------------------------------------------------------------------------
+
+def test_figure_numbers(capsys):
+    from sahna.report import print_figures
+    print_figures([("k_min", 1.2345678901234), ("k_min_code", 7), ("delta_max", math.nan)])
+    assert capsys.readouterr().out.split("\n")[:3] == ["k_min = 1.23456789", "k_min_code = 7", "delta_max = nan"]

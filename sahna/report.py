@@ -1,0 +1,25 @@
+# ==============================================================================
+# report.py  Figure lines and failures of the post scripts
+# ==============================================================================
+
+import math
+import sys
+
+
+def number(value):
+    """A figure as the benches print it: integers plain, nan as nan."""
+    if isinstance(value, int):
+        return str(value)
+    if math.isnan(value):
+        return "nan"
+    return f"{value:.10g}"
+
+
+def print_figures(lines):
+    for name, value in lines:
+        print(f"{name} = {number(value)}")
+
+
+def fail(tool, message):
+    print(f"{tool}: {message}", file=sys.stderr)
+    sys.exit(1)
