@@ -38,27 +38,28 @@ The top-level pins are listed in the following table.
 
 ## 3. Results
 
-Every figure below is from the schematic, with estimated wire loads and junction areas, and was made by `signoff run signoff/sahna.toml` (benches band, stability, power, tuning, twotone and fitter). No layout is drawn yet, so no figure is extracted. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot_low (fast transistors and passives at 1.62 V and 125 C), and the mismatch run has ten fixed-seed samples at tt.
+The results are listed in the following table. Every figure is from the schematic, with estimated wire loads, bottom plates, gate resistance and junction areas, and was made by `signoff run signoff/sahna.toml`, whose bench is named beside it. No layout is drawn yet, so no figure is extracted. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot_low (fast transistors and passives at 1.62 V and 125 C), and the mismatch run has ten fixed-seed samples at tt.
 
-| figure | value (worst) | where | limit | status |
+| figure | value (worst) | limit | from | run |
 |---|---|---|---|---|
-| span of 1.7 to 2.7 GHz in no sub-band, tt | 0 MHz | tt | 0 MHz | met |
-| span in no sub-band | 0 MHz | every corner and sample | 0 MHz | met |
-| least overlap of adjacent sub-bands | 190 MHz | ff_cold | 20 MHz or more | met |
-| least rise of the centre from code to code | 25 MHz | ss_cold | 5 MHz or more | met |
-| least S21 at a centre | 10.83 dB | ff_hot_low | 10 dB or more | met |
-| worst NF of the serving code, tt | 3.76 dB | tt | 4.5 dB | met |
-| worst NF of the serving code | 5.02 dB | ff_hot_low | 5.5 dB | met |
-| worst NF, mismatch | 3.78 dB | sample 2 | 4.5 dB | met |
-| worst S11 of the serving code | -7.04 dB | ff_hot_low | -6 dB | met |
-| worst S11, tt (stretch) | -9.12 dB | tt | -10 dB | not met |
-| C_bank against the C_m equation | 22.2 % | ff_cold | 15 % | not met, open |
-| least Rollett K, 0.1 to 10 GHz | 2.29 | ff_cold | above 1 | met |
-| largest delta, 0.1 to 10 GHz | 0.900 | ff_hot_low | below 1 | met |
-| supply power at 1.8 V and 27 C | 12.40 mW | ff_cold | 15 mW | met |
-| IIP3 at 2.2 GHz, tt (stretch) | +1.5 dBm | tt | -12 dBm | met |
-| fitter error on a synthetic two-port | 0.0015 % | no corner | 5 % | met |
-| model NF against the transistors | not built | | 0.5 dB | open |
+| span of 1.7 to 2.7 GHz in no sub-band, tt | 0 MHz at tt | 0 MHz | schematic | signoff run, band bench |
+| span in no sub-band, every corner and sample | 0 MHz | 0 MHz | schematic | signoff run, band bench |
+| least overlap of adjacent sub-bands | 190 MHz at ff_cold | 20 MHz or more | schematic | signoff run, band bench |
+| least rise of the centre from code to code | 25 MHz at ss_cold | 5 MHz or more | schematic | signoff run, band bench |
+| least S21 at a centre | 10.83 dB at ff_hot_low | 10 dB or more | schematic | signoff run, band bench |
+| worst NF of the serving code, tt | 3.76 dB at tt | 4.5 dB | schematic | signoff run, band bench |
+| worst NF of the serving code | 5.02 dB at ff_hot_low | 5.5 dB | schematic | signoff run, band bench |
+| worst NF, mismatch | 3.78 dB in sample 2 | 4.5 dB | schematic | signoff run, band bench |
+| worst S11 of the serving code | -7.04 dB at ff_hot_low | -6 dB | schematic | signoff run, band bench |
+| worst S11, tt (stretch, not met) | -9.12 dB at tt | -10 dB | schematic | signoff run, band bench |
+| C_bank against the C_m equation (not met, open) | 22.2 % at ff_cold | 15 % | schematic | signoff run, tuning bench |
+| least Rollett K, 0.1 to 10 GHz | 2.29 at ff_cold | above 1 | schematic | signoff run, stability bench |
+| largest delta, 0.1 to 10 GHz | 0.900 at ff_hot_low | below 1 | schematic | signoff run, stability bench |
+| supply power at 1.8 V and 27 C | 12.40 mW with ff_cold transistors | 15 mW | schematic | signoff run, power bench |
+| IIP3 at 2.2 GHz, tt (stretch) | +1.5 dBm at tt | -12 dBm or more | schematic | signoff run, twotone bench |
+| fitter error on a synthetic two-port | 0.0015 % | 5 % | synthetic two-port | signoff run, fitter bench |
+| share of F - 1 from M1's gate resistance | 0.047 at tt | 0.005 or more | schematic | signoff run, breakdown bench |
+| model NF against the transistors (open) | not built | 0.5 dB | model | not built |
 
 The sub-bands at tt, from `make sim` (band bench, schematic), are listed in the following table.
 
