@@ -7,7 +7,7 @@
 * ------------------------------------------------------------------------------
 * Common-source device M1
 * ------------------------------------------------------------------------------
-* 112 fingers of 5 um: about 0.6 pF of C_gs, so X_opt lands near 70 ohm at 2.2 GHz
+* 112 fingers of 5 um at 5.9 mA: X_opt of 86 ohm and R_opt of 38 ohm at 2.2 GHz
 xm1     drain1 gint  src    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=560 nf=112
 +       ad=81.2 as=81.2 pd=65 ps=65
 * distributed poly gate resistance, fingers contacted at both ends

@@ -24,6 +24,7 @@ xbias   iref    gate vdd  vss          bias
 * ------------------------------------------------------------------------------
 * Load tank and output
 * ------------------------------------------------------------------------------
+* load coil: with the output bank, the gain peak follows the code
 xld     vdd     tank                coil      l=3n   q=10
 xbout   tank    rf_out b0 b1 b2 vdd vss bank_out
 

@@ -44,7 +44,9 @@ M1 gate           0.76 V at tt
 
 The gate resistance is the distributed resistance of the poly fingers,
 48 ohm/sq x 33 squares / 12 / 112 fingers, and sits in series with the gate in
-every simulation, because the kit model has none.
+every simulation, because the kit model has none. The project row
+gate_resistance holds its share of F - 1 above 0.005, so a schematic that loses
+it fails.
 
 3. Noise parameters and the C_m curve
 =====================================

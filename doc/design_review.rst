@@ -109,7 +109,7 @@ result of each is listed in the following table.
      - medium
      - Held for the plan. The kit model has rgatemod = 0.
      - A noisy 1.2 ohm resistor in series with M1's gate, from 112 fingers of 5 um contacted at both ends. It is 0.047 of F - 1 at the code 4 centre.
-     - lna_core schematic; breakdown bench
+     - lna_core schematic; the project row gate_resistance on the breakdown bench
    * - 3
      - The tt ladder targets leave the top of the band bare at ss_hot
      - high
