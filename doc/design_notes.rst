@@ -196,7 +196,7 @@ The equation leaves out the load of the bank at mid. At code 7, 0.089 pF from
 mid to ground beside a C_bank of 0.33 pF changes the source reactance at the
 gate by about 30 ohm, which to first order is an error of C_sh/C_bank in C_m.
 The lowest-NF frequency also lies 20 to 240 MHz below the reactance match at
-the upper codes. Three attempts are recorded in the following table, each a
+the upper codes. Four attempts are recorded in the following table, each a
 tuning run at tt.
 
 =======  ===================================================  ===========
@@ -205,12 +205,15 @@ attempt  change                                               worst error
 1        switches 25, 45 and 80 um, L_c 5 nH                  23.8 %
 2        L_c 4.5 nH                                           23.0 %
 3        switches 12, 22 and 40 um, unit cells 11% larger     20.2 %
+4        switches 8, 15 and 27 um                             19.2 %
 =======  ===================================================  ===========
 
-A smaller load at mid needs smaller switches, whose resistance adds to the NF
-at the codes where the units are in, and the wire at mid alone is 15 fF. The
-row therefore stays on the list of open items, with the NF rows taking
-priority.
+Attempt 4 was set back: its worst error was 21.1% at ff_cold, NF rose to
+5.38 dB at ss_hot, and code 7 ran off the top of the sweep at ff_hot_low, so
+two rows had no centre there. A smaller load at mid needs smaller switches,
+whose resistance adds to the NF at the codes where the units are in, and the
+wire at mid alone is 15 fF. The row therefore stays on the list of open items,
+with the NF rows taking priority.
 
 8. Power, stability and linearity
 =================================

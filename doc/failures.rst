@@ -76,5 +76,5 @@ kept as a corner of every row.
 The bank capacitance misses the C_m equation by 22.2% at worst (ff_cold),
 against 15%. The cause is the load of the bank at mid, which the equation
 leaves out, and the lowest-NF frequency lying below the reactance match at the
-upper codes. Three attempts are recorded in section 7 of the design notes. The
+upper codes. Four attempts are recorded in section 7 of the design notes. The
 row is open.
