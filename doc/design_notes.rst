@@ -138,7 +138,7 @@ outward, so that no switch junction sits across L_c. The unit cell is a
 13.3 um square MIM of 0.362 pF, and units 0, 1 and 2 use one, two and four
 cells a side. Both switch nodes are biased from the bit through 93 kohm of
 res_high_po. A lower value was tried first, and its noise reached mid through
-the off units (doc/failures.rst). The switches are 12, 22 and 40 um wide,
+the off units (Sahna design failures, section 1). The switches are 12, 22 and 40 um wide,
 a Q of about 5 for each unit. Wider switches load mid more, which moved the
 sub-band centres together at the low codes and the NF up at code 7.
 
@@ -158,7 +158,7 @@ included. The output bank has units of 0.21, 0.41 and 0.82 pF with switches of
 S21 falls with frequency, from 16.4 dB at the code 0 centre to 12.7 dB at
 code 7 at tt, as the input network's gain does, and the gain peak lies within
 130 MHz of every centre. A 1 pF coupling capacitor gave 9.7 dB at the code 6
-centre at ff_hot_low (doc/failures.rst).
+centre at ff_hot_low (Sahna design failures, section 7).
 
 6. Noise budget
 ===============

@@ -1,6 +1,6 @@
 # Sahna
 
-Sahna is a band-tunable low-noise amplifier IP for SKY130. One inductively degenerated cascode in nfet_01v8 covers 1.7 to 2.7 GHz in eight overlapping sub-bands, chosen by a static 3-bit code. The code moves the noise match rather than the power match: a fixed shunt coil L_c at the 50 ohm input lowers the source resistance towards R_opt, and a switched series capacitor C_m with a fixed gate coil L_g brings the source reactance at the gate to X_opt in each sub-band, so that C_m = 1/(w(X' + wL_g - X_opt)). A second bank of the same form tunes the load tank, and a MIM capacitor couples the tank to the 200 ohm mixer input. The design and its budgets are in doc/design_notes.rst.
+Sahna is a band-tunable low-noise amplifier IP for SKY130. One inductively degenerated cascode in nfet_01v8 covers 1.7 to 2.7 GHz in eight overlapping sub-bands, chosen by a static 3-bit code. The code moves the noise match rather than the power match: a fixed shunt coil L_c at the 50 ohm input lowers the source resistance towards R_opt, and a switched series capacitor C_m with a fixed gate coil L_g brings the source reactance at the gate to X_opt in each sub-band, so that C_m = 1/(w(X' + wL_g - X_opt)). A second bank of the same form tunes the load tank, and a MIM capacitor couples the tank to the 200 ohm mixer input. The design and its budgets are in the Sahna design notes, the review of the plan in the Sahna design review, and the failures met in the Sahna design failures, all in the doc folder.
 
 ## 1. Block diagram
 
