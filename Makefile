@@ -40,7 +40,7 @@ corners:
 
 # corners at the crossings of the ranges, added to the four of the configuration
 crossings:
-	status=0; for bench in band stability power; do \
+	status=0; for bench in band stability power tuning bank_in; do \
 	    signoff sim tests/cases/crossings.toml $$bench --samples 0 || status=1; done; exit $$status
 
 clean:

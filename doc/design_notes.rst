@@ -228,15 +228,17 @@ run at -25 dBm a tone gave the same intercept within 0.1 dB.
 9. Crossings of the ranges
 ==========================
 
-The band, stability and power benches were run once, outside CI, at the
-crossings of the ranges with ``make crossings``, which adds the corners of
-tests/cases/crossings.toml to the configuration. The corners are fast
+The band, stability, power, tuning and bank_in benches were run once, outside
+CI, at the crossings of the ranges with ``make crossings``, which adds the
+corners of tests/cases/crossings.toml to the configuration. The corners are fast
 transistors and passives at 125 C and 1.62 V, slow transistors with fast
 passives at 27 C and at -40 C, and fast transistors with slow passives at 27 C
 and at 125 C, all at 1.98 V or 1.62 V as named there. The first run found S21
 of 9.72 dB at the code 6 centre at fast, hot and 1.62 V. The output coupling
 was raised from 1 pF to 2.6 pF, and that corner is now a corner of every row
 (ff_hot_low in signoff/sahna.toml). Every row of these benches then held at
-every crossing: S21 10.83 dB, NF 5.02 dB and S11 -7.04 dB at worst, the least
-centre step 25 MHz and power 12.40 mW at most. The tuning and two-tone benches
-were not run at the crossings.
+every crossing: S21 10.83 dB, NF 5.02 dB and S11 -6.89 dB at worst, the least
+centre step 25 MHz and power 12.41 mW at most. The C_m equation row, already
+open, reaches 22.4% with slow transistors and fast passives at -40 C, and the
+load of the input bank at mid stays at 0.093 pF or less at code 7. The two-tone
+row is held at tt alone, so that bench was not run at the crossings.
