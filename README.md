@@ -89,7 +89,7 @@ make install && make sim
 make install && make test
 ```
 
-`make signoff` runs every bench at every corner and the mismatch run, as CI does after the tests. `make tuning` and `make corners` run the tuning and band benches at every corner, and `make crossings` runs the band, stability and power benches at the crossings of the ranges as well (tests/cases/crossings.toml), outside CI.
+`make signoff` runs every bench at every corner and the mismatch run, as CI does after the tests. `make tuning` and `make corners` run the tuning and band benches at every corner, and `make crossings` runs the band, stability, power, tuning and bank_in benches at the crossings of the ranges as well (tests/cases/crossings.toml), outside CI.
 
 ## 5. Files
 
