@@ -60,6 +60,7 @@ xrb2    b2      nb2    vss    sky130_fd_pr__res_high_po  w=0.35 l=100
 * ------------------------------------------------------------------------------
 * Bit inverters
 * ------------------------------------------------------------------------------
+* smallest inverters: the code is static, so the switch gates need no speed
 xp0     g0      b0     vdd    vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn0     g0      b0     vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp1     g1      b1     vdd    vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

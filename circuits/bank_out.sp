@@ -20,6 +20,7 @@ xcu0a   tank    n0           sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * 40 um: 19 ohm on, Q of 17 at 2.4 GHz
 xsw0    n0      g0     vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=40 nf=8
 +       ad=5.8 as=5.8 pd=4.8 ps=4.8
+* 20 kohm bias feed: after the gain of M1 its noise is negligible
 xr0     b0      n0     vss    sky130_fd_pr__res_high_po  w=0.35 l=21
 
 * ------------------------------------------------------------------------------
@@ -27,6 +28,7 @@ xr0     b0      n0     vss    sky130_fd_pr__res_high_po  w=0.35 l=21
 * ------------------------------------------------------------------------------
 xcu1a   tank    n1           sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcu1b   tank    n1           sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 80 um: 9.5 ohm on, Q of 18 at 2.2 GHz
 xsw1    n1      g1     vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=80 nf=16
 +       ad=11.6 as=11.6 pd=9.6 ps=9.6
 xr1     b1      n1     vss    sky130_fd_pr__res_high_po  w=0.35 l=21
@@ -38,6 +40,7 @@ xcu2a   tank    n2           sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcu2b   tank    n2           sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcu2c   tank    n2           sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcu2d   tank    n2           sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 160 um: 4.8 ohm on, Q of 20 at 2.0 GHz
 xsw2    n2      g2     vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=160 nf=32
 +       ad=23.2 as=23.2 pd=19.2 ps=19.2
 xr2     b2      n2     vss    sky130_fd_pr__res_high_po  w=0.35 l=21
@@ -45,6 +48,7 @@ xr2     b2      n2     vss    sky130_fd_pr__res_high_po  w=0.35 l=21
 * ------------------------------------------------------------------------------
 * Bit inverters
 * ------------------------------------------------------------------------------
+* smallest inverters: the code is static, so the switch gates need no speed
 xp0     g0      b0     vdd    vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn0     g0      b0     vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp1     g1      b1     vdd    vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -95,12 +95,12 @@ benches). C_bank and D are taken at each code's lowest-NF frequency f*.
 ====  ======  ======  ======  ========  ========  =======
 code  low     centre  high    f*        C_bank    D
 ====  ======  ======  ======  ========  ========  =======
-0     1.62    1.910   2.20    1.953     1.509 pF  56.9
-1     1.67    1.945   2.22    1.991     1.341 pF  61.2
-2     1.72    1.995   2.27    2.039     1.171 pF  66.5
-3     1.79    2.065   2.34    2.101     1.003 pF  73.2
+0     1.62    1.910   2.20    1.954     1.509 pF  57.0
+1     1.67    1.945   2.22    1.992     1.341 pF  61.3
+2     1.72    1.995   2.27    2.040     1.171 pF  66.6
+3     1.79    2.065   2.34    2.102     1.003 pF  73.2
 4     1.88    2.165   2.45    2.181     0.831 pF  81.5
-5     2.01    2.300   2.59    2.297     0.664 pF  93.3
+5     2.01    2.300   2.59    2.298     0.664 pF  93.3
 6     2.21    2.505   2.80    2.474     0.496 pF  110.4
 7     2.56    2.840   3.12    2.779     0.331 pF  138.1
 ====  ======  ======  ======  ========  ========  =======
@@ -111,7 +111,7 @@ below the narrowest sub-band less 80 MHz. The design targets at tt are met:
 code 0 reaches down to 1.62 GHz, code 7 up to 3.12 GHz (above 2.88 GHz), the
 least overlap is 240 MHz, every sub-band is 550 MHz or wider, S11 of code 0 is
 -7.0 dB at 1.65 GHz and -9.1 dB at 1.70 GHz, S11 of code 7 is -11.3 dB at
-2.70 GHz, and D is 57 ohm or more at every centre.
+2.70 GHz, and D is 57.0 ohm or more at every centre.
 
 The same ladder at the corners that set the band edges is listed in the
 following table (band bench).
@@ -190,7 +190,7 @@ switches cost about 0.6 dB at the codes where their units are in. NF stays at
 =======================
 
 The C_m equation misses by more than the 15% that the row allows. The errors at
-tt, in percent of the equation, are +5.3, +2.6, -0.2, -3.2, -7.2, -10.6, -14.9
+tt, in percent of the equation, are +5.5, +2.8, -0.1, -3.1, -7.1, -10.5, -14.8
 and -20.2 from code 0 to 7 (tuning bench), and the worst is 22.2% at ff_cold.
 The equation leaves out the load of the bank at mid. At code 7, 0.089 pF from
 mid to ground beside a C_bank of 0.33 pF changes the source reactance at the

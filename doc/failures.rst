@@ -3,8 +3,10 @@ Sahna design failures
 =====================
 
 Each failure met while designing the first cut is listed below with its cause
-and its fix. Figures are from the schematic at tt unless a corner is named,
-from band, bank_in and tuning runs (``signoff sim signoff/sahna.toml BENCH``).
+and its fix. Figures are from the schematic at tt unless a corner is named, from
+band, bank_in, breakdown and tuning runs (``signoff sim signoff/sahna.toml
+BENCH``) of the design as it stood at the time, and in section 7 from
+``make crossings``.
 
 1. Code 7 had no sub-band
 =========================

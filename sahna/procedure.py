@@ -84,14 +84,19 @@ cmixer  rf_out  0      300f
 NF = "let nf_db = 10*log10(1 + inoise_spectrum^2/(4*{k}*290*{{r}}))".format(k=BOLTZMANN)
 
 
+def select_code(code):
+    """Control lines that set a code and print the core current at its operating point."""
+    return [f"alterparam code = {code}", "reset", "op",
+            f"let core_ma_{code} = (-i(vdd) - {REFERENCE_A})*1e3", f"print core_ma_{code}"]
+
+
 def amplifier_deck(common):
     lines = ["* Sahna tuning: lowest-NF frequency of every code", common,
              "vin     rf_in   0      dc 0 ac 1 portnum 1 z0 50",
              "xdut    rf_in   rf_out vdd 0 iref b0 b1 b2 sahna_lna",
              ".control", "set wr_singlescale", "set wr_vecnames"]
     for code in CODES:
-        lines += [f"alterparam code = {code}", "reset", "op",
-                  f"let core_ma_{code} = (-i(vdd) - {REFERENCE_A})*1e3", f"print core_ma_{code}",
+        lines += select_code(code) + [
                   f"noise v(rf_out) vin lin {AMPLIFIER_POINTS} {AMPLIFIER_START} {AMPLIFIER_STOP}",
                   "setplot noise1", NF.format(r=50), f"wrdata amp_c{code}.txt nf_db", "destroy all"]
     return "\n".join(lines + [".endc", ".end", ""])
@@ -108,8 +113,7 @@ def pull_deck(common):
              "xdut    gate bankin bankmid rf_out vdd 0 iref b0 b1 b2 sahna_pull",
              ".control", "set wr_singlescale", "set wr_vecnames"]
     for code in CODES:
-        lines += [f"alterparam code = {code}", "reset", "op",
-                  f"let core_ma_{code} = (-i(vdd) - {REFERENCE_A})*1e3", f"print core_ma_{code}",
+        lines += select_code(code) + [
                   f"sp lin {PULL_POINTS} {PULL_START} {PULL_STOP}",
                   "let y11_re = real(y_3_3)", "let y11_im = imag(y_3_3)",
                   "let y12_re = real(y_3_4)", "let y12_im = imag(y_3_4)",
