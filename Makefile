@@ -4,9 +4,11 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/sahna.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN   := lna_core bank_in
 BANDLOG := build/signoff/sahna.sim.band/spec/band/tt/post.log
 
-.PHONY: all install sim test signoff tuning corners crossings clean
+.PHONY: all install layout sim test signoff tuning corners crossings clean
 
 all: test signoff
 
@@ -14,6 +16,14 @@ install:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 
 # main job: the whole amplifier at tt, one sub-band per code
+# drawn blocks: kit devices from Magic's generators, then placement and straps
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl layout/%.py
+	mkdir -p build/dev build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
+	$(PYTHON) layout/$*.py
+
 sim:
 	signoff sim $(CONFIG) band --corner tt
 	@awk -F' = ' '/^code[0-7]_(low|high|centre)_ghz|^code[0-7]_nf_min_db/ { \
@@ -23,7 +33,7 @@ sim:
 	    for (c = 0; c < 8; c++) printf "%-5d %9s %9s %9s %10.2f\n", c, value[c, "low_ghz"], \
 	      value[c, "centre_ghz"], value[c, "high_ghz"], value[c, "nf_min_db"] }' $(BANDLOG)
 
-test:
+test: layout
 	$(PYTHON) -m pytest -q
 
 signoff:

@@ -4,8 +4,8 @@
 
 .subckt bias iref vbias vdd vss
 
-* diode device, 2 fingers of M1's 112: mirror ratio 56
-xm3     iref    iref   vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=10 nf=2
+* diode device, 4 fingers of M1's 224: mirror ratio 56
+xm3     iref    iref   vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=10 nf=4
 +       ad=1.45 as=1.45 pd=1.2 ps=1.2
 
 * 20 x 20 um MIM on the diode gate, shorts the mirror noise at RF

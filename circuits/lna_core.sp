@@ -7,12 +7,11 @@
 * ------------------------------------------------------------------------------
 * Common-source device M1
 * ------------------------------------------------------------------------------
-* 112 fingers of 5 um at 5.9 mA: X_opt of 86 ohm and R_opt of 38 ohm at 2.2 GHz
-xm1     drain1 gint  src    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=560 nf=112
-+       ad=81.2 as=81.2 pd=65 ps=65
-* distributed poly gate resistance, fingers contacted at both ends
-* 48 ohm/sq x 33 sq / 12 / 112 fingers
-rgate   gate    gint   1.2
+* 224 fingers of 2.5 um at 6 mA: X_opt near 90 ohm and R_opt near 38 ohm at 2.2 GHz
+* Short fingers keep the poly gate resistance near 1.2 ohm, since the kit's
+* generator contacts each finger at one end only (see the top level).
+xm1     drain1  gate   src    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=560 nf=224
++       ad=81.2 as=81.9 pd=65 ps=65.5
 
 * ------------------------------------------------------------------------------
 * Cascode device M2
@@ -27,11 +26,11 @@ xrcasc  vdd     casc   vss    sky130_fd_pr__res_high_po  w=0.35 l=5.0
 xccasc  casc    vss           sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ------------------------------------------------------------------------------
-* Estimated wire loads
+* Estimated wire loads, until the core is drawn
 * ------------------------------------------------------------------------------
-cwgate  gate    vss    30f
+cwgate  gate    vss    15f
 cwdrain drain1  vss    15f
-cwtank  tank    vss    25f
-cwsrc   src     vss    20f
+cwtank  tank    vss    10f
+cwsrc   src     vss    10f
 
 .ends lna_core

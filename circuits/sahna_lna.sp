@@ -10,16 +10,19 @@
 * shunt coil: R' of 25 to 35 ohm across the band, near R_opt
 xlc     rf_in   vss                 coil      l=4.5n   q=12
 xbin    rf_in   mid  b0 b1 b2 vdd vss  bank_in
-* gate coil: D of 55 ohm or more at every centre
-xlg     mid     gate                coil      l=10.5n q=12
+* gate coil: D of 45 ohm or more at every centre
+xlg     mid     gate                coil      l=9.5n   q=12
 
 * ------------------------------------------------------------------------------
 * Core and bias
 * ------------------------------------------------------------------------------
-xcore   gate    src  tank vdd vss      lna_core
+* M1's poly gate, which the kit model lacks: 48 ohm/sq x 16.7 sq / 3 / 224
+* fingers, each finger contacted at one end (noisy)
+rgate   gate    gcore  1.19
+xcore   gcore   src  tank vdd vss      lna_core
 * degeneration: real part of the core input near R'
 xls     src     vss                 coil      l=0.4n q=12
-xbias   iref    gate vdd  vss          bias
+xbias   iref    gcore vdd vss          bias
 
 * ------------------------------------------------------------------------------
 * Load tank and output
@@ -27,5 +30,15 @@ xbias   iref    gate vdd  vss          bias
 * load coil: with the output bank, the gain peak follows the code
 xld     vdd     tank                coil      l=3n   q=10
 xbout   tank    rf_out b0 b1 b2 vdd vss bank_out
+
+* ------------------------------------------------------------------------------
+* Estimated routes between the drawn core and the coils
+* ------------------------------------------------------------------------------
+* about 100 um of 3 um metal4 each, from the floor plan (coils beside the core)
+cwin    rf_in   vss    10f
+cwmid   mid     vss    10f
+cwgate  gate    vss    10f
+cwsrc   src     vss    10f
+cwtank  tank    vss    15f
 
 .ends sahna_lna
