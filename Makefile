@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN   := lna_core bank_in
 BANDLOG := build/signoff/sahna.sim.band/spec/band/tt/post.log
 
-.PHONY: all install layout sim test signoff tuning corners crossings clean
+.PHONY: all install layout sim test signoff tuning corners crossings mim-scaled clean
 
 all: test signoff
 
@@ -52,6 +52,19 @@ corners:
 crossings:
 	status=0; for bench in band stability power tuning bank_in; do \
 	    signoff sim tests/cases/crossings.toml $$bench --samples 0 || status=1; done; exit $$status
+
+# input-bank MIMs 4.6% larger, as extraction's metal4 over metal3 adds, on the
+# schematic at the slow corners: code 7 must still reach 2.75 GHz
+MIM_SCALE := 1.046
+mim-scaled:
+	rm -rf build/mim_scaled && mkdir -p build/mim_scaled
+	cp -r circuits benches sahna signoff build/mim_scaled/
+	awk -v s=$(MIM_SCALE) '/cap_mim_m3_1/ { for (i = 1; i <= NF; i++) if ($$i ~ /^[wl]=/) { \
+	    split($$i, kv, "="); $$i = sprintf("%s=%.3f", kv[1], (kv[2] + 0.15) * sqrt(s) - 0.15) } } 1' \
+	    circuits/bank_in.sp > build/mim_scaled/circuits/bank_in.sp
+	cd build/mim_scaled && for corner in ss_hot ss_cold; do \
+	    signoff sim signoff/sahna.toml band --corner $$corner --samples 0 --schematic \
+	    | grep -o '^band [a-z_]*\|code7_high_ghz=[0-9.]*' | paste -sd' '; done
 
 clean:
 	rm -rf build

@@ -8,7 +8,7 @@
 * Input match
 * ------------------------------------------------------------------------------
 * shunt coil: R' of 25 to 35 ohm across the band, near R_opt
-xlc     rf_in   vss                 coil      l=4.5n   q=12
+xlc     rf_in   vss                 coil      l=4.0n   q=12
 xbin    rf_in   mid  b0 b1 b2 vdd vss  bank_in
 * gate coil: D of 45 ohm or more at every centre
 xlg     mid     gate                coil      l=9.5n   q=12
@@ -21,7 +21,7 @@ xlg     mid     gate                coil      l=9.5n   q=12
 rgate   gate    gcore  1.19
 xcore   gcore   src  tank vdd vss      lna_core
 * degeneration: real part of the core input near R'
-xls     src     vss                 coil      l=0.4n q=12
+xls     src     vss                 coil      l=0.45n q=12
 xbias   iref    gcore vdd vss          bias
 
 * ------------------------------------------------------------------------------
