@@ -63,8 +63,9 @@ mim-scaled:
 	    split($$i, kv, "="); $$i = sprintf("%s=%.3f", kv[1], (kv[2] + 0.15) * sqrt(s) - 0.15) } } 1' \
 	    circuits/bank_in.sp > build/mim_scaled/circuits/bank_in.sp
 	cd build/mim_scaled && for corner in ss_hot ss_cold; do \
-	    signoff sim signoff/sahna.toml band --corner $$corner --samples 0 --schematic \
-	    | grep -o '^band [a-z_]*\|code7_high_ghz=[0-9.]*' | paste -sd' '; done
+	    signoff sim signoff/sahna.toml band --corner $$corner --samples 0 --schematic >/dev/null; \
+	    high=`grep '^code7_high_ghz' build/signoff/sahna.sim.band/spec/band/$$corner/post.log` || exit 1; \
+	    echo "$$corner $$high"; done
 
 clean:
 	rm -rf build
