@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN   := lna_core bank_in
 BANDLOG := build/signoff/sahna.sim.band/spec/band/tt/post.log
 
-.PHONY: all install layout sim test signoff tuning corners crossings mim-scaled clean
+.PHONY: all install layout sim test signoff tuning corners crossings mim-scaled route-loads clean
 
 all: test signoff
 
@@ -53,19 +53,14 @@ crossings:
 	status=0; for bench in band stability power tuning bank_in; do \
 	    signoff sim tests/cases/crossings.toml $$bench --samples 0 || status=1; done; exit $$status
 
-# input-bank MIMs 4.6% larger, as extraction's metal4 over metal3 adds, on the
-# schematic at the slow corners: code 7 must still reach 2.75 GHz
-MIM_SCALE := 1.046
+# input-bank MIMs 4.6% larger on the schematic: code 7 must still reach 2.75 GHz
 mim-scaled:
-	rm -rf build/mim_scaled && mkdir -p build/mim_scaled
-	cp -r circuits benches sahna signoff build/mim_scaled/
-	awk -v s=$(MIM_SCALE) '/cap_mim_m3_1/ { for (i = 1; i <= NF; i++) if ($$i ~ /^[wl]=/) { \
-	    split($$i, kv, "="); $$i = sprintf("%s=%.3f", kv[1], (kv[2] + 0.15) * sqrt(s) - 0.15) } } 1' \
-	    circuits/bank_in.sp > build/mim_scaled/circuits/bank_in.sp
-	cd build/mim_scaled && for corner in ss_hot ss_cold; do \
-	    signoff sim signoff/sahna.toml band --corner $$corner --samples 0 --schematic >/dev/null; \
-	    high=`grep '^code7_high_ghz' build/signoff/sahna.sim.band/spec/band/$$corner/post.log` || exit 1; \
-	    echo "$$corner $$high"; done
+	$(PYTHON) benches/what_if.py mim_scaled band ss_hot ss_cold
+
+# top level without its estimated route loads
+route-loads:
+	$(PYTHON) benches/what_if.py no_route_loads band tt ff_hot_low
+	$(PYTHON) benches/what_if.py no_route_loads tuning tt ff_hot_low
 
 clean:
 	rm -rf build

@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# what_if.py  Band and tuning runs on a changed copy of the design
+# ==============================================================================
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT    = Path(__file__).resolve().parents[1]
+COPIED  = ("circuits", "benches", "sahna", "signoff", "layout", "build/gds")
+MIM_DW  = 0.15
+FIGURES = {"band": ("code7_high_ghz", "uncovered_mhz", "s21_centre_min_db", "nf_max_db"),
+           "tuning": ("cm_error_max_pct", "code7_error_pct")}
+
+
+# ------------------------------------------------------------------------------
+# Changes
+# ------------------------------------------------------------------------------
+
+def scale_mims(text, factor):
+    """Every MIM's capacitance times factor, through the kit's (w + dw)(l + dw)."""
+    def grow(match):
+        side = (float(match[2]) + MIM_DW) * math.sqrt(factor) - MIM_DW
+        return f"{match[1]}={side:.3f}"
+    lines = [re.sub(r"\b([wl])=([0-9.]+)", grow, line) if "cap_mim_m3_1" in line else line
+             for line in text.splitlines(keepends=True)]
+    return "".join(lines)
+
+
+def drop_route_loads(text):
+    kept, count = re.subn(r"(?m)^cw\w+\s+\w+\s+vss\s+\S+\n", "", text)
+    if count == 0:
+        raise ValueError("no route loads in the top level")
+    return kept
+
+
+VARIANTS = {
+    # extraction's metal4 over metal3 adds about 4.6% to every MIM
+    "mim_scaled": ("circuits/bank_in.sp", lambda text: scale_mims(text, 1.046), True),
+    "no_route_loads": ("circuits/sahna_lna.sp", drop_route_loads, False),
+}
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def figures(log, names):
+    values = dict(re.findall(r"(?m)^(\w+) = (\S+)", log.read_text()))
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"{log} lacks {', '.join(missing)}")
+    return {name: values[name] for name in names}
+
+
+def main():
+    if len(sys.argv) < 4 or sys.argv[1] not in VARIANTS:
+        sys.exit(f"usage: what_if.py {'|'.join(VARIANTS)} band|tuning CORNER ...")
+    variant, bench, corners = sys.argv[1], sys.argv[2], sys.argv[3:]
+    if bench not in FIGURES:
+        sys.exit(f"what_if: no figures listed for bench {bench}")
+    path, change, schematic = VARIANTS[variant]
+
+    copy = ROOT / "build" / "what_if" / variant
+    shutil.rmtree(copy, ignore_errors=True)
+    for part in COPIED:
+        if (ROOT / part).exists():
+            shutil.copytree(ROOT / part, copy / part)
+    (copy / path).write_text(change((ROOT / path).read_text()))
+
+    # the command benches find the circuits through the package, so it must be the copy's
+    environment = dict(os.environ, PYTHONPATH=str(copy))
+    for corner in corners:
+        command = ["signoff", "sim", "signoff/sahna.toml", bench, "--corner", corner, "--samples", "0"]
+        subprocess.run(command + (["--schematic"] if schematic else []), cwd=copy, env=environment,
+                       stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL, check=False)
+        name = "post.log" if bench == "band" else "command.log"
+        log = copy / "build/signoff" / f"sahna.sim.{bench}" / "spec" / bench / corner / name
+        try:
+            values = figures(log, FIGURES[bench])
+        except (OSError, ValueError) as error:
+            sys.exit(f"what_if: {variant} {bench} {corner}: {error}")
+        print(f"{variant} {bench} {corner}: " + ", ".join(f"{k}={v}" for k, v in values.items()))
+
+
+if __name__ == "__main__":
+    main()
