@@ -25,12 +25,4 @@ xrcasc  vdd     casc   vss    sky130_fd_pr__res_high_po  w=0.35 l=5.0
 * 20 x 20 um MIM, 0.8 pF: below 1 ohm at 2 GHz
 xccasc  casc    vss           sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads, until the core is drawn
-* ------------------------------------------------------------------------------
-cwgate  gate    vss    15f
-cwdrain drain1  vss    15f
-cwtank  tank    vss    10f
-cwsrc   src     vss    10f
-
 .ends lna_core

@@ -1,0 +1,314 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# lna_core.py  Placement, straps and ports of the cascode core
+# ==============================================================================
+
+import klayout.db as db
+
+DEVICES = "build/dev"
+OUTPUT  = "build/gds/lna_core.gds"
+
+# ------------------------------------------------------------------------------
+# Layers
+# ------------------------------------------------------------------------------
+DIFF  = (65, 20)
+TAP   = (65, 44)
+PSDM  = (94, 20)
+LICON = (66, 44)
+LI    = (67, 20)
+MCON  = (67, 44)
+MET1  = (68, 20)
+VIA1  = (68, 44)
+MET2  = (69, 20)
+VIA2  = (69, 44)
+MET3  = (70, 20)
+VIA3  = (70, 44)
+MET4  = (71, 20)
+
+METALS = [LI, MET1, MET2, MET3, MET4]
+LABELS = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+
+# cut between METALS[i] and METALS[i + 1]: layer, size, space
+CUTS = [
+    (MCON, 0.17, 0.19),
+    (VIA1, 0.15, 0.17),
+    (VIA2, 0.20, 0.20),
+    (VIA3, 0.20, 0.20),
+]
+INSET = 0.1
+
+# ------------------------------------------------------------------------------
+# Floor plan (um)
+# ------------------------------------------------------------------------------
+# Row pitches leave 0.33 um between the gate pads of adjacent rows, clear of
+# the 0.27 um npc spacing, so one metal1 rail covers both pad rows.
+M1_ROWS     = 8
+M1_PITCH    = 3.75
+M2_ROWS     = 4
+M2_PITCH    = 6.25
+M2_ORIGIN   = (17.5, 2.5)
+BAND_GAP    = 0.2
+PATCH_WIDTH = 0.26
+
+GATE_SPINE  = (-1.4, -0.4)
+GATE_BOTTOM = -1.2
+SRC_BUS     = (-6.0, -2.0)
+DRAIN1_BUS  = (14.6, 16.6)
+CASC_SPINE  = (24.9, 25.9)
+TANK_BUS    = (26.5, 28.5)
+
+RING_INNER  = (-6.8, -2.0, 29.3, 30.83)
+RING_WIDTH  = 0.6
+PORT_REACH  = 0.6
+
+# The casc via stack below the MIM must stay 1.34 um from its capm (capm.11),
+# which sets the height of the MIM.
+CASC_LINE   = (32.5, 33.1)
+RCASC_AT    = (6.5, 32.2)
+CCASC_AT    = (8.0, 34.8)
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("lna_core")
+
+
+def um(value):
+    return int(round(value / layout.dbu))
+
+
+def rect(layer, x1, y1, x2, y2):
+    box = db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))
+    top.shapes(layout.layer(*layer)).insert(box)
+
+
+def cut_array(layer, size, space, x1, y1, x2, y2):
+    pitch = size + space
+    columns = int((x2 - x1 + space) / pitch + 1e-6)
+    rows = int((y2 - y1 + space) / pitch + 1e-6)
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no room for a cut of layer {layer} in ({x1}, {y1}, {x2}, {y2})")
+    left = (x1 + x2 - (columns * pitch - space)) / 2
+    bottom = (y1 + y2 - (rows * pitch - space)) / 2
+    for column in range(columns):
+        for row in range(rows):
+            x = left + column * pitch
+            y = bottom + row * pitch
+            rect(layer, x, y, x + size, y + size)
+
+
+def stack(lower, upper, x1, y1, x2, y2):
+    """Metal on every level from lower to upper, with a cut array between each pair."""
+    first, last = METALS.index(lower), METALS.index(upper)
+    for level in range(first, last + 1):
+        rect(METALS[level], x1, y1, x2, y2)
+    for level in range(first, last):
+        layer, size, space = CUTS[level]
+        cut_array(layer, size, space, x1 + INSET, y1 + INSET, x2 - INSET, y2 - INSET)
+
+
+def label(layer, text, x, y):
+    top.shapes(layout.layer(*LABELS[layer])).insert(db.Text(text, db.Trans(um(x), um(y))))
+
+
+# ------------------------------------------------------------------------------
+# Kit devices
+# ------------------------------------------------------------------------------
+def device(name):
+    layout.read(f"{DEVICES}/{name}.gds")
+    return layout.cell(name)
+
+
+def place(cell, x, y):
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(y))))
+
+
+def finger_metal(cell):
+    """Source and drain strips, bottom gate pads and top gate pads of a generated row."""
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*MET1))).merged()
+    boxes = sorted((shape.bbox().to_dtype(layout.dbu) for shape in region.each()),
+                   key=lambda box: box.left)
+    strips = [box for box in boxes if box.height() > 1.0]
+    low, high = strips[0].bottom, strips[0].top
+    bottom_pads = [box for box in boxes if box.top < low]
+    top_pads = [box for box in boxes if box.bottom > high]
+    return strips, bottom_pads, top_pads
+
+
+m1_row = device("lna_core_m1row")
+m2_row = device("lna_core_m2row")
+rcasc = device("lna_core_rcasc")
+ccasc = device("lna_core_ccasc")
+
+
+# ------------------------------------------------------------------------------
+# Finger arrays
+# ------------------------------------------------------------------------------
+# Even strips take the low band and leave to the left, odd strips take the
+# high band and leave to the right. For M1 that is src and drain1, for M2
+# drain1 and tank, so the drain1 bus sits between the two arrays.
+def finger_rows(cell, rows, pitch, origin, left_end, right_end):
+    strips, bottom_pads, top_pads = finger_metal(cell)
+    low, high = strips[0].bottom, strips[0].top
+    band = (high - low - BAND_GAP) / 2
+    x0, y0 = origin
+    for row in range(rows):
+        y = y0 + row * pitch
+        place(cell, x0, y)
+        bands = [(low, low + band), (high - band, high)]
+        for index, strip in enumerate(strips):
+            bottom, top_edge = bands[index % 2]
+            middle = x0 + (strip.left + strip.right) / 2
+            rect(MET1, middle - PATCH_WIDTH / 2, y + bottom + 0.015,
+                 middle + PATCH_WIDTH / 2, y + top_edge - 0.015)
+            cut_array(VIA1, 0.15, 0.17, middle - 0.075, y + bottom + INSET,
+                      middle + 0.075, y + top_edge - INSET)
+        even = strips[0::2]
+        odd = strips[1::2]
+        rect(MET2, left_end, y + low, x0 + even[-1].right + INSET, y + low + band)
+        rect(MET2, x0 + odd[0].left - INSET, y + high - band, right_end, y + high)
+    return bottom_pads, top_pads, low, high
+
+
+def gate_rails(bottom_pads, top_pads, rows, pitch, origin, x1, x2):
+    """Metal1 rails that join the top pad row of each finger row to the bottom pad row of the next."""
+    x0, y0 = origin
+    pad_low = min(pad.bottom for pad in bottom_pads)
+    pad_high = max(pad.top for pad in bottom_pads)
+    top_low = min(pad.bottom for pad in top_pads)
+    top_high = max(pad.top for pad in top_pads)
+    rect(MET1, x1, y0 + pad_low - 0.45, x2, y0 + pad_high)
+    for row in range(rows - 1):
+        rect(MET1, x1, y0 + row * pitch + top_low, x2, y0 + (row + 1) * pitch + pad_high)
+    rect(MET1, x1, y0 + (rows - 1) * pitch + top_low, x2, y0 + (rows - 1) * pitch + top_high + 0.45)
+    return y0 + pad_low - 0.45, y0 + (rows - 1) * pitch + top_high + 0.45
+
+
+# M1: src to the left, drain1 to the right
+pads_bottom, pads_top, m1_low, m1_high = finger_rows(
+    m1_row, M1_ROWS, M1_PITCH, (0, 0), SRC_BUS[1] - 0.5, DRAIN1_BUS[0] + 0.5)
+pads_right = max(pad.right for pad in pads_bottom + pads_top)
+gate_low, gate_high = gate_rails(pads_bottom, pads_top, M1_ROWS, M1_PITCH, (0, 0),
+                                 GATE_SPINE[0], pads_right)
+
+# M2: drain1 to the left, tank to the right
+casc_bottom, casc_top, m2_low, m2_high = finger_rows(
+    m2_row, M2_ROWS, M2_PITCH, M2_ORIGIN, DRAIN1_BUS[1] - 0.5, TANK_BUS[0] + 0.5)
+pads_left = min(pad.left for pad in casc_bottom + casc_top)
+casc_low, casc_high = gate_rails(casc_bottom, casc_top, M2_ROWS, M2_PITCH, M2_ORIGIN,
+                                 M2_ORIGIN[0] + pads_left, CASC_SPINE[1])
+
+# ------------------------------------------------------------------------------
+# Buses
+# ------------------------------------------------------------------------------
+m1_top_row = (M1_ROWS - 1) * M1_PITCH
+m2_top_row = M2_ORIGIN[1] + (M2_ROWS - 1) * M2_PITCH
+band_m1 = (m1_high - m1_low - BAND_GAP) / 2
+band_m2 = (m2_high - m2_low - BAND_GAP) / 2
+
+# src: metal2 and metal3 together, since this is the degeneration path
+stack(MET2, MET3, SRC_BUS[0], m1_low, SRC_BUS[1], m1_top_row + m1_low + band_m1)
+
+# drain1: M1 drain straps on the left, M2 source straps on the right
+drain1_low = min(m1_high - band_m1, M2_ORIGIN[1] + m2_low)
+drain1_high = max(m1_top_row + m1_high, m2_top_row + m2_low + band_m2)
+stack(MET2, MET3, DRAIN1_BUS[0], drain1_low, DRAIN1_BUS[1], drain1_high)
+
+# tank
+stack(MET2, MET3, TANK_BUS[0], M2_ORIGIN[1] + m2_high - band_m2,
+      TANK_BUS[1], m2_top_row + m2_high)
+
+# gate and casc spines on metal1, clear of the drain1 and tank straps
+rect(MET1, GATE_SPINE[0], GATE_BOTTOM, GATE_SPINE[1], gate_high)
+rect(MET1, CASC_SPINE[0], casc_low, CASC_SPINE[1], RING_INNER[3] - 1.0)
+
+# ------------------------------------------------------------------------------
+# Substrate ring
+# ------------------------------------------------------------------------------
+x1, y1, x2, y2 = RING_INNER
+X1, Y1 = x1 - RING_WIDTH, y1 - RING_WIDTH
+X2, Y2 = x2 + RING_WIDTH, y2 + RING_WIDTH
+sides = [(X1, Y1, X2, y1), (X1, y2, X2, Y2), (X1, y1, x1, y2), (x2, y1, X2, y2)]
+for side in sides:
+    for layer in (TAP, LI, MET1):
+        rect(layer, *side)
+rect(PSDM, X1 - 0.125, Y1 - 0.125, X2 + 0.125, y1 + 0.125)
+rect(PSDM, X1 - 0.125, y2 - 0.125, X2 + 0.125, Y2 + 0.125)
+rect(PSDM, X1 - 0.125, y1, x1 + 0.125, y2)
+rect(PSDM, x2 - 0.125, y1, X2 + 0.125, y2)
+
+# Contacts of the vertical sides stop short of the corners, so they keep their
+# spacing to the contact rows of the horizontal sides.
+for bottom, top_edge in ((Y1, y1), (y2, Y2)):
+    cut_array(LICON, 0.17, 0.17, X1 + 0.12, bottom + 0.12, X2 - 0.12, top_edge - 0.12)
+    cut_array(MCON, 0.17, 0.19, X1 + 0.12, bottom + 0.12, X2 - 0.12, top_edge - 0.12)
+for left, right in ((X1, x1), (x2, X2)):
+    cut_array(LICON, 0.17, 0.17, left + 0.12, y1 + 0.3, right - 0.12, y2 - 0.3)
+    cut_array(MCON, 0.17, 0.19, left + 0.12, y1 + 0.3, right - 0.12, y2 - 0.3)
+
+# Tap column between M1 and the drain1 bus. Without it the middle rows of M1
+# lie more than 15 um from a tap (LU.2).
+m1_diffusion = db.Region(m1_row.begin_shapes_rec(layout.layer(*DIFF))).bbox()
+column_left = m1_diffusion.to_dtype(layout.dbu).right + 0.27
+column_right = column_left + 0.41
+for layer in (TAP, LI):
+    rect(layer, column_left, y1, column_right, y2)
+rect(PSDM, column_left - 0.125, y1, column_right + 0.125, y2)
+cut_array(LICON, 0.17, 0.17, column_left + 0.12, y1 + 0.3, column_right - 0.12, y2 - 0.3)
+
+# ------------------------------------------------------------------------------
+# Port exits
+# ------------------------------------------------------------------------------
+middle = (m1_low + m1_top_row + m1_high) / 2
+
+# gate leaves at the bottom on metal2
+stack(MET1, MET2, GATE_SPINE[0], GATE_BOTTOM, GATE_SPINE[1], gate_low - 0.05)
+rect(MET2, GATE_SPINE[0], Y1 - PORT_REACH, GATE_SPINE[1], GATE_BOTTOM)
+label(MET2, "gate", sum(GATE_SPINE) / 2, Y1 - PORT_REACH / 2)
+
+# src leaves on the left, at the middle of its bus
+stack(MET2, MET3, X1 - PORT_REACH, middle - 2.5, SRC_BUS[0], middle + 2.5)
+label(MET2, "src", X1 - PORT_REACH / 2, middle)
+
+# tank leaves on the right
+stack(MET2, MET3, TANK_BUS[1], middle - 2.0, X2 + PORT_REACH, middle + 2.0)
+label(MET2, "tank", X2 + PORT_REACH / 2, middle)
+
+label(MET1, "vss", (x2 + X2) / 2, (Y1 + y1) / 2)
+
+# ------------------------------------------------------------------------------
+# Cascode gate feed and decoupling
+# ------------------------------------------------------------------------------
+place(rcasc, *RCASC_AT)
+place(ccasc, *CCASC_AT)
+
+# casc rises from its spine over the ring, then runs on metal2 to the resistor
+stack(MET1, MET2, CASC_SPINE[0], RING_INNER[3] - 2.0, CASC_SPINE[1], RING_INNER[3] - 1.0)
+rect(MET2, CASC_SPINE[0], RING_INNER[3] - 2.0, CASC_SPINE[1], CASC_LINE[1])
+rect(MET2, RCASC_AT[0] - 0.2, CASC_LINE[0], CASC_SPINE[1], CASC_LINE[1])
+
+# metal4 tab from a via stack onto the MIM top plate
+stack(MET2, MET4, CASC_SPINE[0], CASC_LINE[0], CASC_SPINE[1], CASC_LINE[1] + 0.2)
+rect(MET4, CASC_SPINE[0], CASC_LINE[0], CASC_SPINE[1], CCASC_AT[1] + 1.5)
+
+# resistor heads: metal1 patches wide enough for via1
+head_x1, head_x2 = RCASC_AT[0] - 0.05, RCASC_AT[0] + 0.40
+stack(MET1, MET2, head_x1, CASC_LINE[0], head_x2, CASC_LINE[1])
+resistor_cell_box = rcasc.dbbox()
+vdd_y = RCASC_AT[1] + resistor_cell_box.top - 1.2
+rect(MET1, head_x1, vdd_y - 0.6, head_x2, vdd_y + 0.6)
+label(MET1, "vdd", (head_x1 + head_x2) / 2, vdd_y)
+
+# MIM bottom plate down to the ring through a metal3 tab at its right edge
+capacitor_box = ccasc.dbbox()
+plate_right = CCASC_AT[0] + capacitor_box.right
+stack(MET1, MET3, plate_right - 1.4, y2, plate_right - 0.06, Y2)
+rect(MET3, plate_right - 1.4, y2, plate_right - 0.06, CCASC_AT[1] + 0.5)
+
+# ------------------------------------------------------------------------------
+# Flat output
+# ------------------------------------------------------------------------------
+top.flatten(-1, True)
+for cell in list(layout.top_cells()):
+    if cell.cell_index() != top.cell_index():
+        layout.delete_cell_rec(cell.cell_index())
+layout.write(OUTPUT)
