@@ -1,10 +1,11 @@
 * ==============================================================================
 * bank_in.sp  Switched series capacitor C_m of the input match
 * ==============================================================================
-* Unit i is in when bit i is low. Each unit is one MIM, top plate on mid, in
+* Unit i is in when bit i is low. Its MIM cells, top plates on mid, are in
 * series with a switch whose source is rf_in (0 V through L_c). The off unit's
 * node is held at vdd from its bit, so the switch sees 0 V gate to source.
-* MIM cell: 9.1 x 9.1 um, 0.17 pF.
+* MIM cell: 9.1 x 9.1 um, 0.17 pF. The schematic holds kit devices only, since
+* the drawn bank's extraction supplies its plate and wire loads.
 
 .subckt bank_in rf_in mid b0 b1 b2 vdd vss
 
@@ -56,18 +57,5 @@ xp1     g1      b1     vdd    vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=2 ad=0.58 a
 xn1     g1      b1     vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp2     g2      b2     vdd    vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2     g2      b2     vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* ------------------------------------------------------------------------------
-* Estimated bottom plates and wire loads, until the bank is drawn
-* ------------------------------------------------------------------------------
-* bottom plate and switch strip: 2.2% of the MIM (layout notes)
-cbp0    n0      vss    3.7f
-cbp1    n1      vss    7.5f
-cbp2    n2      vss    15f
-cbpf    rf_in   vss    13f
-* top plates: 0.5% of the MIM
-ctp     mid     vss    6f
-cwmid   mid     vss    5f
-cwin    rf_in   vss    5f
 
 .ends bank_in
