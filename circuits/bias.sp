@@ -4,8 +4,9 @@
 
 .subckt bias iref vbias vdd vss
 
-* diode device, 4 fingers of M1's 224: mirror ratio 56
-xm3     iref    iref   vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=10 nf=4
+* diode device, 4 fingers of 2.275 um: ratio 61.5 to M1, 6.5 mA at tt for
+* S21 at the hot corners
+xm3     iref    iref   vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=9.1 nf=4
 +       ad=1.45 as=1.45 pd=1.2 ps=1.2
 
 * 20 x 20 um MIM on the diode gate, shorts the mirror noise at RF

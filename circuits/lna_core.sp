@@ -11,14 +11,14 @@
 * Short fingers keep the poly gate resistance near 1.2 ohm, since the kit's
 * generator contacts each finger at one end only (see the top level).
 xm1     drain1  gate   src    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=560 nf=224
-+       ad=81.2 as=81.9 pd=65 ps=65.5
++       ad=92.4 as=98.2 pd=65 ps=65.5
 
 * ------------------------------------------------------------------------------
 * Cascode device M2
 * ------------------------------------------------------------------------------
 * half the width of M1: less drain capacitance on the tank, still saturated at ss_cold
 xm2     tank    casc   drain1 vss  sky130_fd_pr__nfet_01v8  l=0.15 w=280 nf=56
-+       ad=40.6 as=40.6 pd=33 ps=33
++       ad=46.2 as=52.0 pd=33 ps=33
 
 * cascode gate feed from vdd, 5 kohm against the decoupling MIM
 xrcasc  vdd     casc   vss    sky130_fd_pr__res_high_po  w=0.35 l=5.0

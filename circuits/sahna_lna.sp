@@ -7,8 +7,9 @@
 * ------------------------------------------------------------------------------
 * Input match
 * ------------------------------------------------------------------------------
-* shunt coil: R' of 25 to 35 ohm across the band, near R_opt
-xlc     rf_in   vss                 coil      l=4.0n   q=12
+* shunt coil: R' of 25 to 35 ohm across the band; its value also balances
+* the C_m error between code 0 and code 7
+xlc     rf_in   vss                 coil      l=4.2n   q=12
 xbin    rf_in   mid  b0 b1 b2 vdd vss  bank_in
 * gate coil: D of 45 ohm or more at every centre
 xlg     mid     gate                coil      l=9.5n   q=12
@@ -16,9 +17,10 @@ xlg     mid     gate                coil      l=9.5n   q=12
 * ------------------------------------------------------------------------------
 * Core and bias
 * ------------------------------------------------------------------------------
-* M1's poly gate, which the kit model lacks: 48 ohm/sq x 16.7 sq / 3 / 224
-* fingers, each finger contacted at one end (noisy)
-rgate   gate    gcore  1.19
+* M1's poly gate, which the kit model lacks (noisy): 48 ohm/sq x 16.7 sq / 3
+* over 224 fingers contacted at one end, plus 145 ohm per contact and 0.73 sq
+* of pad neck per finger
+rgate   gate    gcore  2.0
 xcore   gcore   src  tank vdd vss      lna_core
 * degeneration: real part of the core input near R'
 xls     src     vss                 coil      l=0.45n q=12
