@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN   := lna_core bank_in
 BANDLOG := build/signoff/sahna.sim.band/spec/band/tt/post.log
 
-.PHONY: all install layout sim test signoff tuning corners crossings mim-scaled route-loads clean
+.PHONY: all install layout pictures sim test signoff tuning corners crossings mim-scaled route-loads clean
 
 all: test signoff
 
@@ -23,6 +23,10 @@ build/gds/%.gds: layout/%.tcl layout/%.py
 	mkdir -p build/dev build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
 	$(PYTHON) layout/$*.py
+
+# layout pictures for the documents, from the drawn blocks
+pictures: layout
+	for cell in $(DRAWN); do $(PYTHON) layout/picture.py $$cell || exit 1; done
 
 sim:
 	signoff sim $(CONFIG) band --corner tt
