@@ -9,7 +9,7 @@ from pathlib import Path
 
 from sahna.fitter import FitError
 from sahna.procedure import (CODES, COMMON, CURRENT_MATCH, ROOT, TOP, amplifier_deck, analyse,
-                             coil_value, core_currents, pull_circuit, pull_deck)
+                             coil_quality, coil_value, core_currents, pull_circuit, pull_deck)
 from sahna.spice import SpiceError, run_deck
 from sahna.tables import TableError
 
@@ -22,6 +22,7 @@ def main():
     try:
         top = TOP.read_text()
         l_c, l_g = coil_value(top, "xlc"), coil_value(top, "xlg")
+        q_c, q_g = coil_quality(top, "xlc"), coil_quality(top, "xlg")
         pull = pull_circuit(top)
     except (OSError, ValueError) as error:
         sys.exit(f"tuning: {TOP.name}: {error}")
@@ -43,7 +44,7 @@ def main():
     results = {}
     for code in CODES:
         try:
-            results[code] = analyse(folder, code, l_c, l_g)
+            results[code] = analyse(folder, code, l_c, l_g, q_c, q_g)
         except (TableError, FitError, ValueError) as error:
             sys.exit(f"tuning: code {code}: {error}")
 

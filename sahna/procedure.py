@@ -8,9 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
+from sahna import coil
 from sahna.fitter import fit
 from sahna.tables import read_table
-from sahna.tuning import (bank_two_port, cm_equation, cm_error_pct,
+from sahna.tuning import (bank_two_port, cm_equation, cm_error_pct, error_split_pct,
+                          full_match_frequency, full_network_capacitance,
                           reactance_match_frequency, refine_minimum, shunt_section)
 
 ROOT          = Path(__file__).resolve().parents[1]
@@ -50,6 +52,13 @@ def coil_value(text, name):
     match = re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+coil\s+l=(\S+)", text)
     if not match:
         raise ValueError(f"no coil {name} in the netlist")
+    return spice_number(match[1])
+
+
+def coil_quality(text, name):
+    match = re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+coil\s+l=\S+\s+q=(\S+)", text)
+    if not match:
+        raise ValueError(f"no coil {name} with its q in the netlist")
     return spice_number(match[1])
 
 
@@ -166,7 +175,7 @@ def noise_parameters(folder, code):
     return frequency, np.array(r_opt), np.array(x_opt)
 
 
-def analyse(folder, code, l_c, l_g):
+def analyse(folder, code, l_c, l_g, q_c, q_g):
     folder = Path(folder)
     amplifier = read_table(folder / f"amp_c{code}.txt", ["frequency", "nf_db"])
     f_star, nf_star = refine_minimum(amplifier["frequency"], amplifier["nf_db"])
@@ -191,7 +200,25 @@ def analyse(folder, code, l_c, l_g):
         f_match = reactance_match_frequency(frequency, x_source, x_opt)
     except ValueError:
         f_match = math.nan
+
+    # Port 3 of the pull deck sits on rf_in beside xlc, so the measured Y11
+    # carries L_c. Its model admittance is taken out here, and L_c comes back
+    # as an element of the network.
+    z_lc, z_lg = coil.impedance(frequency, l_c, q_c), coil.impedance(frequency, l_g, q_g)
+    bank = [y["y11"] - 1 / z_lc, y["y12"], y["y21"], y["y22"]]
+    try:
+        f_match_full = full_match_frequency(frequency, *bank, z_lc, z_lg, x_opt)
+    except ValueError:
+        f_match_full = math.nan
+    bank_star = [np.interp(f_star, frequency, part.real) + 1j * np.interp(f_star, frequency, part.imag)
+                 for part in bank]
+    c_full = full_network_capacitance(f_star, *bank_star, coil.impedance(f_star, l_c, q_c),
+                                      coil.impedance(f_star, l_g, q_g), x_opt_star)
+    error_network, error_offset = error_split_pct(c_bank_star, c_full, c_equation)
+
     return {"error_pct": cm_error_pct(c_bank_star, c_equation), "d_ohm": d_ohm,
             "x_opt_ohm": x_opt_star, "r_opt_ohm": r_opt_star, "f_star_ghz": f_star / 1e9,
             "f_match_ghz": f_match / 1e9, "nf_star_db": nf_star,
-            "c_bank_pf": c_bank_star * 1e12, "c_equation_pf": c_equation * 1e12}
+            "c_bank_pf": c_bank_star * 1e12, "c_equation_pf": c_equation * 1e12,
+            "f_match_full_ghz": f_match_full / 1e9, "c_full_pf": c_full * 1e12,
+            "error_network_pct": error_network, "error_offset_pct": error_offset}

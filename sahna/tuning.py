@@ -200,3 +200,110 @@ def reactance_match_frequency(f, x_source, x_opt):
         raise ValueError(f"source reactance crosses X_opt {len(crossings)} times "
                          f"at {sorted(crossings)} Hz")
     return crossings[0]
+
+
+# ------------------------------------------------------------------------------
+# Full input network
+# ------------------------------------------------------------------------------
+
+def _admittances(f, y11, y12, y21, y22):
+    arrays = []
+    for name, values in (("y11", y11), ("y12", y12), ("y21", y21), ("y22", y22)):
+        array = np.asarray(values, dtype=complex)
+        if not np.all(np.isfinite(array)):
+            raise ValueError(f"{name} holds a value that is not finite")
+        arrays.append(array)
+    _same_shape(frequency=f, y11=arrays[0], y12=arrays[1], y21=arrays[2], y22=arrays[3])
+    return arrays
+
+
+def _impedance(name, values, f):
+    array = np.asarray(values, dtype=complex)
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds a value that is not finite")
+    if array.ndim:
+        _same_shape(frequency=f, **{name: array})
+    return array
+
+
+def gate_impedance(f, y11, y12, y21, y22, z_shunt, z_gate_coil, r_source=50.0):
+    """Source impedance at the gate through the whole input network.
+
+    The source and the shunt coil (z_shunt) drive port 1 of the bank two-port,
+    and the gate coil (z_gate_coil) is in series with port 2.
+    """
+    f = _frequency(f)
+    y11, y12, y21, y22 = _admittances(f, y11, y12, y21, y22)
+    z_shunt = _impedance("z_shunt", z_shunt, f)
+    z_gate_coil = _impedance("z_gate_coil", z_gate_coil, f)
+    r_source = float(_finite("r_source", r_source))
+    if r_source <= 0.0 or np.any(z_shunt == 0.0):
+        raise ValueError("r_source and z_shunt must not be zero")
+
+    y_source = 1.0 / r_source + 1.0 / z_shunt
+    y_port = y22 - y12 * y21 / (y11 + y_source)
+    if np.any(y_port == 0.0):
+        raise ValueError("the bank leaves port 2 open")
+    z_gate = 1.0 / y_port + z_gate_coil
+    return complex(z_gate) if z_gate.ndim == 0 else z_gate
+
+
+def full_match_frequency(f, y11, y12, y21, y22, z_shunt, z_gate_coil, x_opt, r_source=50.0):
+    """Frequency where the whole network presents X_opt at the gate."""
+    z_gate = np.asarray(gate_impedance(f, y11, y12, y21, y22, z_shunt, z_gate_coil, r_source))
+    return reactance_match_frequency(f, z_gate.imag, x_opt)
+
+
+def full_network_capacitance(f, y11, y12, y21, y22, z_shunt, z_gate_coil, x_opt, r_source=50.0):
+    """Series capacitance that presents X_opt at the gate at one frequency f.
+
+    The bank's series capacitance -Im(Y12)/w is swapped for the unknown one,
+    and everything else in the measured two-port (its shunt loads, its series
+    conductance and its losses) is kept, so C_bank itself gives back the
+    measured network.
+    """
+    f = _frequency(f)
+    if f.ndim:
+        raise ValueError("the series capacitance is solved at one frequency")
+    y11, y12, y21, y22 = _admittances(f, y11, y12, y21, y22)
+    x_opt = float(_finite("x_opt", x_opt))
+    omega = 2.0 * math.pi * float(f)
+    c_bank = -float(np.imag(y12)) / omega
+
+    def excess(c_series):
+        step = 1j * omega * (c_series - c_bank)
+        z = gate_impedance(f, y11 + step, y12 - step, y21 - step, y22 + step,
+                           z_shunt, z_gate_coil, r_source)
+        return np.imag(z) - x_opt
+
+    # Gate reactance rises with the series capacitance except across a pole of
+    # the network, where it falls, so only rising crossings are roots.
+    grid = np.geomspace(1e-15, 1e-9, 1201)
+    values = np.array([excess(c) for c in grid])
+    rising = np.flatnonzero((values[:-1] < 0.0) & (values[1:] >= 0.0))
+    if rising.size != 1:
+        raise ValueError(f"{rising.size} series capacitances from 1 fF to 1 nF put "
+                         f"X_opt = {x_opt:.4g} ohm at the gate at {float(f):.6g} Hz")
+
+    low, high = grid[rising[0]], grid[rising[0] + 1]
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if excess(middle) < 0.0:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def error_split_pct(c_bank, c_full, c_equation):
+    """Network and offset parts (%) of the bank's error against the C_m equation.
+
+    The network part C_full/C_eq - 1 is what the equation leaves out, and the
+    offset part C_bank/C_full - 1 is the lowest-NF frequency's distance from
+    the reactance match. Their factors multiply to C_bank/C_eq.
+    """
+    c_bank, c_full, c_equation = (float(_finite(name, value)) for name, value in
+                                  (("c_bank", c_bank), ("c_full", c_full), ("c_equation", c_equation)))
+    if c_full <= 0.0 or c_equation <= 0.0:
+        raise ValueError("c_full and c_equation must be positive")
+    return 100.0 * (c_full / c_equation - 1.0), 100.0 * (c_bank / c_full - 1.0)

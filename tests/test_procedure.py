@@ -8,7 +8,7 @@ import re
 import numpy as np
 import pytest
 
-from sahna import procedure
+from sahna import coil, procedure
 from sahna.tables import TableError
 
 TOP_TEXT = procedure.TOP.read_text()
@@ -70,6 +70,23 @@ def test_coil_value_garbled_raises():
 def test_coils_of_the_top_level():
     assert procedure.coil_value(TOP_TEXT, "xlc") > 0.0
     assert procedure.coil_value(TOP_TEXT, "xlg") > 0.0
+    assert procedure.coil_quality(TOP_TEXT, "xlc") > 0.0
+    assert procedure.coil_quality(TOP_TEXT, "xlg") > 0.0
+
+
+@pytest.mark.parametrize("name, value", [("xlc", 12.0), ("xlg", 12.0), ("xls", 12.0)])
+def test_coil_quality(name, value):
+    assert procedure.coil_quality(COILS, name) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", [
+    "xlg mid gate coil l=10.5n\n",
+    "xlg mid gate coil l=10.5n q=twelve\n",
+    "xlc rf_in vss coil l=4.5n q=12\n",
+])
+def test_coil_quality_missing_or_garbled_raises(text):
+    with pytest.raises(ValueError):
+        procedure.coil_quality(text, "xlg")
 
 
 # ------------------------------------------------------------------------------
@@ -170,6 +187,7 @@ def test_core_currents_empty_log_raises():
 
 L_C        = 4.5e-9
 L_G        = 10.5e-9
+Q          = 12.0
 F_STAR     = 2.0313e9     # between grid points of the amplifier sweep
 NF_STAR    = 1.1          # dB
 FMIN       = 1.25         # factor
@@ -217,8 +235,10 @@ def write_tables(folder, c_bank):
         write_table(folder / f"pull_c{CODE}_s{index}.txt",
                     {"frequency": PULL, "nf_db": 10.0 * np.log10(factor)})
 
-    # bank, a series capacitor with unequal shunt capacitors
-    y11, y12, y22 = 1j * w * (c_bank + C_IN), -1j * w * c_bank, 1j * w * (c_bank + C_MID)
+    # bank, a series capacitor with unequal shunt capacitors, and L_c beside
+    # port 1 as in the pull deck
+    y11 = 1j * w * (c_bank + C_IN) + 1 / coil.impedance(PULL, L_C, Q)
+    y12, y22 = -1j * w * c_bank, 1j * w * (c_bank + C_MID)
     write_table(folder / f"bank_c{CODE}.txt", {
         "frequency": PULL,
         "y11_re": y11.real, "y11_im": y11.imag, "y12_re": y12.real, "y12_im": y12.imag,
@@ -255,10 +275,11 @@ def test_analyse_known_answer(tmp_path, ratio, error_pct):
     c_m, difference = c_equation(F_STAR)
     c_bank = ratio * c_m
     write_tables(tmp_path, c_bank)
-    result = procedure.analyse(tmp_path, CODE, L_C, L_G)
+    result = procedure.analyse(tmp_path, CODE, L_C, L_G, Q, Q)
 
     assert list(result) == ["error_pct", "d_ohm", "x_opt_ohm", "r_opt_ohm", "f_star_ghz",
-                            "f_match_ghz", "nf_star_db", "c_bank_pf", "c_equation_pf"]
+                            "f_match_ghz", "nf_star_db", "c_bank_pf", "c_equation_pf",
+                            "f_match_full_ghz", "c_full_pf", "error_network_pct", "error_offset_pct"]
     assert result["error_pct"] == pytest.approx(error_pct, abs=1e-4)
     assert result["f_star_ghz"] == pytest.approx(F_STAR / 1e9, abs=1e-6)
     assert result["nf_star_db"] == pytest.approx(NF_STAR, abs=1e-6)
@@ -276,15 +297,41 @@ def test_analyse_match_frequency_follows_bank(tmp_path):
     matches = []
     for ratio in (0.9, 1.1):
         write_tables(tmp_path, ratio * c_m)
-        matches.append(procedure.analyse(tmp_path, CODE, L_C, L_G)["f_match_ghz"])
+        matches.append(procedure.analyse(tmp_path, CODE, L_C, L_G, Q, Q)["f_match_ghz"])
     assert matches[0] > F_STAR / 1e9 > matches[1]
+
+
+def test_analyse_error_split(tmp_path):
+    c_m, _ = c_equation(F_STAR)
+    write_tables(tmp_path, 0.93 * c_m)
+    result = procedure.analyse(tmp_path, CODE, L_C, L_G, Q, Q)
+    # the shunt loads at mid and rf_in lower C_full below C_eq
+    assert result["c_full_pf"] < result["c_equation_pf"]
+    assert result["error_network_pct"] == pytest.approx(
+        100 * (result["c_full_pf"] / result["c_equation_pf"] - 1), rel=1e-9)
+    assert result["error_offset_pct"] == pytest.approx(
+        100 * (result["c_bank_pf"] / result["c_full_pf"] - 1), rel=1e-9)
+    split = (1 + result["error_network_pct"] / 100) * (1 + result["error_offset_pct"] / 100)
+    assert split == pytest.approx(1 + result["error_pct"] / 100, rel=1e-9)
+
+
+def test_analyse_bank_at_c_full_matches_at_f_star(tmp_path):
+    # a bank of exactly C_full has no offset, and its full-network match is f*
+    c_m, _ = c_equation(F_STAR)
+    write_tables(tmp_path, c_m)
+    c_full = procedure.analyse(tmp_path, CODE, L_C, L_G, Q, Q)["c_full_pf"] * 1e-12
+    write_tables(tmp_path, c_full)
+    result = procedure.analyse(tmp_path, CODE, L_C, L_G, Q, Q)
+    assert result["error_offset_pct"] == pytest.approx(0.0, abs=1e-4)
+    assert result["f_match_full_ghz"] == pytest.approx(F_STAR / 1e9, abs=5e-4)
+    assert abs(result["f_match_ghz"] - F_STAR / 1e9) > 5e-3
 
 
 def test_analyse_missing_table_raises(tmp_path):
     write_tables(tmp_path, 1e-12)
     (tmp_path / f"pull_c{CODE}_s7.txt").unlink()
     with pytest.raises(TableError):
-        procedure.analyse(tmp_path, CODE, L_C, L_G)
+        procedure.analyse(tmp_path, CODE, L_C, L_G, Q, Q)
 
 
 def test_analyse_missing_bank_column_raises(tmp_path):
@@ -292,7 +339,7 @@ def test_analyse_missing_bank_column_raises(tmp_path):
     path = tmp_path / f"bank_c{CODE}.txt"
     path.write_text(path.read_text().replace("y21_im", "y31_im", 1))
     with pytest.raises(TableError):
-        procedure.analyse(tmp_path, CODE, L_C, L_G)
+        procedure.analyse(tmp_path, CODE, L_C, L_G, Q, Q)
 
 
 def test_analyse_garbled_table_raises(tmp_path):
@@ -302,7 +349,7 @@ def test_analyse_garbled_table_raises(tmp_path):
     lines[40] = lines[40].replace("e+09", "e+0x")
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(TableError):
-        procedure.analyse(tmp_path, CODE, L_C, L_G)
+        procedure.analyse(tmp_path, CODE, L_C, L_G, Q, Q)
 
 
 def test_analyse_tables_on_other_grids_raise(tmp_path):
@@ -310,13 +357,13 @@ def test_analyse_tables_on_other_grids_raise(tmp_path):
     path = tmp_path / f"bank_c{CODE}.txt"
     path.write_text(path.read_text().replace(f"{PULL[10]: .10e}", f"{PULL[10] + 1e6: .10e}"))
     with pytest.raises(ValueError, match="grid"):
-        procedure.analyse(tmp_path, CODE, L_C, L_G)
+        procedure.analyse(tmp_path, CODE, L_C, L_G, Q, Q)
 
     write_tables(tmp_path, 1e-12)
     path = tmp_path / f"pull_c{CODE}_s5.txt"
     path.write_text(path.read_text().replace(f"{PULL[10]: .10e}", f"{PULL[10] + 1e6: .10e}"))
     with pytest.raises(ValueError, match="grid"):
-        procedure.analyse(tmp_path, CODE, L_C, L_G)
+        procedure.analyse(tmp_path, CODE, L_C, L_G, Q, Q)
 
 
 def test_analyse_lowest_nf_at_sweep_edge_raises(tmp_path):
@@ -324,4 +371,4 @@ def test_analyse_lowest_nf_at_sweep_edge_raises(tmp_path):
     nf_db = 1.1 + (AMPLIFIER - AMPLIFIER[0]) / 1e9
     write_table(tmp_path / f"amp_c{CODE}.txt", {"frequency": AMPLIFIER, "nf_db": nf_db})
     with pytest.raises(ValueError, match="edge"):
-        procedure.analyse(tmp_path, CODE, L_C, L_G)
+        procedure.analyse(tmp_path, CODE, L_C, L_G, Q, Q)

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from sahna import tuning
+from sahna import coil, tuning
 
 L_C   = 3.6e-9
 L_G   = 7.0e-9
@@ -279,3 +279,143 @@ def test_reactance_match_garbled_input_raises():
         tuning.reactance_match_frequency(f, x_source[:-1], x_opt)
     with pytest.raises(ValueError):
         tuning.reactance_match_frequency(f[::-1], x_source, x_opt)
+
+
+# ------------------------------------------------------------------------------
+# Full input network
+# ------------------------------------------------------------------------------
+
+L_GATE = 9.5e-9
+
+
+def _ideal(f, inductance):
+    return 1j * 2 * math.pi * np.asarray(f) * inductance
+
+
+def _pi(f, c_series, c_in=0.0, c_mid=0.0, g_series=0.0):
+    omega = 2 * math.pi * np.asarray(f)
+    series = g_series + 1j * omega * c_series
+    y11 = series + 1j * omega * c_in
+    y22 = series + 1j * omega * c_mid
+    return y11, -series, -series, y22
+
+
+def test_gate_impedance_of_series_chain():
+    # 50 ohm || j w L_c gives R' + jX', then -j/(w C) and j w L_g
+    c_series = 0.9e-12
+    omega = 2 * math.pi * F0
+    resistance, reactance = tuning.shunt_section(F0, L_C)
+    z = tuning.gate_impedance(F0, *_pi(F0, c_series), _ideal(F0, L_C), _ideal(F0, L_GATE))
+    assert z.real == pytest.approx(resistance, rel=1e-9)
+    assert z.imag == pytest.approx(reactance - 1 / (omega * c_series) + omega * L_GATE, rel=1e-9)
+
+
+def test_full_capacitance_ideal_network_is_the_equation():
+    c_equation, _ = tuning.cm_equation(F0, L_C, L_GATE, X_OPT)
+    c_full = tuning.full_network_capacitance(F0, *_pi(F0, 1.3e-12), _ideal(F0, L_C),
+                                             _ideal(F0, L_GATE), X_OPT)
+    assert c_full == pytest.approx(c_equation, rel=1e-9)
+
+
+def test_full_match_ideal_network_is_the_equation():
+    f = 1.7e9 + 10e6 * np.arange(101)
+    c_bank, _ = tuning.cm_equation(F0, L_C, L_GATE, X_OPT)
+    x_opt = np.full_like(f, X_OPT)
+    expected = tuning.reactance_match_frequency(f, _gate_reactance_lg(f, c_bank), x_opt)
+    found = tuning.full_match_frequency(f, *_pi(f, c_bank), _ideal(f, L_C), _ideal(f, L_GATE), x_opt)
+    assert found == pytest.approx(expected, rel=1e-9)
+    assert found == pytest.approx(F0, abs=0.2e6)
+
+
+def _gate_reactance_lg(f, c_bank):
+    omega = 2 * math.pi * f
+    return tuning.shunt_section(f, L_C)[1] + omega * L_GATE - 1.0 / (omega * c_bank)
+
+
+@pytest.mark.parametrize("c_mid", [0.02e-12, 0.04e-12])
+def test_full_capacitance_mid_shunt_first_order(c_mid):
+    # Z_mid = Z1/(1 + j w C_sh Z1) with Z1 = R' + jV, so to first order the
+    # series reactance falls by w C_sh (R'^2 - V^2), V = X_opt - w L_g, and
+    # C_full/C_eq - 1 = w C_sh (R'^2 - V^2)/D
+    omega = 2 * math.pi * F0
+    resistance, _ = tuning.shunt_section(F0, L_C)
+    c_equation, difference = tuning.cm_equation(F0, L_C, L_GATE, X_OPT)
+    v = X_OPT - omega * L_GATE
+    first_order = omega * c_mid * (resistance ** 2 - v ** 2) / difference
+    c_full = tuning.full_network_capacitance(F0, *_pi(F0, 1.0e-12, c_mid=c_mid), _ideal(F0, L_C),
+                                             _ideal(F0, L_GATE), X_OPT)
+    assert first_order < -0.01
+    assert c_full / c_equation - 1 == pytest.approx(first_order, rel=0.03)
+
+
+def test_full_capacitance_input_shunt_exact():
+    # a shunt at rf_in only changes X': X_A = Im 1/(1/50 + 1/(j w L_c) + j w C_in)
+    c_in = 0.4e-12
+    omega = 2 * math.pi * F0
+    x_a = (1 / (1 / 50 + 1 / _ideal(F0, L_C) + 1j * omega * c_in)).imag
+    expected = 1 / (omega * (x_a + omega * L_GATE - X_OPT))
+    c_full = tuning.full_network_capacitance(F0, *_pi(F0, 1.0e-12, c_in=c_in), _ideal(F0, L_C),
+                                             _ideal(F0, L_GATE), X_OPT)
+    assert c_full == pytest.approx(expected, rel=1e-9)
+
+
+def test_full_capacitance_lossy_coils_exact():
+    omega = 2 * math.pi * F0
+    z_lc, z_lg = coil.impedance(F0, L_C, 12.0), coil.impedance(F0, L_GATE, 12.0)
+    x_a = (1 / (1 / 50 + 1 / z_lc)).imag
+    expected = 1 / (omega * (x_a + z_lg.imag - X_OPT))
+    c_full = tuning.full_network_capacitance(F0, *_pi(F0, 1.0e-12), z_lc, z_lg, X_OPT)
+    assert c_full == pytest.approx(expected, rel=1e-9)
+    assert abs(c_full / tuning.cm_equation(F0, L_C, L_GATE, X_OPT)[0] - 1) > 1e-3
+
+
+def test_full_capacitance_gives_back_the_bank():
+    # shunts, series loss and lossy coils: X_opt taken from the bank's own
+    # gate reactance must return the bank's series capacitance
+    c_bank = 0.72e-12
+    bank = _pi(F0, c_bank, c_in=0.06e-12, c_mid=0.09e-12, g_series=0.9e-3)
+    z_lc, z_lg = coil.impedance(F0, L_C, 12.0), coil.impedance(F0, L_GATE, 12.0)
+    x_gate = tuning.gate_impedance(F0, *bank, z_lc, z_lg).imag
+    assert tuning.full_network_capacitance(F0, *bank, z_lc, z_lg, x_gate) == pytest.approx(c_bank, rel=1e-9)
+
+
+def test_error_split_multiplies_out():
+    network, offset = tuning.error_split_pct(0.60e-12, 0.67e-12, 0.685e-12)
+    assert network == pytest.approx(100 * (0.67 / 0.685 - 1), rel=1e-12)
+    assert offset == pytest.approx(100 * (0.60 / 0.67 - 1), rel=1e-12)
+    assert (1 + network / 100) * (1 + offset / 100) == pytest.approx(0.60 / 0.685, rel=1e-12)
+
+
+@pytest.mark.parametrize("arguments", [
+    (0.6e-12, 0.0, 0.7e-12),
+    (0.6e-12, 0.7e-12, -0.7e-12),
+    (math.nan, 0.7e-12, 0.7e-12),
+    (0.6e-12, math.inf, 0.7e-12),
+])
+def test_error_split_garbled_raises(arguments):
+    with pytest.raises(ValueError):
+        tuning.error_split_pct(*arguments)
+
+
+def test_full_network_garbled_raises():
+    f = 1.7e9 + 10e6 * np.arange(101)
+    bank = _pi(f, 1.0e-12)
+    z_lc, z_lg = _ideal(f, L_C), _ideal(f, L_GATE)
+    garbled = bank[0].copy()
+    garbled[40] = complex(math.nan, 0.0)
+    with pytest.raises(ValueError):
+        tuning.gate_impedance(f, garbled, *bank[1:], z_lc, z_lg)
+    with pytest.raises(ValueError):
+        tuning.gate_impedance(f, *bank, z_lc[:-1], z_lg)
+    with pytest.raises(ValueError):
+        tuning.full_match_frequency(f, *bank, z_lc, z_lg, np.full(f.size - 1, X_OPT))
+    with pytest.raises(ValueError):
+        tuning.full_network_capacitance(f, *bank, z_lc, z_lg, X_OPT)
+    with pytest.raises(ValueError):
+        tuning.full_network_capacitance(F0, *_pi(F0, 1.0e-12), _ideal(F0, L_C), _ideal(F0, L_GATE), math.nan)
+
+
+def test_full_capacitance_without_solution_raises():
+    # X_opt above X' + w L_g: no positive series capacitance reaches it
+    with pytest.raises(ValueError, match="series capacitances"):
+        tuning.full_network_capacitance(F0, *_pi(F0, 1.0e-12), _ideal(F0, L_C), _ideal(F0, L_GATE), 200.0)
