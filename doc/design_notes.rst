@@ -215,6 +215,33 @@ whose resistance adds to the NF at the codes where the units are in, and the
 wire at mid alone is 15 fF. The row therefore stays on the list of open items,
 with the NF rows taking priority.
 
+The tuning bench also splits each code's error in two. C_full is the series
+capacitance that would present X_opt at the gate at f* in the full input
+network, which holds the coil models of L_c and L_g and the bank's measured
+two-port with its shunt loads and losses. C_full/C_eq - 1 is the part that the
+equation leaves out, and C_bank/C_full - 1 is the offset of the lowest-NF
+frequency from the reactance match of the full network, whose frequency is
+printed as f_match_full. The split at tt is listed in the following table
+(``signoff sim signoff/sahna.toml tuning --corner tt``, circuits with L_g of
+9.5 nH).
+
+====  ======  =======  ============  =======  =======  =======
+code  f*      f_match  f_match_full  error    network  offset
+====  ======  =======  ============  =======  =======  =======
+0     1.993   1.977    2.002         +4.5     +7.2     -2.5
+1     2.023   2.013    2.037         +2.5     +6.3     -3.6
+2     2.061   2.058    2.081         +0.6     +5.6     -4.7
+3     2.107   2.114    2.134         -1.5     +4.6     -5.8
+4     2.160   2.180    2.200         -3.9     +4.2     -7.7
+5     2.234   2.272    2.284         -6.2     +2.7     -8.7
+6     2.332   2.394    2.394         -8.8     +0.9     -9.6
+7     2.470   2.570    2.542         -12.1    -2.4     -10.0
+====  ======  =======  ============  =======  =======  =======
+
+Frequencies are in GHz and errors in percent. The offset is the larger part
+from code 3 upward, and the lowest NF lies 9 to 72 MHz below the full
+network's reactance match at every code.
+
 8. Power, stability and linearity
 =================================
 
@@ -224,6 +251,28 @@ Rollett K from 0.1 to 10 GHz over all codes is 2.29 at ff_cold, and the largest
 delta is 0.900, at 0.1 GHz (stability bench). IIP3 at 2.2 GHz is +1.5 dBm at
 tt, from a two-tone transient at -30 dBm a tone with code 4 (twotone bench). A
 run at -25 dBm a tone gave the same intercept within 0.1 dB.
+
+An off input unit has its switch source on rf_in, which sits at 0 V, so the
+switch turns on once rf_in swings about 0.3 V below ground and pulls its node
+from vdd. The compression bench drives code 7 with one 2.2 GHz tone from
+-20 to 0 dBm of available power and prints the input 1 dB compression point
+and the lowest level at which an off node's mean moves by 0.1 V. The project
+row switch_off_margin holds the difference at 0 dB or more at every corner.
+The figures are listed in the following table (compression bench,
+``signoff sim signoff/sahna.toml compression --corner CORNER --samples 0``).
+
+==========  ========  ============  ==========  ===========
+corner      P1dB      node moves    margin      lowest node
+==========  ========  ============  ==========  ===========
+tt          -0.99     -1.21         -0.22       1.42 V
+ff_hot_low  -1.32     -4.35         -3.03       0.66 V
+==========  ========  ============  ==========  ===========
+
+Levels are in dBm and margins in dB. Unit 2, the widest switch, moves first at
+both corners, and at ff_hot_low its node falls from 1.62 V to 0.26 V at 0 dBm.
+The row is not met and stays on the list of open items. The two-MIM unit,
+with both switch nodes at vdd, is the fallback that the Sahna design review
+names for this case (section 2, finding 15).
 
 9. Crossings of the ranges
 ==========================

@@ -57,6 +57,7 @@ The results are listed in the following table. Every figure is from the schemati
 | largest delta, 0.1 to 10 GHz | 0.900 at ff_hot_low | below 1 | schematic | signoff run, stability bench |
 | supply power at 1.8 V and 27 C | 12.40 mW with ff_cold transistors | 15 mW | schematic | signoff run, power bench |
 | IIP3 at 2.2 GHz, tt (stretch) | +1.5 dBm at tt | -12 dBm or more | schematic | signoff run, twotone bench |
+| off-switch margin above the input P1dB, code 7 (not met, open) | -3.03 dB at ff_hot_low | 0 dB or more | schematic | signoff sim at tt and ff_hot_low, compression bench |
 | fitter error on a synthetic two-port | 0.0015 % | 5 % | synthetic two-port | signoff run, fitter bench |
 | share of F - 1 from M1's gate resistance | 0.047 at tt | 0.005 or more | schematic | signoff run, breakdown bench |
 | model NF against the transistors (open) | not built | 0.5 dB | model | not built |
