@@ -1,52 +1,64 @@
 * ==============================================================================
 * bank_in.sp  Switched series capacitor C_m of the input match
 * ==============================================================================
-* Unit i is in when bit i is low. Its MIM cells, top plates on mid, are in
-* series with a switch whose source is rf_in (0 V through L_c). The off unit's
-* node is held at vdd from its bit, so the switch sees 0 V gate to source.
-* MIM cell: 8.9 x 8.9 um, 0.164 pF. The schematic holds kit devices only, since
-* the drawn bank's extraction supplies its plate and wire loads.
+* Unit i is in when bit i is low. Each unit is a MIM on each side of its
+* switch, top plates outward, and both switch nodes are biased from the bit,
+* so an off switch has 0 V on its gate and vdd on both nodes. The mid side
+* takes the smaller MIM, because its bottom plate loads mid at the high codes.
+* Cells: 10.3 um (0.219 pF) on the mid side, 18 um (0.658 pF) on the rf_in
+* side, 0.164 pF in series. The schematic holds kit devices only, since the
+* drawn bank's extraction supplies its plate and wire loads.
 
 .subckt bank_in rf_in mid b0 b1 b2 vdd vss
 
 * ------------------------------------------------------------------------------
 * Fixed capacitance, code 7
 * ------------------------------------------------------------------------------
-* one plate of its own size, 0.53 pF: code 7 reaches 2.75 GHz at the slow
+* one plate of its own size, 0.57 pF: code 7 reaches 2.75 GHz at the slow
 * corners once extracted
-xcf     mid     rf_in        sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
+xcf     mid     rf_in        sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8
 
 * ------------------------------------------------------------------------------
-* Unit 0, one cell
+* Unit 0, one cell a side
 * ------------------------------------------------------------------------------
-xc0a    mid     n0           sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
+xca0a   mid     na0          sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3
+xcb0a   rf_in   nb0          sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 * 8 um: a small switch keeps the off load at mid low
-xsw0    n0      g0     rf_in  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=8 nf=2
+xsw0    na0     g0     nb0    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=8 nf=2
 +       ad=1.16 as=1.16 pd=1.16 ps=1.16
-* 93 kohm bias feed: its noise reaches mid through the off unit
-xr0     b0      n0     vss    sky130_fd_pr__res_high_po  w=0.35 l=100
+* 93 kohm bias feeds: their noise reaches mid through the off unit
+xra0    b0      na0    vss    sky130_fd_pr__res_high_po  w=0.35 l=100
+xrb0    b0      nb0    vss    sky130_fd_pr__res_high_po  w=0.35 l=100
 
 * ------------------------------------------------------------------------------
-* Unit 1, two cells
+* Unit 1, two cells a side
 * ------------------------------------------------------------------------------
-xc1a    mid     n1           sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
-xc1b    mid     n1           sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
+xca1a   mid     na1          sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3
+xca1b   mid     na1          sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3
+xcb1a   rf_in   nb1          sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xcb1b   rf_in   nb1          sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 * 15 um: about the same Q as unit 0
-xsw1    n1      g1     rf_in  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=15 nf=3
+xsw1    na1     g1     nb1    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=15 nf=3
 +       ad=2.18 as=2.18 pd=2.18 ps=2.18
-xr1     b1      n1     vss    sky130_fd_pr__res_high_po  w=0.35 l=100
+xra1    b1      na1    vss    sky130_fd_pr__res_high_po  w=0.35 l=100
+xrb1    b1      nb1    vss    sky130_fd_pr__res_high_po  w=0.35 l=100
 
 * ------------------------------------------------------------------------------
-* Unit 2, four cells
+* Unit 2, four cells a side
 * ------------------------------------------------------------------------------
-xc2a    mid     n2           sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
-xc2b    mid     n2           sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
-xc2c    mid     n2           sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
-xc2d    mid     n2           sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
+xca2a   mid     na2          sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3
+xca2b   mid     na2          sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3
+xca2c   mid     na2          sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3
+xca2d   mid     na2          sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3
+xcb2a   rf_in   nb2          sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xcb2b   rf_in   nb2          sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xcb2c   rf_in   nb2          sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xcb2d   rf_in   nb2          sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 * 27 um: in at the low codes, where R' is smallest
-xsw2    n2      g2     rf_in  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=27 nf=6
+xsw2    na2     g2     nb2    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=27 nf=6
 +       ad=3.92 as=3.92 pd=3.92 ps=3.92
-xr2     b2      n2     vss    sky130_fd_pr__res_high_po  w=0.35 l=100
+xra2    b2      na2    vss    sky130_fd_pr__res_high_po  w=0.35 l=100
+xrb2    b2      nb2    vss    sky130_fd_pr__res_high_po  w=0.35 l=100
 
 * ------------------------------------------------------------------------------
 * Bit inverters
