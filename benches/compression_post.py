@@ -7,29 +7,29 @@ import sys
 
 import numpy as np
 
-from sahna.compression import (compression_point, gain_db, lowest_node_voltage, node_move_level,
-                               switch_margin)
+from sahna.compression import (compression_point, gain_db, lowest_node_voltage, node_shift,
+                               switch_margin, unsettled_nodes)
 from sahna.tables import TableError, read_table
 from sahna.twotone import tone_amplitude
 
 TONE_HZ  = 2.2e9
-WINDOW_S = 20e-9
-LEVELS   = list(range(-20, 1))
-NODES    = ["n0", "n1", "n2"]
+WINDOW_S = 10e-9
+LEVELS   = [-20] + list(range(-8, 9))
+NODES    = ["na0", "na1", "na2", "nb0", "nb1", "nb2"]
 COLUMNS  = ["time", "vout"] + NODES
 
-# settling check: 0 dBm again with twice the settling time
-CHECK_LEVEL    = 0
-CHECK_SHARE    = 0.02
-CHECK_FLOOR_MV = 1.0
-CHECK_GAIN_DB  = 0.05
+# hold run: two windows, 100 ns apart, each 20 ns long
+HOLD_WINDOWS  = ((500e-9, 520e-9), (600e-9, 620e-9))
+HOLD_GAIN_DB  = 0.05
 
 
-def level_figures(path):
-    """Output amplitude, and the lowest and mean voltage of each node, over the window."""
-    table = read_table(path, COLUMNS)
+def window_figures(table, start, stop):
+    """Output amplitude, and the lowest and mean voltage of each node, over a window."""
     time = np.array(table["time"])
-    keep = time < time[0] + WINDOW_S - 0.5 * np.median(np.diff(time))
+    half_step = 0.5 * np.median(np.diff(time))
+    keep = (time >= start - half_step) & (time < stop - half_step)
+    if np.count_nonzero(keep) < 10:
+        raise ValueError(f"no samples from {start:.3g} s to {stop:.3g} s")
     amplitude = tone_amplitude(time[keep], np.array(table["vout"])[keep], TONE_HZ)
     nodes = {node: np.array(table[node])[keep] for node in NODES}
     return (amplitude, {node: float(values.min()) for node, values in nodes.items()},
@@ -41,61 +41,60 @@ def main():
     if not folder:
         sys.exit("compression_post: SIGNOFF_DIR is not set")
 
-    amplitude, minima, means = [], {node: [] for node in NODES}, {node: [] for node in NODES}
+    amplitude, minima, means = [], {node: [] for node in NODES}, []
     try:
         for level in LEVELS:
-            tone, lowest, mean = level_figures(os.path.join(folder, f"compression_{level}.txt"))
+            table = read_table(os.path.join(folder, f"compression_{level}.txt"), COLUMNS)
+            start = table["time"][0]
+            tone, lowest, mean = window_figures(table, start, start + WINDOW_S)
             amplitude.append(tone)
+            means.append(mean)
             for node in NODES:
                 minima[node].append(lowest[node])
-                means[node].append(mean[node])
-        check_tone, _, check_mean = level_figures(os.path.join(folder, "compression_check.txt"))
+        hold = read_table(os.path.join(folder, "compression_hold.txt"), COLUMNS)
+        (_, _, first), (hold_tone, _, held) = [window_figures(hold, *window) for window in HOLD_WINDOWS]
     except (TableError, ValueError) as error:
         sys.exit(f"compression_post: {error}")
 
-    # settling
-    # A node still relaxing from idle keeps the same share of its move at every
-    # level, so 2% at 0 dBm puts the 0.1 V crossing within 2 mV.
-    index = LEVELS.index(CHECK_LEVEL)
-    residual = {node: 1e3 * abs(check_mean[node] - means[node][index]) for node in NODES}
-    allowed = {node: max(CHECK_FLOOR_MV, CHECK_SHARE * 1e3 * abs(check_mean[node] - means[node][0]))
-               for node in NODES}
-    settle_db = abs(20 * np.log10(check_tone / amplitude[index]))
-    print(f"settle_node_mv = {max(residual.values()):.4f}")
+    # settling of the hold run, and of the short runs' gain at the top level
+    try:
+        moving = unsettled_nodes(means[0], first, held)
+    except ValueError as error:
+        sys.exit(f"compression_post: {error}")
+    settle_db = abs(20 * np.log10(hold_tone / amplitude[-1]))
+    print(f"settle_node_mv = {1e3 * max(abs(held[node] - first[node]) for node in NODES):.4f}")
     print(f"settle_gain_db = {settle_db:.5f}")
-    unsettled = [node for node in NODES if residual[node] > allowed[node]]
-    if unsettled or settle_db > CHECK_GAIN_DB:
-        sys.exit(f"compression_post: at {CHECK_LEVEL} dBm, twice the settling time moves "
-                 f"{', '.join(unsettled) or 'no node'} beyond {100 * CHECK_SHARE:.0f}% of its move "
-                 f"and the gain by {settle_db:.3f} dB, so the sweep has not settled")
+    if moving or settle_db > HOLD_GAIN_DB:
+        sys.exit(f"compression_post: {', '.join(moving) or 'no node'} still moves in the hold run and "
+                 f"the gain differs by {settle_db:.3f} dB from the short run, so the sweep has not settled")
 
-    # compression and node move
+    # compression and off nodes
     try:
         gain = gain_db(LEVELS, amplitude)
         p1db, p1db_reached = compression_point(LEVELS, gain)
-        moved, moved_node, moved_reached = node_move_level(LEVELS, means)
+        shift, shift_node = node_shift(means[0], held)
     except ValueError as error:
         sys.exit(f"compression_post: {error}")
     print(f"gain_small_db = {gain[0]:.4f}")
     print(f"p1db_dbm = {p1db:.4f}")
     print(f"p1db_beyond_sweep = {0 if p1db_reached else 1}")
-    print(f"node_moved_dbm = {moved:.4f}")
-    # when no node has moved by 0.1 V, node_moved_dbm is the sweep end and the margin a lower bound
-    print(f"node_held_to_end = {0 if moved_reached else 1}")
+    print(f"node_shift_top_v = {shift:.5f}")
+    print(f"node_shift_top_node = {NODES.index(shift_node)}")
     for node in NODES:
-        print(f"{node}_idle_v = {means[node][0]:.4f}")
-        print(f"{node}_mean_end_v = {means[node][-1]:.4f}")
+        print(f"{node}_idle_v = {means[0][node]:.4f}")
+        print(f"{node}_held_v = {held[node]:.4f}")
 
+    # the margin is counted from the top level, a lower bound when the nodes hold there
     try:
-        margin = switch_margin(p1db, p1db_reached, moved, moved_reached)
+        margin = switch_margin(p1db, p1db_reached, LEVELS[-1], shift)
         lowest, lowest_node = lowest_node_voltage(LEVELS, minima, p1db)
     except ValueError as error:
         sys.exit(f"compression_post: {error}")
+    print(f"node_moved_dbm = {LEVELS[-1]:.4f}")
+    print(f"node_held_to_end = 1")
     print(f"node_min_v = {lowest:.4f}")
+    print(f"node_min_node = {NODES.index(lowest_node)}")
     print(f"margin_db = {margin:.4f}")
-    print(f"node_min_unit = {NODES.index(lowest_node)}")
-    if moved_node:
-        print(f"node_moved_unit = {NODES.index(moved_node)}")
 
 
 if __name__ == "__main__":

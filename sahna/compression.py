@@ -6,8 +6,10 @@ import math
 
 import numpy as np
 
-DROP_DB = 1.0
-MOVE_V  = 0.1
+DROP_DB        = 1.0
+MOVE_V         = 0.1
+SETTLE_SHARE   = 0.02
+SETTLE_FLOOR_V = 1e-3
 
 
 def _levels(pin_dbm):
@@ -82,24 +84,40 @@ def compression_point(pin_dbm, gain, drop_db=DROP_DB):
 # Off-unit nodes
 # ------------------------------------------------------------------------------
 
-def node_move_level(pin_dbm, node_means, move_v=MOVE_V):
-    """Lowest input level where any node's mean has moved by move_v.
+def node_shift(idle, held):
+    """Largest shift (V) of a node's settled mean from its idle mean, and its node.
 
-    node_means maps a node name to its mean voltage at each level. Returns
-    (level, node, reached); a sweep in which no node moves that far gives the
-    last level, no node and reached False.
+    idle and held map a node name to its mean voltage at the smallest level
+    and in the settled run at the top level.
     """
-    levels = _levels(pin_dbm)
-    means = _nodes("node means", node_means, levels)
-    found = {}
-    for node, mean in means.items():
-        level = _crossing(levels, np.abs(mean - mean[0]) - move_v)
-        if level is not None:
-            found[node] = level
-    if not found:
-        return float(levels[-1]), None, False
-    node = min(found, key=found.get)
-    return found[node], node, True
+    if not idle or set(idle) != set(held):
+        raise ValueError("idle and held means must name the same nodes")
+    shifts = {}
+    for node in idle:
+        pair = np.array([idle[node], held[node]], dtype=float)
+        if not np.all(np.isfinite(pair)):
+            raise ValueError(f"a mean of {node} is not finite")
+        shifts[node] = abs(float(pair[1] - pair[0]))
+    node = max(shifts, key=shifts.get)
+    return shifts[node], node
+
+
+def unsettled_nodes(idle, first, second, share=SETTLE_SHARE, floor_v=SETTLE_FLOOR_V):
+    """Nodes whose mean still moves between two windows of the hold run.
+
+    A node may change by share of its shift from idle, or by floor_v, whichever
+    is larger.
+    """
+    if not idle or not set(idle) == set(first) == set(second):
+        raise ValueError("the windows must name the same nodes")
+    moving = []
+    for node in idle:
+        allowed = max(floor_v, share * abs(second[node] - idle[node]))
+        if not math.isfinite(first[node] + second[node] + idle[node]):
+            raise ValueError(f"a mean of {node} is not finite")
+        if abs(second[node] - first[node]) > allowed:
+            moving.append(node)
+    return moving
 
 
 def lowest_node_voltage(pin_dbm, node_minima, up_to_dbm):
@@ -125,18 +143,22 @@ def lowest_node_voltage(pin_dbm, node_minima, up_to_dbm):
 # Margin
 # ------------------------------------------------------------------------------
 
-def switch_margin(p1db_dbm, p1db_reached, moved_dbm, moved_reached):
-    """Margin (dB) of the first 0.1 V node move above the P1dB.
+def switch_margin(p1db_dbm, p1db_reached, top_dbm, shift_v, move_v=MOVE_V):
+    """Margin (dB) of the off nodes above the P1dB.
 
-    A node that holds to the end of the sweep gives a margin counted from the
-    sweep end, which is below the true one, so a row can only fail wrongly.
-    A P1dB beyond the sweep would make the margin an upper bound, and that
-    raises, because no min row may be judged on it.
+    The nodes are settled at the top level only. When none has moved by move_v
+    there, the margin is counted from the top level, which is below the true
+    one, so a row can only fail wrongly. A node that has moved leaves the level
+    of its move unknown, and a P1dB beyond the sweep would make the margin an
+    upper bound; both raise, because no min row may be judged on them.
     """
-    for name, value in (("P1dB", p1db_dbm), ("node move level", moved_dbm)):
+    for name, value in (("P1dB", p1db_dbm), ("top level", top_dbm), ("node shift", shift_v)):
         if not math.isfinite(value):
             raise ValueError(f"{name} is {value}")
     if not p1db_reached:
         raise ValueError("the gain has not fallen 1 dB by the end of the sweep, so the "
                          "switches are not checked up to the P1dB; extend the sweep")
-    return moved_dbm - p1db_dbm
+    if shift_v >= move_v:
+        raise ValueError(f"an off node moves {shift_v:.3f} V at {top_dbm:g} dBm, so the level of "
+                         f"its {move_v:g} V move is not known; settle lower levels as well")
+    return top_dbm - p1db_dbm

@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sahna.compression import (compression_point, gain_db, lowest_node_voltage, node_move_level,
-                               switch_margin)
+from sahna.compression import (compression_point, gain_db, lowest_node_voltage, node_shift,
+                               switch_margin, unsettled_nodes)
 
 LEVELS = np.arange(-20.0, 1.0)
 
@@ -67,32 +67,28 @@ def test_compression_beyond_sweep_gives_end_and_flag():
     assert (level, reached) == (0.0, False)
 
 
-@pytest.mark.parametrize("move_level", [-11.3, -2.5, -17.6])
-def test_node_move_level_of_known_curve(move_level):
-    means = {"n0": np.full(LEVELS.size, 1.8), "n1": node_curve(move_level)}
-    level, node, reached = node_move_level(LEVELS, means)
-    assert reached and node == "n1"
-    assert level == pytest.approx(move_level, abs=1e-9)
-
-
-def test_node_move_counts_a_rise_as_well():
-    means = {"n0": 3.6 - node_curve(-7.0)}
-    assert node_move_level(LEVELS, means)[0] == pytest.approx(-7.0, abs=1e-9)
+def test_node_shift_of_known_means():
+    idle = {"na0": 1.8, "nb2": 1.8}
+    assert node_shift(idle, {"na0": 1.79, "nb2": 1.65}) == (pytest.approx(0.15), "nb2")
+    # a rise counts as well
+    assert node_shift(idle, {"na0": 1.93, "nb2": 1.8}) == (pytest.approx(0.13), "na0")
 
 
 @pytest.mark.parametrize("first, second, expected", [
-    (-9.0, -4.0, ("n0", -9.0)),
-    (-4.0, -9.0, ("n1", -9.0)),
+    (1.70, 1.75, "na0"),
+    (1.75, 1.70, "nb0"),
 ])
-def test_node_move_takes_lowest_level(first, second, expected):
-    means = {"n0": node_curve(first), "n1": node_curve(second)}
-    level, node, _ = node_move_level(LEVELS, means)
-    assert (node, level) == (expected[0], pytest.approx(expected[1], abs=1e-9))
+def test_node_shift_takes_largest(first, second, expected):
+    shift, node = node_shift({"na0": 1.8, "nb0": 1.8}, {"na0": first, "nb0": second})
+    assert (node, shift) == (expected, pytest.approx(0.1))
 
 
-def test_node_that_holds_gives_end_and_flag():
-    means = {"n0": node_curve(3.0), "n1": np.full(LEVELS.size, 1.62)}
-    assert node_move_level(LEVELS, means) == (0.0, None, False)
+def test_unsettled_nodes():
+    idle = {"na0": 1.8, "nb0": 1.8}
+    # 2 mV between windows: more than the 1 mV floor, less than 2% of a 0.2 V shift
+    assert unsettled_nodes(idle, {"na0": 1.802, "nb0": 1.8}, {"na0": 1.8, "nb0": 1.8}) == ["na0"]
+    assert unsettled_nodes(idle, {"na0": 1.602, "nb0": 1.8}, {"na0": 1.6, "nb0": 1.8}) == []
+    assert unsettled_nodes(idle, {"na0": 1.8, "nb0": 1.7995}, {"na0": 1.8, "nb0": 1.8}) == []
 
 
 @pytest.mark.parametrize("first, second, expected", [
@@ -113,10 +109,14 @@ def test_lowest_node_stops_at_p1db():
 
 
 def test_margin_sign():
-    assert switch_margin(-8.0, True, -3.5, True) == pytest.approx(4.5)
-    assert switch_margin(-3.5, True, -8.0, True) == pytest.approx(-4.5)
-    # node held to the end: counted from the end, a lower bound
-    assert switch_margin(-8.0, True, 0.0, False) == pytest.approx(8.0)
+    # counted from the top level, where the nodes hold
+    assert switch_margin(-8.0, True, -3.5, 0.02) == pytest.approx(4.5)
+    assert switch_margin(-3.5, True, -8.0, 0.02) == pytest.approx(-4.5)
+
+
+def test_margin_with_moved_node_raises():
+    with pytest.raises(ValueError, match="not known"):
+        switch_margin(2.0, True, 12.0, 0.1)
 
 
 # ------------------------------------------------------------------------------
@@ -125,15 +125,14 @@ def test_margin_sign():
 
 def test_margin_with_p1db_beyond_sweep_raises():
     with pytest.raises(ValueError, match="extend the sweep"):
-        switch_margin(0.0, False, -3.0, True)
-    with pytest.raises(ValueError):
-        switch_margin(0.0, False, 0.0, False)
+        switch_margin(12.0, False, 12.0, 0.0)
 
 
-@pytest.mark.parametrize("p1db, moved", [(math.nan, -3.0), (-8.0, math.inf)])
-def test_margin_not_finite_raises(p1db, moved):
+@pytest.mark.parametrize("p1db, top, shift", [(math.nan, 12.0, 0.0), (2.0, math.inf, 0.0),
+                                              (2.0, 12.0, math.nan)])
+def test_margin_not_finite_raises(p1db, top, shift):
     with pytest.raises(ValueError):
-        switch_margin(p1db, True, moved, True)
+        switch_margin(p1db, True, top, shift)
 
 
 @pytest.mark.parametrize("levels, gain", [
@@ -165,9 +164,19 @@ def test_gain_garbled_raises(amplitude):
 ])
 def test_node_inputs_garbled_raise(nodes):
     with pytest.raises(ValueError):
-        node_move_level(LEVELS, nodes)
-    with pytest.raises(ValueError):
         lowest_node_voltage(LEVELS, nodes, -5.0)
+
+
+@pytest.mark.parametrize("idle, held", [
+    ({}, {}),
+    ({"na0": 1.8}, {"nb0": 1.8}),
+    ({"na0": 1.8}, {"na0": math.nan}),
+])
+def test_shift_inputs_garbled_raise(idle, held):
+    with pytest.raises(ValueError):
+        node_shift(idle, held)
+    with pytest.raises(ValueError):
+        unsettled_nodes(idle, held, held)
 
 
 def test_lowest_node_outside_sweep_raises():
@@ -179,8 +188,10 @@ def test_lowest_node_outside_sweep_raises():
 # Post script on synthetic tables
 # ------------------------------------------------------------------------------
 
-POST = Path(__file__).resolve().parents[1] / "benches" / "compression_post.py"
-STEP = 4e-12
+POST  = Path(__file__).resolve().parents[1] / "benches" / "compression_post.py"
+STEP  = 8e-12
+SWEEP = [-20] + list(range(-8, 9))
+NODES = ["na0", "na1", "na2", "nb0", "nb1", "nb2"]
 
 
 def load_post():
@@ -190,22 +201,28 @@ def load_post():
     return module
 
 
-def write_level(path, amplitude, means, start=400e-9):
-    time = start + STEP * np.arange(5001)
+def write_table(path, time, amplitude, means):
     wave = np.cos(2 * math.pi * 2.2e9 * time + 0.4)
     columns = [time, amplitude * wave] + [mean + 0.05 * wave for mean in means]
-    np.savetxt(path, np.column_stack(columns), fmt="%.10e", header="time vout n0 n1 n2", comments=" ")
+    np.savetxt(path, np.column_stack(columns), fmt="%.10e", header="time vout " + " ".join(NODES),
+               comments=" ")
 
 
-def write_sweep(folder, p1db=-6.0, move_level=-3.0):
-    # gain 10 dB, straight 0.5 dB per dB from 2 dB below p1db; n1 falls
-    # 0.05 V per dB from 2 dB below move_level
-    gain = 10.0 - 0.5 * np.clip(LEVELS - (p1db - 2.0), 0.0, None)
-    fall = 0.05 * np.clip(LEVELS - (move_level - 2.0), 0.0, None)
-    for level, level_gain, drop in zip(LEVELS, gain, fall):
-        amplitude = math.sqrt(2 * 200 * 1e-3 * 10 ** ((level + level_gain) / 10))
-        write_level(folder / f"compression_{int(level)}.txt", amplitude, (1.8, 1.8 - drop, 1.8))
-    write_level(folder / "compression_check.txt", amplitude, (1.8, 1.8 - fall[-1], 1.8), start=800e-9)
+def output_amplitude(level, gain):
+    return math.sqrt(2 * 200 * 1e-3 * 10 ** ((level + gain) / 10))
+
+
+def write_sweep(folder, p1db=2.0, held=(1.8,) * 6, drift=(0.0,) * 6):
+    # gain 10 dB, falling 0.5 dB per dB from 2 dB below p1db; the nodes idle at 1.8 V
+    gain = [10.0 - 0.5 * max(level - (p1db - 2.0), 0.0) for level in SWEEP]
+    short = 30e-9 + STEP * np.arange(1251)
+    for level, level_gain in zip(SWEEP, gain):
+        write_table(folder / f"compression_{level}.txt", short, output_amplitude(level, level_gain),
+                    (1.8,) * 6)
+    hold = 500e-9 + STEP * np.arange(15001)
+    first = hold < 560e-9
+    means = [np.where(first, value + change, value) for value, change in zip(held, drift)]
+    write_table(folder / "compression_hold.txt", hold, output_amplitude(SWEEP[-1], gain[-1]), means)
 
 
 def run_post(folder, monkeypatch, capsys):
@@ -216,41 +233,39 @@ def run_post(folder, monkeypatch, capsys):
 
 
 def test_post_known_sweep(tmp_path, monkeypatch, capsys):
-    write_sweep(tmp_path)
+    write_sweep(tmp_path, held=(1.8, 1.8, 1.79, 1.8, 1.8, 1.8))
     figures = run_post(tmp_path, monkeypatch, capsys)
     assert float(figures["gain_small_db"]) == pytest.approx(10.0, abs=1e-3)
-    assert float(figures["p1db_dbm"]) == pytest.approx(-6.0, abs=1e-3)
-    assert float(figures["node_moved_dbm"]) == pytest.approx(-3.0, abs=1e-3)
-    assert float(figures["margin_db"]) == pytest.approx(3.0, abs=2e-3)
-    # n1 at -6 dBm: 1.8 - 0.05 (-6 - -5) clipped to 1.8, less the 0.05 V swing
-    assert float(figures["node_min_v"]) == pytest.approx(1.75, abs=1e-3)
-    assert figures["node_moved_unit"] == "1"
-    assert figures["p1db_beyond_sweep"] == "0"
-
-
-def test_post_node_that_holds(tmp_path, monkeypatch, capsys):
-    write_sweep(tmp_path, move_level=5.0)
-    figures = run_post(tmp_path, monkeypatch, capsys)
-    assert figures["node_held_to_end"] == "1"
+    assert float(figures["p1db_dbm"]) == pytest.approx(2.0, abs=1e-3)
     assert float(figures["margin_db"]) == pytest.approx(6.0, abs=2e-3)
+    assert float(figures["node_shift_top_v"]) == pytest.approx(0.01, abs=1e-4)
+    assert figures["node_shift_top_node"] == "2"
+    # every node at 1.8 V with 0.05 V of swing
+    assert float(figures["node_min_v"]) == pytest.approx(1.75, abs=1e-3)
+
+
+def test_post_moved_node_fails(tmp_path, monkeypatch, capsys):
+    write_sweep(tmp_path, held=(1.8, 1.8, 1.8, 1.8, 1.8, 1.65))
+    with pytest.raises(SystemExit, match="not known"):
+        run_post(tmp_path, monkeypatch, capsys)
 
 
 def test_post_p1db_beyond_sweep_fails(tmp_path, monkeypatch, capsys):
-    write_sweep(tmp_path, p1db=3.0)
+    write_sweep(tmp_path, p1db=10.0)
     with pytest.raises(SystemExit, match="extend the sweep"):
         run_post(tmp_path, monkeypatch, capsys)
 
 
 def test_post_missing_table_fails(tmp_path, monkeypatch, capsys):
     write_sweep(tmp_path)
-    (tmp_path / "compression_-7.txt").unlink()
+    (tmp_path / "compression_-3.txt").unlink()
     with pytest.raises(SystemExit, match="no such table"):
         run_post(tmp_path, monkeypatch, capsys)
 
 
 def test_post_garbled_table_fails(tmp_path, monkeypatch, capsys):
     write_sweep(tmp_path)
-    path = tmp_path / "compression_-12.txt"
+    path = tmp_path / "compression_4.txt"
     lines = path.read_text().splitlines()
     lines[300] = lines[300].replace("e-0", "e-x", 1)
     path.write_text("\n".join(lines) + "\n")
@@ -258,10 +273,8 @@ def test_post_garbled_table_fails(tmp_path, monkeypatch, capsys):
         run_post(tmp_path, monkeypatch, capsys)
 
 
-def test_post_unsettled_sweep_fails(tmp_path, monkeypatch, capsys):
-    write_sweep(tmp_path)
-    # 0 dBm: gain 6 dB, n1 at 1.7 V; the check finds n1 10 mV lower
-    amplitude = math.sqrt(2 * 200 * 1e-3 * 10 ** 0.6)
-    write_level(tmp_path / "compression_check.txt", amplitude, (1.8, 1.69, 1.8), start=800e-9)
+def test_post_unsettled_hold_fails(tmp_path, monkeypatch, capsys):
+    # nb1 is 5 mV higher in the first window than in the second
+    write_sweep(tmp_path, drift=(0.0, 0.0, 0.0, 0.0, 0.005, 0.0))
     with pytest.raises(SystemExit, match="not settled"):
         run_post(tmp_path, monkeypatch, capsys)
