@@ -12,10 +12,11 @@ OUTPUT  = "build/gds/bank_in.gds"
 # ------------------------------------------------------------------------------
 # Counts and placement
 # ------------------------------------------------------------------------------
-# Array position (column, row) of every MIM cell, by unit. Row 0 is nearest the
-# switches, and the first cell listed carries the unit's tab.
+# Array position (column, row) of every MIM cell, by unit, the same in the mid
+# and rf_in arrays. Row 0 is nearest the switches, and the first cell listed
+# carries the unit's mid-side tab.
 UNITS = {
-    2: [(1, 0), (0, 0), (0, 1), (1, 1)],
+    2: [(0, 0), (1, 0), (0, 1), (1, 1)],
     1: [(2, 0), (2, 1)],
     0: [(3, 0)],
 }
@@ -23,23 +24,22 @@ UNITS = {
 PLATE_GAP      = 1.2    # metal3 between plates (capm.2b)
 MID_BRIDGE     = 3.0    # metal4 joining neighbouring top plates
 PLATE_BRIDGE   = 3.0    # metal3 joining cells of one unit
-TAB_WIDTH      = 2.0    # metal3 from a unit's bottom plate to its switch
-FIXED_TAB      = 6.0    # metal3 from the fixed plate to the rf_in bus
+TAB_WIDTH      = 2.0    # metal3 from a bottom plate to its switch
+FIXED_TAB      = 3.0    # metal3 from the fixed plate down to the rf_in array
+RF_SHIFT       = -25.3  # rf_in array left of the mid array, to land every tab
 SWITCH_DROP    = 2.6    # tab start to switch top
 BAR_HEIGHT     = 0.6    # metal2 drain and source straps
 RAIL_WIDTH     = 0.6    # vss and vdd, metal1
-BUS_WIDTH      = 1.6    # rf_in, metal3
 TRACK_PITCH    = 1.0    # gate tracks, metal1
-NODE_PITCH     = 1.2    # unit node tracks, metal2
-RESISTOR_PITCH = 3.0
-RESISTOR_STEP  = 5.0    # stagger of the resistors, one inverter apart
+RESISTOR_PITCH = 1.27   # rpm of neighbouring resistors abut
+STRIP_GAP      = 1.5    # resistor strip to the rf_in array
 INVERTER_GAP   = 1.2    # nfet outline to pfet outline
 
 # ------------------------------------------------------------------------------
 # Layers
 # ------------------------------------------------------------------------------
 MET1, MET2, MET3, MET4 = (68, 20), (69, 20), (70, 20), (71, 20)
-VIA1, VIA2 = (68, 44), (69, 44)
+VIA1, VIA2, VIA3 = (68, 44), (69, 44), (70, 44)
 DIFF, POLY, CAPM = (65, 20), (66, 20), (89, 44)
 LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
@@ -47,6 +47,7 @@ LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 VIA_RULES = {
     VIA1: (0.15, 0.17, 0.085, MET1, MET2),
     VIA2: (0.20, 0.20, 0.085, MET2, MET3),
+    VIA3: (0.20, 0.20, 0.090, MET3, MET4),
 }
 
 GRID = 0.005
@@ -157,36 +158,15 @@ def strip_via(strip, y):
     paint(MET2, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
 
 
-mim_cell  = Device("mim_cell")
+mim_mid   = Device("mim_mid")
+mim_rf    = Device("mim_rf")
 mim_fixed = Device("mim_fixed")
 switches  = {unit: Device(f"switch{unit}") for unit in UNITS}
 nfet      = Device("inv_n")
 pfet      = Device("inv_p")
 bias      = Device("bias")
 
-# ------------------------------------------------------------------------------
-# MIM array
-# ------------------------------------------------------------------------------
-# The generator draws each bottom contact on one side. Row 0 turns it down and
-# row 1 up, so that top plates face each other across every gap.
-cell_capm = mim_cell.shapes[CAPM][0]
-surround  = cell_capm.left - mim_cell.shapes[MET3][0].left
-plate     = cell_capm.width() + 2 * surround
-pitch     = plate + PLATE_GAP
-
-cells = {}
-for unit, positions in UNITS.items():
-    for column, row in positions:
-        rotation = 3 if row == 0 else 1
-        corner = (column * pitch + surround, row * pitch + surround)
-        cells[(column, row)] = (unit, mim_cell.at(rotation, False, cell_capm, corner).insert())
-
-fixed_capm   = mim_fixed.shapes[CAPM][0]
-fixed_plate  = fixed_capm.width() + 2 * surround
-fixed_left   = -PLATE_GAP - fixed_plate
-fixed_bottom = (2 * plate + PLATE_GAP - fixed_plate) / 2
-fixed = mim_fixed.at(2, False, fixed_capm,
-                     (fixed_left + surround, fixed_bottom + surround)).insert()
+surround = mim_mid.shapes[CAPM][0].left - mim_mid.shapes[MET3][0].left
 
 
 def top_plate(placed):
@@ -194,75 +174,111 @@ def top_plate(placed):
     return [shape for shape in placed.boxes(MET4) if shape.overlaps(capm)][0]
 
 
-# top plates: every neighbour, whatever its unit
-for (column, row), (unit, placed) in cells.items():
-    here = top_plate(placed)
-    right = cells.get((column + 1, row))
-    if right:
-        there = top_plate(right[1])
-        y = here.center().y
-        paint(MET4, here.right - 0.5, y - MID_BRIDGE / 2, there.left + 0.5, y + MID_BRIDGE / 2)
-    above = cells.get((column, row + 1))
-    if above:
-        there = top_plate(above[1])
-        x = here.center().x
-        paint(MET4, x - MID_BRIDGE / 2, here.top - 0.5, x + MID_BRIDGE / 2, there.bottom + 0.5)
-    if column == 0:
-        there = top_plate(fixed)
-        y = here.center().y
-        paint(MET4, there.right - 0.5, y - MID_BRIDGE / 2, here.left + 0.5, y + MID_BRIDGE / 2)
-
-# bottom plates: neighbours within one unit
-for (column, row), (unit, placed) in cells.items():
-    here = placed.boxes(CAPM)[0]
-    for step in ((1, 0), (0, 1)):
-        other = cells.get((column + step[0], row + step[1]))
-        if not other or other[0] != unit:
-            continue
-        there = other[1].boxes(CAPM)[0]
-        if step == (1, 0):
+def join_top_plates(cells):
+    for (column, row), (unit, placed) in cells.items():
+        here = top_plate(placed)
+        right = cells.get((column + 1, row))
+        if right:
+            there = top_plate(right[1])
             y = here.center().y
-            paint(MET3, here.right, y - PLATE_BRIDGE / 2, there.left, y + PLATE_BRIDGE / 2)
-        else:
+            paint(MET4, here.right - 0.5, y - MID_BRIDGE / 2, there.left + 0.5, y + MID_BRIDGE / 2)
+        beside = cells.get((column, row + 1))
+        if beside:
+            there = top_plate(beside[1])
             x = here.center().x
-            paint(MET3, x - PLATE_BRIDGE / 2, here.top, x + PLATE_BRIDGE / 2, there.bottom)
+            lower, upper = sorted((here, there), key=lambda shape: shape.bottom)
+            paint(MET4, x - MID_BRIDGE / 2, lower.top - 0.5, x + MID_BRIDGE / 2, upper.bottom + 0.5)
 
+
+def join_bottom_plates(cells):
+    for (column, row), (unit, placed) in cells.items():
+        here = placed.boxes(CAPM)[0]
+        for step in ((1, 0), (0, 1)):
+            other = cells.get((column + step[0], row + step[1]))
+            if not other or other[0] != unit:
+                continue
+            there = other[1].boxes(CAPM)[0]
+            if step == (1, 0):
+                y = here.center().y
+                paint(MET3, here.right, y - PLATE_BRIDGE / 2, there.left, y + PLATE_BRIDGE / 2)
+            else:
+                x = here.center().x
+                lower, upper = sorted((here, there), key=lambda shape: shape.bottom)
+                paint(MET3, x - PLATE_BRIDGE / 2, lower.top, x + PLATE_BRIDGE / 2, upper.bottom)
+
+
+# ------------------------------------------------------------------------------
+# Mid array
+# ------------------------------------------------------------------------------
+# The generator draws each bottom contact on one side. Row 0 turns it down and
+# row 1 up, so that top plates face each other across every gap.
+mid_capm  = mim_mid.shapes[CAPM][0]
+mid_plate = mid_capm.width() + 2 * surround
+mid_pitch = mid_plate + PLATE_GAP
+
+mid_cells = {}
+for unit, positions in UNITS.items():
+    for column, row in positions:
+        rotation = 3 if row == 0 else 1
+        corner = (column * mid_pitch + surround, row * mid_pitch + surround)
+        mid_cells[(column, row)] = (unit, mim_mid.at(rotation, False, mid_capm, corner).insert())
+
+# the fixed plate closes the array on the right, bottom contact outward
+columns     = 1 + max(column for column, _ in mid_cells)
+fixed_capm  = mim_fixed.shapes[CAPM][0]
+fixed_left  = columns * mid_pitch
+fixed = mim_fixed.at(0, False, fixed_capm, (fixed_left + surround, surround)).insert()
+
+join_top_plates(mid_cells)
+join_bottom_plates(mid_cells)
+neighbour = top_plate(mid_cells[(columns - 1, 0)][1])
 mid = top_plate(fixed)
+y = neighbour.center().y
+paint(MET4, neighbour.right - 0.5, y - MID_BRIDGE / 2, mid.left + 0.5, y + MID_BRIDGE / 2)
 label(MET4, "mid", mid.center().x, mid.center().y)
 
 # ------------------------------------------------------------------------------
 # Switches
 # ------------------------------------------------------------------------------
-# Odd strips are the unit node and even strips rf_in. Gate pads alternate ends
-# at this length, so both pad rows are joined by a frame on the left.
-array_bottom = min(shape.bottom for _, placed in cells.values() for shape in placed.boxes(MET3))
+# Odd strips are the mid-side node and even strips the rf_in-side node. Gate
+# pads alternate ends at this length, so both pad rows are joined by a frame on
+# the left.
+array_bottom = min(shape.bottom for _, placed in mid_cells.values() for shape in placed.boxes(MET3))
 switch_top = array_bottom - SWITCH_DROP
-nodes, gates, sources, guards = {}, {}, {}, []
+mid_nodes, rf_nodes, gates, guards = {}, {}, {}, []
 lowest = switch_top
 
 for unit, positions in UNITS.items():
     device = switches[unit]
-    node_x = cells[positions[0]][1].boxes(CAPM)[0].center().x
+    node_x = mid_cells[positions[0]][1].boxes(CAPM)[0].center().x
     trial = device.at(0, False, device.outline, (0, 0))
     guard_x = trial.mos()[2].right
     placed = device.at(0, False, device.outline,
                        (node_x - 0.9 - guard_x, switch_top - device.outline.height())).insert()
     strips, pads, guard = placed.mos()
     diffusion = placed.boxes(DIFF)[0]
+    bottom = placed.outline().bottom
 
-    # drain strap, out past the guard strip to the node riser
+    # drain strap, out past the guard strip to the mid-side riser
     node_y = strips[0].top - BAR_HEIGHT / 2 - 0.05
     for strip in strips[1::2]:
         strip_via(strip, node_y)
     paint(MET2, strips[1].left - 0.03, node_y - BAR_HEIGHT / 2, node_x, node_y + BAR_HEIGHT / 2)
+    paint(MET3, node_x - TAB_WIDTH / 2, array_bottom, node_x + TAB_WIDTH / 2, switch_top + 0.2)
+    via(VIA2, node_x - TAB_WIDTH / 2, switch_top + 0.2, node_x + TAB_WIDTH / 2, switch_top + 1.2)
+    paint(MET2, node_x - 0.5, node_y - BAR_HEIGHT / 2, node_x + 0.5, switch_top + 1.2)
+    mid_nodes[unit] = node_x
 
-    # source strap
+    # source strap, down to the rf_in-side tab below the device
     source_y = strips[0].bottom + BAR_HEIGHT / 2 + 0.05
     for strip in strips[0::2]:
         strip_via(strip, source_y)
     paint(MET2, strips[0].left - 0.03, source_y - BAR_HEIGHT / 2, strips[-1].right + 0.03,
           source_y + BAR_HEIGHT / 2)
-    sources[unit] = ((strips[0].left + strips[-1].right) / 2, source_y)
+    rf_x = (strips[0].left + strips[-1].right) / 2
+    paint(MET2, rf_x - 0.5, bottom - 1.2, rf_x + 0.5, source_y)
+    via(VIA2, rf_x - 0.5, bottom - 1.2, rf_x + 0.5, bottom - 0.2)
+    rf_nodes[unit] = (rf_x, bottom - 0.2)
 
     # gate frame with via1 at its foot
     frame_x = diffusion.left - 0.9
@@ -271,41 +287,21 @@ for unit, positions in UNITS.items():
     upper = [pad for pad in pads if pad.bottom > middle]
     for row in (lower, upper):
         paint(MET1, frame_x, row[0].bottom, max(pad.right for pad in row), row[0].top)
-    foot = placed.outline().bottom - 0.7
+    foot = bottom - 0.7
     paint(MET1, frame_x, foot, frame_x + 0.4, upper[0].top)
     via(VIA1, frame_x - 0.03, foot, frame_x + 0.43, foot + 0.4)
     gates[unit] = (frame_x + 0.2, foot)
 
-    # node riser to the unit's tab
-    paint(MET3, node_x - TAB_WIDTH / 2, array_bottom, node_x + TAB_WIDTH / 2, switch_top + 0.2)
-    via(VIA2, node_x - TAB_WIDTH / 2, switch_top + 0.2, node_x + TAB_WIDTH / 2, switch_top + 1.2)
-    paint(MET2, node_x - 0.5, node_y - BAR_HEIGHT / 2, node_x + 0.5, switch_top + 1.2)
-    nodes[unit] = node_x
     guards.append(guard)
-    lowest = min(lowest, foot, placed.outline().bottom)
+    lowest = min(lowest, foot, bottom - 1.2)
 
 # ------------------------------------------------------------------------------
-# Rails, bus and tracks
+# Rails and gate tracks
 # ------------------------------------------------------------------------------
 rail_top = lowest - 0.5
 rail_bottom = rail_top - RAIL_WIDTH
 rail_y = (rail_top + rail_bottom) / 2
-gate_track = {unit: rail_bottom - BUS_WIDTH / 2 - 0.6 - rank * TRACK_PITCH
-              for rank, unit in enumerate(sorted(UNITS))}
-node_track = {unit: min(gate_track.values()) - 1.2 - rank * NODE_PITCH
-              for rank, unit in enumerate(sorted(UNITS, reverse=True))}
-
-# rf_in: fixed plate tab, bus along the rail, a riser from each source strap
-fixed_x = fixed.boxes(CAPM)[0].center().x
-fixed_metal3 = max(fixed.boxes(MET3), key=lambda shape: shape.area())
-bus_bottom = rail_y - BUS_WIDTH / 2
-paint(MET3, fixed_x - FIXED_TAB / 2, bus_bottom, fixed_x + FIXED_TAB / 2, fixed_metal3.bottom + 0.5)
-paint(MET3, fixed_x - FIXED_TAB / 2, bus_bottom, max(x for x, _ in sources.values()) + 0.5,
-      bus_bottom + BUS_WIDTH)
-for x, y in sources.values():
-    paint(MET2, x - 0.5, bus_bottom, x + 0.5, y)
-    via(VIA2, x - 0.5, bus_bottom, x + 0.5, bus_bottom + BUS_WIDTH)
-label(MET3, "rf_in", fixed_x, bus_bottom + BUS_WIDTH / 2)
+gate_track = {unit: rail_bottom - 0.8 - rank * TRACK_PITCH for rank, unit in enumerate(sorted(UNITS))}
 
 # switch guards down to vss
 for guard in guards:
@@ -319,25 +315,72 @@ for unit, (x, foot) in gates.items():
 # ------------------------------------------------------------------------------
 # Bias resistors
 # ------------------------------------------------------------------------------
-# Turned level and staggered, so that each end is reached from above without
-# crossing another resistor's contact.
+# Turned level in one strip under the gate tracks, the mid-side rows on top.
+# Each starts under its own node, so that the na tracks are plain drops and
+# only the bit ends need a jog.
 resistor = bias.shapes[POLY][0]
-resistor_top = min(node_track.values()) - 1.5
-node_ends, bit_ends = {}, {}
-for rank, unit in enumerate(sorted(UNITS)):
-    corner = (fixed_left + (len(UNITS) - 1 - rank) * RESISTOR_STEP,
-              resistor_top - resistor.width() - rank * RESISTOR_PITCH)
-    placed = bias.at(1, False, resistor, corner).insert()
-    contacts = sorted(placed.boxes(MET1), key=lambda shape: shape.left)
-    node_ends[unit], bit_ends[unit] = contacts[0], contacts[-1]
+trial = bias.at(1, False, resistor, (0, 0))
+contacts = sorted(trial.boxes(MET1), key=lambda shape: shape.left)
+node_offset = contacts[0].center().x
+strip_top = min(gate_track.values()) - 1.0
+rows = [("a", unit) for unit in sorted(UNITS)] + [("b", unit) for unit in sorted(UNITS)]
+row_y, bit_ends = {}, {}
+for rank, (side, unit) in enumerate(rows):
+    start = mid_nodes[unit] if side == "a" else rf_nodes[unit][0]
+    bottom = strip_top - (rank + 0.5) * RESISTOR_PITCH - resistor.width() / 2
+    placed = bias.at(1, False, resistor, (start - node_offset, bottom)).insert()
+    node_end, bit_end = sorted(placed.boxes(MET1), key=lambda shape: shape.left)
+    row_y[(side, unit)] = node_end.center().y
+    bit_ends[(side, unit)] = bit_end
+    via(VIA1, start - 0.25, node_end.center().y - 0.2, start + 0.25, node_end.center().y + 0.2)
+strip_bottom = strip_top - len(rows) * RESISTOR_PITCH
 
-for unit, contact in node_ends.items():
-    x = contact.center().x
-    y = node_track[unit]
-    paint(MET2, x - 0.25, y - 0.25, nodes[unit] + 0.5, y + 0.25)
-    paint(MET2, nodes[unit] - 0.5, y - 0.25, nodes[unit] + 0.5, switch_top - 0.2)
-    paint(MET2, x - 0.25, contact.center().y, x + 0.25, y + 0.25)
-    via(VIA1, x - 0.25, contact.center().y - 0.2, x + 0.25, contact.center().y + 0.2)
+# na drops from the drain straps, nb picked off its tab on the way down
+for unit, x in mid_nodes.items():
+    paint(MET2, x - 0.5, row_y[("a", unit)] - 0.2, x + 0.5, switch_top + 1.2)
+for unit, (x, _) in rf_nodes.items():
+    y = row_y[("b", unit)]
+    via(VIA2, x - 0.5, y - 0.4, x + 0.5, y + 0.4)
+
+# ------------------------------------------------------------------------------
+# The rf_in array
+# ------------------------------------------------------------------------------
+# Mirrored rows: row 0 turns its bottom contact up, towards the switches.
+rf_capm  = mim_rf.shapes[CAPM][0]
+rf_plate = rf_capm.width() + 2 * surround
+rf_pitch = rf_plate + PLATE_GAP
+contact  = mim_rf.shapes[MET3][0].width() - rf_plate
+rf_top   = strip_bottom - STRIP_GAP
+
+rf_cells = {}
+for unit, positions in UNITS.items():
+    for column, row in positions:
+        rotation = 1 if row == 0 else 3
+        corner = (RF_SHIFT + column * rf_pitch + surround,
+                  rf_top - contact - (row + 1) * rf_plate - row * PLATE_GAP + surround)
+        rf_cells[(column, row)] = (unit, mim_rf.at(rotation, False, rf_capm, corner).insert())
+
+join_top_plates(rf_cells)
+join_bottom_plates(rf_cells)
+
+# rf_in-side tabs, each down onto a row 0 cell of its own unit
+for unit, (x, y) in rf_nodes.items():
+    landing = [placed.boxes(CAPM)[0] for (column, row), (owner, placed) in rf_cells.items()
+               if owner == unit and row == 0]
+    assert any(capm.left + TAB_WIDTH / 2 < x < capm.right - TAB_WIDTH / 2 for capm in landing), \
+        f"unit {unit}: rf_in-side tab misses its cells, adjust RF_SHIFT"
+    paint(MET3, x - TAB_WIDTH / 2, rf_top - 0.5, x + TAB_WIDTH / 2, y)
+
+# fixed plate bottom down the right side, onto the top plates through via3
+fixed_metal3 = max(fixed.boxes(MET3), key=lambda shape: shape.area())
+end_cell = top_plate(rf_cells[(columns - 1, 0)][1])
+pad_y = end_cell.center().y
+drop_left = fixed_metal3.right - FIXED_TAB
+assert drop_left > end_cell.right + 2 * PLATE_GAP, "fixed plate drop is over the rf_in array"
+paint(MET3, drop_left, pad_y - FIXED_TAB / 2, fixed_metal3.right, fixed_metal3.bottom + 0.5)
+via(VIA3, drop_left, pad_y - FIXED_TAB / 2, fixed_metal3.right, pad_y + FIXED_TAB / 2)
+paint(MET4, end_cell.right - 0.5, pad_y - MID_BRIDGE / 2, drop_left + 0.5, pad_y + MID_BRIDGE / 2)
+label(MET3, "rf_in", drop_left + FIXED_TAB / 2, pad_y)
 
 # ------------------------------------------------------------------------------
 # Inverters
@@ -345,8 +388,9 @@ for unit, contact in node_ends.items():
 # The nfet is turned over so that its gate pad faces the pfet's. Sources then
 # run straight to the rails and the drains leave through metal2.
 vdd_bottom = None
-for unit, contact in bit_ends.items():
-    bit_x = contact.center().x
+for unit in sorted(UNITS):
+    upper_end, lower_end = bit_ends[("a", unit)], bit_ends[("b", unit)]
+    bit_x = upper_end.center().x
     origin_x = bit_x + 0.7
     n = nfet.at(0, True, nfet.outline, (origin_x + nfet.outline.left, rail_top + 0.5)).insert()
     p_bottom = n.outline().top + INVERTER_GAP
@@ -355,13 +399,17 @@ for unit, contact in bit_ends.items():
     p_strips, p_pads, p_guard = p.mos()
     vdd_bottom = p.outline().top + 0.5
 
-    # gate link and bit riser
+    # both bit ends, then the riser to the gate link
+    for end in (upper_end, lower_end):
+        x, y = end.center().x, end.center().y
+        via(VIA1, x - 0.25, y - 0.2, x + 0.25, y + 0.2)
+    low_y = lower_end.center().y
+    paint(MET2, lower_end.center().x - 0.25, low_y - 0.2, bit_x + 0.2, low_y + 0.2)
     paint(MET1, n_pads[0].left, n_pads[0].bottom, n_pads[0].right, p_pads[0].top)
     stub = (n.outline().top + p.outline().bottom) / 2
     paint(MET1, bit_x - 0.2, stub - 0.2, n_pads[0].right, stub + 0.2)
     via(VIA1, bit_x - 0.23, stub - 0.2, bit_x + 0.23, stub + 0.2)
-    paint(MET2, bit_x - 0.2, contact.center().y, bit_x + 0.2, stub + 0.2)
-    via(VIA1, bit_x - 0.25, contact.center().y - 0.2, bit_x + 0.25, contact.center().y + 0.2)
+    paint(MET2, bit_x - 0.2, low_y - 0.2, bit_x + 0.2, stub + 0.2)
     label(MET2, f"b{unit}", bit_x, stub - 1.0)
 
     # sources and guards to the rails
@@ -379,9 +427,10 @@ for unit, contact in bit_ends.items():
     paint(MET1, gates[unit][0] - 0.23, gate_track[unit] - 0.2, drain_x, gate_track[unit] + 0.2)
 
 left_guard = min(guard.left for guard in guards)
-right_end = max(contact.right for contact in bit_ends.values()) + 3.0
+right_end = max(end.right for end in bit_ends.values()) + 3.0
+bit_left = min(bit_ends[("a", unit)].center().x for unit in UNITS)
 paint(MET1, left_guard, rail_bottom, right_end, rail_top)
-paint(MET1, min(c.center().x for c in bit_ends.values()), vdd_bottom, right_end, vdd_bottom + RAIL_WIDTH)
+paint(MET1, bit_left, vdd_bottom, right_end, vdd_bottom + RAIL_WIDTH)
 label(MET1, "vss", right_end - 0.5, rail_y)
 label(MET1, "vdd", right_end - 0.5, vdd_bottom + RAIL_WIDTH / 2)
 

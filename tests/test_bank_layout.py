@@ -7,6 +7,7 @@ import re
 from pathlib import Path
 
 import klayout.db as db
+import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build/gds/bank_in.gds"
@@ -123,7 +124,7 @@ def test_drawn_bank_matches_schematic():
     layout = db.Layout()
     layout.read(str(GDS))
     schematic = schematic_groups(SCHEMATIC)
-    assert set(schematic) == {"n0", "n1", "n2", "rf_in"}, schematic
+    assert set(schematic) == {"na0", "na1", "na2", "nb0", "nb1", "nb2", "rf_in"}, schematic
 
     problems = compare(layout_groups(layout), schematic, mim_formula())
     assert not problems, "\n".join(problems)
@@ -158,12 +159,13 @@ def test_made_up_copy_passes():
     assert compare(layout_groups(layout), schematic, mim_formula()) == []
 
 
-def test_missing_cell_is_rejected():
+@pytest.mark.parametrize("node", ["na2", "nb2"])
+def test_missing_cell_is_rejected(node):
     schematic = schematic_groups(SCHEMATIC)
-    drawn = {node: list(sizes) for node, sizes in schematic.items()}
-    drawn["n2"].pop()
+    drawn = {name: list(sizes) for name, sizes in schematic.items()}
+    drawn[node].pop()
     problems = compare(layout_groups(made_up_layout(drawn)), schematic, mim_formula())
-    assert any(problem.startswith("n2:") for problem in problems), problems
+    assert any(problem.startswith(f"{node}:") for problem in problems), problems
 
 
 def test_small_plate_is_rejected():
