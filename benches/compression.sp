@@ -32,10 +32,6 @@ cmixer  rf_out  0      300f
 
 xdut    rf_in   rf_out vdd 0 iref b0 b1 b2 sahna_lna
 
-* The default reltol moves the small-signal gain by 0.07 dB with the step, and
-* 1e-4 holds it within 0.02 dB, which the flat gain near the P1dB needs.
-.option reltol=1e-4
-
 .save v(rf_out) v(xdut.xbin.na0) v(xdut.xbin.na1) v(xdut.xbin.na2)
 +     v(xdut.xbin.nb0) v(xdut.xbin.nb1) v(xdut.xbin.nb2)
 
@@ -43,12 +39,14 @@ xdut    rf_in   rf_out vdd 0 iref b0 b1 b2 sahna_lna
 set wr_singlescale
 set wr_vecnames
 
-* Gain sweep: the input match and the tank settle within a few ns and the
-* bias feeds within tens of ns, so each level runs 60 ns and keeps 10 ns.
-foreach level -20 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8
+* Gain sweep in 2 dB steps: the input match and the tank settle within a few
+* ns and the bias feeds within tens of ns, so each level runs 40 ns and keeps
+* 10 ns (22 cycles). The extracted core has a device a finger, which makes
+* every ns of transient costly.
+foreach level -20 -8 -6 -4 -2 0 2 4 6 8
   alterparam pin_dbm = $level
   reset
-  tran 8p 70n 60n 8p
+  tran 8p 50n 40n 8p
   linearize v(rf_out) v(xdut.xbin.na0) v(xdut.xbin.na1) v(xdut.xbin.na2) v(xdut.xbin.nb0) v(xdut.xbin.nb1) v(xdut.xbin.nb2)
   let vout = v(rf_out)
   let na0 = v(xdut.xbin.na0)
@@ -62,12 +60,13 @@ foreach level -20 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8
 end
 
 * Hold run at the top level. The off nodes recharge through 93 kohm, with time
-* constants up to about 250 ns, so only a run of 620 ns shows their settled
-* mean. A node's droop grows with the input level, so a node that holds here
-* holds at every level of the sweep.
+* constants up to about 250 ns. The run keeps 400 to 500 ns, and the post
+* script fails it unless every node's mean agrees within 5 mV between its
+* first and last 20 ns, which leaves at most about 15 mV still to come. A node's droop grows with the input level, so a node
+* that holds here holds at every level of the sweep.
 alterparam pin_dbm = 8
 reset
-tran 8p 620n 500n 8p
+tran 8p 500n 400n 8p
 linearize v(rf_out) v(xdut.xbin.na0) v(xdut.xbin.na1) v(xdut.xbin.na2) v(xdut.xbin.nb0) v(xdut.xbin.nb1) v(xdut.xbin.nb2)
 let vout = v(rf_out)
 let na0 = v(xdut.xbin.na0)

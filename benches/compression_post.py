@@ -14,12 +14,12 @@ from sahna.twotone import tone_amplitude
 
 TONE_HZ  = 2.2e9
 WINDOW_S = 10e-9
-LEVELS   = [-20] + list(range(-8, 9))
+LEVELS   = [-20] + list(range(-8, 9, 2))
 NODES    = ["na0", "na1", "na2", "nb0", "nb1", "nb2"]
 COLUMNS  = ["time", "vout"] + NODES
 
-# hold run: two windows, 100 ns apart, each 20 ns long
-HOLD_WINDOWS  = ((500e-9, 520e-9), (600e-9, 620e-9))
+# hold run: two windows, 80 ns apart, each 20 ns long
+HOLD_WINDOWS  = ((400e-9, 420e-9), (480e-9, 500e-9))
 HOLD_GAIN_DB  = 0.05
 
 

@@ -80,3 +80,50 @@ against 15%. The cause is the load of the bank at mid, which the equation
 leaves out, and the lowest-NF frequency lying below the reactance match at the
 upper codes. Four attempts are recorded in section 7 of the design notes. The
 row is open.
+
+9. The extracted core moved the sub-bands down
+==============================================
+
+The first ladder for the drawn blocks was set on the schematic. With the core
+extracted, every centre moved down by 60 to 100 MHz, S21 at the code 7 centre
+fell to 9.81 dB at ss_hot, and code 7 reached only 2.68 GHz at ss_hot and
+ss_cold, so 20 MHz at the top of the band lay in no sub-band (band bench with
+both blocks extracted). The extraction adds 23 fF from the gate to drain1 and
+29 fF from the gate to src, most of it fringe between the poly fingers and the
+generator's metal1 strips, and about 4.7% to every MIM. The fixed plate and the
+unit cells were made smaller, the shunt coil was set to 4.2 nH to balance the
+C_m error between code 0 and code 7, and the mirror ratio was raised from 56
+to 61.5 for the gain at the hot corners.
+
+10. Off switches with a source on rf_in
+=======================================
+
+The first drawn bank had one MIM a unit, top plate on mid, and its switch
+straight to rf_in. The compression bench found that an off node moved by 0.1 V
+below the amplifier's input P1dB, by 0.22 dB at tt and 3.03 dB at ff_hot_low,
+because the off switch has 0 V on its gate and on rf_in and conducts once rf_in
+swings below ground. A 93 kohm resistor in the switch gate feed moved the
+failing level up by about 2 dB, and a MIM from the gate to rf_in that makes
+the gate follow the source moved it to about +3 dBm, still within 2 dB of the
+P1dB. The unit now has a MIM on each side of the switch, and both switch nodes
+sit at vdd when it is off; no node moved by more than 0.1 mV at +8 dBm in the
+same bench. The mid-side MIM is the smaller of the two, so that the bottom
+plate on mid grows by a third rather than doubling.
+
+11. Transient benches on the extracted core
+===========================================
+
+Magic extracts M1 and M2 finger by finger, 282 transistors in place of two, so
+a transient of the whole amplifier runs about 100 times slower than on the
+schematic. The first compression bench settled every level for 500 ns and took
+about 4 minutes a level. The bench now takes the gain from 60 ns runs and
+settles the off nodes once, at the top level of the sweep, which holds every
+lower level because a node's droop grows with the input level.
+
+12. Gate resistance of the drawn core
+=====================================
+
+The first estimate of M1's gate resistance, 1.19 ohm, counted only the poly of
+224 fingers contacted at one end. The drawn fingers also have one poly contact
+each (145 ohm) and a neck of 0.73 squares between pad and channel, which bring
+the resistance to 2.0 ohm. The top level carries 2.0 ohm.

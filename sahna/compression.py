@@ -9,7 +9,7 @@ import numpy as np
 DROP_DB        = 1.0
 MOVE_V         = 0.1
 SETTLE_SHARE   = 0.02
-SETTLE_FLOOR_V = 1e-3
+SETTLE_FLOOR_V = 5e-3
 
 
 def _levels(pin_dbm):

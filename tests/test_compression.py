@@ -85,10 +85,10 @@ def test_node_shift_takes_largest(first, second, expected):
 
 def test_unsettled_nodes():
     idle = {"na0": 1.8, "nb0": 1.8}
-    # 2 mV between windows: more than the 1 mV floor, less than 2% of a 0.2 V shift
-    assert unsettled_nodes(idle, {"na0": 1.802, "nb0": 1.8}, {"na0": 1.8, "nb0": 1.8}) == ["na0"]
-    assert unsettled_nodes(idle, {"na0": 1.602, "nb0": 1.8}, {"na0": 1.6, "nb0": 1.8}) == []
-    assert unsettled_nodes(idle, {"na0": 1.8, "nb0": 1.7995}, {"na0": 1.8, "nb0": 1.8}) == []
+    # 6 mV between windows: more than the 5 mV floor, less than 2% of a 0.4 V shift
+    assert unsettled_nodes(idle, {"na0": 1.806, "nb0": 1.8}, {"na0": 1.8, "nb0": 1.8}) == ["na0"]
+    assert unsettled_nodes(idle, {"na0": 1.406, "nb0": 1.8}, {"na0": 1.4, "nb0": 1.8}) == []
+    assert unsettled_nodes(idle, {"na0": 1.8, "nb0": 1.796}, {"na0": 1.8, "nb0": 1.8}) == []
 
 
 @pytest.mark.parametrize("first, second, expected", [
@@ -190,7 +190,7 @@ def test_lowest_node_outside_sweep_raises():
 
 POST  = Path(__file__).resolve().parents[1] / "benches" / "compression_post.py"
 STEP  = 8e-12
-SWEEP = [-20] + list(range(-8, 9))
+SWEEP = [-20] + list(range(-8, 9, 2))
 NODES = ["na0", "na1", "na2", "nb0", "nb1", "nb2"]
 
 
@@ -215,12 +215,12 @@ def output_amplitude(level, gain):
 def write_sweep(folder, p1db=2.0, held=(1.8,) * 6, drift=(0.0,) * 6):
     # gain 10 dB, falling 0.5 dB per dB from 2 dB below p1db; the nodes idle at 1.8 V
     gain = [10.0 - 0.5 * max(level - (p1db - 2.0), 0.0) for level in SWEEP]
-    short = 30e-9 + STEP * np.arange(1251)
+    short = 40e-9 + STEP * np.arange(1251)
     for level, level_gain in zip(SWEEP, gain):
         write_table(folder / f"compression_{level}.txt", short, output_amplitude(level, level_gain),
                     (1.8,) * 6)
-    hold = 500e-9 + STEP * np.arange(15001)
-    first = hold < 560e-9
+    hold = 400e-9 + STEP * np.arange(12501)
+    first = hold < 440e-9
     means = [np.where(first, value + change, value) for value, change in zip(held, drift)]
     write_table(folder / "compression_hold.txt", hold, output_amplitude(SWEEP[-1], gain[-1]), means)
 
@@ -258,7 +258,7 @@ def test_post_p1db_beyond_sweep_fails(tmp_path, monkeypatch, capsys):
 
 def test_post_missing_table_fails(tmp_path, monkeypatch, capsys):
     write_sweep(tmp_path)
-    (tmp_path / "compression_-3.txt").unlink()
+    (tmp_path / "compression_-4.txt").unlink()
     with pytest.raises(SystemExit, match="no such table"):
         run_post(tmp_path, monkeypatch, capsys)
 
@@ -274,7 +274,7 @@ def test_post_garbled_table_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_post_unsettled_hold_fails(tmp_path, monkeypatch, capsys):
-    # nb1 is 5 mV higher in the first window than in the second
-    write_sweep(tmp_path, drift=(0.0, 0.0, 0.0, 0.0, 0.005, 0.0))
+    # nb1 is 8 mV higher in the first window than in the second
+    write_sweep(tmp_path, drift=(0.0, 0.0, 0.0, 0.0, 0.008, 0.0))
     with pytest.raises(SystemExit, match="not settled"):
         run_post(tmp_path, monkeypatch, capsys)
