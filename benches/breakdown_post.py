@@ -30,11 +30,19 @@ def main():
     # totals only: a resistor's _thermal part and a transistor's parts repeat them
     shares = {}
     for name, value in values.items():
-        resistor = name.startswith("onoise_r.") and not name.endswith("_thermal")
+        resistor = name.startswith("onoise_r.") and not name.endswith(("_thermal", "_1overf", "_Noverf"))
         transistor = name.startswith("onoise.m.") and re.search(r"(nfet|pfet)_01v8$", name)
         if resistor or transistor:
             device = re.sub(r"^onoise[._][rm]\.xdut\.|\.msky130_fd_pr__[np]fet_01v8$", "", name)
             shares[device.replace(".", "_")] = value ** 2 / source
+
+    # per block: the extracted core lists every finger as a transistor of its own
+    groups = {}
+    for device, share in shares.items():
+        block = device.split("_")[0] if device.startswith("x") else device
+        kind = "transistors" if re.search(r"(?i)_x\d+$|_x(m|sw|n|p)\w*$", device) else "resistors"
+        key = f"{block}_{kind}" if block != device else device
+        groups[key] = groups.get(key, 0.0) + share
 
     total = values["onoise_spectrum"] ** 2 / source
     print(f"nf_db = {10 * math.log10(1 + total):.4f}")
@@ -42,6 +50,8 @@ def main():
     print(f"listed_f_minus_1 = {sum(shares.values()):.4f}")
     for device, share in sorted(shares.items(), key=lambda item: -item[1])[:LISTED]:
         print(f"share_{device} = {share:.4f}")
+    for group, share in sorted(groups.items(), key=lambda item: -item[1]):
+        print(f"group_{group} = {share:.4f}")
 
 
 if __name__ == "__main__":
