@@ -14,9 +14,9 @@
 * ------------------------------------------------------------------------------
 * Fixed capacitance, code 7
 * ------------------------------------------------------------------------------
-* one plate of its own size, 0.57 pF: code 7 reaches 2.75 GHz at the slow
-* corners once extracted
-xcf     mid     rf_in        sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8
+* one plate of its own size, 0.55 pF: code 7 reaches 2.70 GHz at every
+* crossing of the ranges once extracted
+xcf     mid     rf_in        sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
 
 * ------------------------------------------------------------------------------
 * Unit 0, one cell a side

@@ -2,10 +2,14 @@
 Sahna design notes
 =========================
 
-Every figure in these notes is from the schematic (estimated wire loads and
-junction areas, no extraction). Unless a section names another run, the
-figures come from ``signoff run signoff/sahna.toml`` at the corner named, and
-the bench that printed each one is given beside its table.
+The drawn core of Sahna is lna_core and bank_in. Unless a section names another
+run, every figure in these notes comes from ``signoff run signoff/sahna.toml``
+with both drawn blocks extracted (capacitance only) and the coil models
+attached, while bank_out and bias are simulated from their schematics with
+estimated wire loads. Figures marked schematic come from ``signoff sim
+signoff/sahna.toml BENCH --schematic``, in which the drawn blocks are simulated
+from their schematics, which hold kit devices only. The bench that printed each
+figure is named beside its table.
 
 1. Operation
 ============
@@ -19,201 +23,185 @@ reactance equals X_opt of the degenerated core, which gives the C_m equation
     C_m = 1/(w D),  D = X' + wL_g - X_opt.
 
 Each code selects one C_m and with it the frequency where the reactance matches.
-R' is not tuned. L_c places it near R_opt, and the S11 that this costs at the
+R' is not tuned. L_c places it below R_opt, and the S11 that this costs at the
 sub-band edges is accepted within the -6 dB limit. The output bank tunes the
 load tank with the same code, so the gain peak follows the sub-band.
+
+The coils are L_c = 4.2 nH, L_g = 9.5 nH and L_s = 0.45 nH at Q 12, and
+L_d = 3 nH at Q 10.
 
 2. Core and bias
 ================
 
-The core and its bias were sized first. The sizes are listed in the following
-table, with the operating point of the power bench at tt.
+The core sizes are listed in the following table, with the operating point of
+the power bench at tt.
 
-================  ==========================  ====================================
+================  ==========================  ==============================================
 device            size                        reason
-================  ==========================  ====================================
-M1                112 x 5 um / 0.15 um        C_gs near 0.6 pF, X_opt of 86 ohm at 2.2 GHz
-gate resistance   1.2 ohm, noisy              poly gate, fingers contacted at both ends
+================  ==========================  ==============================================
+M1                224 x 2.5 um / 0.15 um      C_gs near 0.6 pF, X_opt of 83 ohm at 2.2 GHz
+gate resistance   2.0 ohm, noisy              poly fingers contacted at one end, contacts, necks
 M2                56 x 5 um / 0.15 um         half of M1, less drain load on the tank
-mirror device     2 x 5 um / 0.15 um          1:56 of M1, same finger and length
-R_bias            20 kohm res_high_po         0.016 of F - 1 at the code 4 centre
-L_s               0.4 nH, Q 12                real part of the input near R'
-core current      5.95 mA at tt               iref of 100 uA
-M1 gate           0.76 V at tt
-================  ==========================  ====================================
+mirror device     4 x 2.275 um / 0.15 um      ratio 61.5 to M1, S21 at the hot corners
+R_bias            20 kohm res_high_po         0.017 of F - 1 at the code 4 centre
+L_s               0.45 nH, Q 12               real part of the input near R'
+supply current    6.63 mA at tt               reference current of 100 uA included
+M1 gate           0.78 V at tt
+================  ==========================  ==============================================
 
-The gate resistance is the distributed resistance of the poly fingers,
-48 ohm/sq x 33 squares / 12 / 112 fingers, and sits in series with the gate in
-every simulation, because the kit model has none. The project row
-gate_resistance holds its share of F - 1 above 0.005, so a schematic that loses
-it fails.
+The kit's generator contacts fingers of 0.15 um length at alternate ends, one
+contact each. The gate resistance is therefore 48 ohm/sq x 16.7 sq / 3 over
+224 fingers (1.19 ohm), plus 145 ohm per contact over 224 contacts (0.65 ohm)
+and a pad neck of 0.73 squares per finger (0.16 ohm). The fingers are 2.5 um
+rather than 5 um, because a finger's resistance rises with the square of its
+width at a fixed total. The resistor sits in the top level between L_g and the
+core, because the kit model has none and the drawn block's schematic may hold
+kit devices only. The project row gate_resistance holds its share of F - 1
+above 0.005 (0.078 at tt, breakdown bench), so a netlist that loses it fails.
 
 3. Noise parameters and the C_m curve
 =====================================
 
-The tuning bench fits the four noise parameters of the degenerated core
-(core, L_s, bias feed and the whole output side) from a source-pull of 16
-impedances at the gate, at every 10 MHz from 1.2 to 3.4 GHz. The fit at code 4,
-tt, gives the curve in the following table, with L_c = 4.5 nH and
-L_g = 10.5 nH.
+The tuning bench fits the four noise parameters of the degenerated core (core,
+gate resistance, L_s, bias feed and the whole output side) from a source-pull
+of 16 impedances at the gate, at every 10 MHz from 1.2 to 3.4 GHz. The fit at
+code 4, tt, gives the curve in the following table, with L_c = 4.2 nH and
+L_g = 9.5 nH.
 
-==========  =======  =======  =====  =====  =======  ======
+==========  =======  =======  =====  =====  =======  ========
 f (GHz)     R_opt    X_opt    R'     X'     D        C_m
-==========  =======  =======  =====  =====  =======  ======
-1.6         52.1     117.4    22.5   24.9   13.0     7.64 pF
-1.7         48.9     110.8    24.0   25.0   26.3     3.56 pF
-1.8         46.1     104.9    25.4   25.0   38.9     2.27 pF
-1.9         43.7     99.5     26.8   24.9   50.8     1.65 pF
-2.0         41.5     94.6     28.1   24.8   62.1     1.28 pF
-2.2         37.9     86.1     30.4   24.4   83.5     0.87 pF
-2.4         35.0     78.9     32.4   23.9   103.3    0.64 pF
-2.6         32.7     72.7     34.2   23.3   122.1    0.50 pF
-2.8         30.8     67.4     35.7   22.6   139.9    0.41 pF
-3.0         29.2     62.7     37.1   21.9   157.1    0.34 pF
-==========  =======  =======  =====  =====  =======  ======
+==========  =======  =======  =====  =====  =======  ========
+1.6         56.8     113.5    20.8   24.6   6.6      15.0 pF
+1.7         53.6     107.2    22.3   24.9   19.2     4.88 pF
+1.8         50.8     101.4    23.7   25.0   31.0     2.85 pF
+1.9         48.3     96.2     25.1   25.0   42.2     1.99 pF
+2.0         46.1     91.5     26.4   25.0   52.8     1.51 pF
+2.2         42.5     83.2     28.7   24.7   72.8     0.99 pF
+2.4         39.6     76.3     30.8   24.3   91.3     0.73 pF
+2.6         37.3     70.3     32.7   23.8   108.7    0.56 pF
+2.8         35.3     65.1     34.3   23.2   125.2    0.45 pF
+3.0         33.8     60.6     35.7   22.6   141.1    0.38 pF
+==========  =======  =======  =====  =====  =======  ========
 
-Resistances and reactances are in ohm. R' crosses R_opt near 2.5 GHz, below the
-top of the band. L_g was raised from the 7 nH of the first estimate to 10.5 nH
-so that D stays above 55 ohm at every centre and the curve is shallow enough
-for a binary bank (section 4).
+Resistances and reactances are in ohm. R' stays below R_opt across the band.
 
 4. Ladder
 =========
 
-A binary bank steps C_m in equal amounts, and the curve of section 3 is steep,
-so the ladder was chosen before the bank was sized, from band runs in which an
-ideal series capacitor and fixed shunt loads stood in for the bank. Those runs
-showed that equal steps from about 1.5 pF down to about 0.4 pF, with L_g of
-10.5 nH, keep every centre step positive, while a range reaching 2.2 pF or more
-bunches the lowest codes, whose upper edges then no longer move. The bank
-realises C_bank of 1.51 pF at code 0 and 0.33 pF at code 7. The stand-in runs
-are not kept, and the table below is from the transistor bank.
+The ladder was set on the amplifier with both blocks extracted, because
+extraction moved every sub-band down by 60 to 100 MHz (Sahna design failures,
+section 9). The bank realises C_bank of 1.69 pF at code 0 and 0.61 pF at
+code 7 at tt. The sub-bands at tt are listed in the following table (band and
+tuning benches). C_bank and D are taken at each code's lowest-NF frequency f*.
 
-The resulting ladder at tt is listed in the following table (band and tuning
-benches). C_bank and D are taken at each code's lowest-NF frequency f*.
+====  ======  ======  ======  =======  ========  =====  ========
+code  low     centre  high    NF min   f*        D      C_bank
+====  ======  ======  ======  =======  ========  =====  ========
+0     1.59    1.915   2.24    3.17     1.995     52.4   1.699 pF
+1     1.63    1.935   2.24    3.21     2.025     55.4   1.543 pF
+2     1.67    1.970   2.27    3.23     2.061     59.1   1.385 pF
+3     1.73    2.030   2.33    3.28     2.104     63.4   1.229 pF
+4     1.79    2.100   2.41    3.21     2.156     68.5   1.073 pF
+5     1.87    2.190   2.51    3.21     2.225     75.2   0.919 pF
+6     1.99    2.315   2.64    3.12     2.318     83.9   0.762 pF
+7     2.16    2.485   2.81    2.90     2.446     95.4   0.610 pF
+====  ======  ======  ======  =======  ========  =====  ========
 
-====  ======  ======  ======  ========  ========  =======
-code  low     centre  high    f*        C_bank    D
-====  ======  ======  ======  ========  ========  =======
-0     1.62    1.910   2.20    1.954     1.509 pF  57.0
-1     1.67    1.945   2.22    1.992     1.341 pF  61.3
-2     1.72    1.995   2.27    2.040     1.171 pF  66.6
-3     1.79    2.065   2.34    2.102     1.003 pF  73.2
-4     1.88    2.165   2.45    2.181     0.831 pF  81.5
-5     2.01    2.300   2.59    2.298     0.664 pF  93.3
-6     2.21    2.505   2.80    2.474     0.496 pF  110.4
-7     2.56    2.840   3.12    2.779     0.331 pF  138.1
-====  ======  ======  ======  ========  ========  =======
+Frequencies are in GHz, NF in dB and D in ohm. The largest step between
+centres is 170 MHz and the narrowest sub-band is 600 MHz. Every sub-band is
+limited by S11 at both edges, with NF well inside its limit.
 
-Frequencies are in GHz and D in ohm. The largest step between centres is
-335 MHz (code 6 to 7) and the narrowest sub-band is 550 MHz, so the step is
-below the narrowest sub-band less 80 MHz. The design targets at tt are met:
-code 0 reaches down to 1.62 GHz, code 7 up to 3.12 GHz (above 2.88 GHz), the
-least overlap is 240 MHz, every sub-band is 550 MHz or wider, S11 of code 0 is
--7.0 dB at 1.65 GHz and -9.1 dB at 1.70 GHz, S11 of code 7 is -11.3 dB at
-2.70 GHz, and D is 57.0 ohm or more at every centre.
+The same ladder at every corner is listed in the following table (band bench).
 
-The same ladder at the corners that set the band edges is listed in the
-following table (band bench).
+==========  ===================  ====================  =============  ==========  ========
+corner      code 0 lowest point  code 7 highest point  least overlap  least step  S21 min
+==========  ===================  ====================  =============  ==========  ========
+tt          1.59 GHz             2.81 GHz              480 MHz        20 MHz      11.88 dB
+ss_hot      1.58 GHz             2.75 GHz              530 MHz        25 MHz      10.41 dB
+ss_cold     1.57 GHz             2.75 GHz              520 MHz        15 MHz      11.38 dB
+ff_cold     1.63 GHz             2.88 GHz              450 MHz        45 MHz      13.41 dB
+ff_hot_low  1.62 GHz             2.85 GHz              460 MHz        35 MHz      10.86 dB
+==========  ===================  ====================  =============  ==========  ========
 
-==========  ===================  ====================  ===============  ===========
-corner      code 0 lowest point  code 7 highest point  least overlap    least step
-==========  ===================  ====================  ===============  ===========
-tt          1.62 GHz             3.12 GHz              240 MHz          35 MHz
-ss_hot      1.60 GHz             3.05 GHz              270 MHz          30 MHz
-ss_cold     1.58 GHz             3.04 GHz              280 MHz          25 MHz
-ff_cold     1.66 GHz             3.21 GHz              190 MHz          55 MHz
-ff_hot_low  1.67 GHz             3.21 GHz              210 MHz          45 MHz
-==========  ===================  ====================  ===============  ===========
-
-The bottom of the band has the least margin, 30 MHz at ff_hot_low, where the
-MIM capacitance is low. NF sets the widths at the hot corners (5.02 dB at worst
-against 5.5 dB).
+Code 7 reaches 2.75 GHz at the slow corners, the target for the extracted
+amplifier. A schematic run with every input-bank MIM 4.6% larger
+(``make mim-scaled``) reaches 2.84 GHz at ss_hot and 2.85 GHz at ss_cold.
 
 5. Banks
 ========
 
 Each input unit is a MIM on each side of an nfet_01v8 switch, top plates
-outward, so that no switch junction sits across L_c. The unit cell is a
-13.3 um square MIM of 0.362 pF, and units 0, 1 and 2 use one, two and four
-cells a side. Both switch nodes are biased from the bit through 93 kohm of
-res_high_po. A lower value was tried first, and its noise reached mid through
-the off units (Sahna design failures, section 1). The switches are 12, 22 and 40 um wide,
-a Q of about 5 for each unit. Wider switches load mid more, which moved the
-sub-band centres together at the low codes and the NF up at code 7.
+outward, and both switch nodes are biased from the bit through 93 kohm of
+res_high_po. An off switch therefore has 0 V on its gate and vdd on both nodes.
+The mid-side cell is 10.3 um (0.219 pF) and the rf_in-side cell 18 um
+(0.658 pF), 0.164 pF in series. The smaller cell is on the mid side because its
+bottom plate loads mid at the high codes. Units 0, 1 and 2 use one, two and
+four cells a side, the fixed part is one 16.8 um plate from mid to rf_in, and
+the switches are 8, 15 and 27 um wide. A unit with one MIM and its switch
+straight to rf_in needs half the area, but its off switch conducts below the
+amplifier's P1dB (Sahna design failures, section 10).
 
 The two-port figures of the input bank at 2.2 GHz and tt are listed in the
-following table (bank_in bench, ``signoff sim signoff/sahna.toml bank_in``).
+following table (bank_in bench, ``signoff sim signoff/sahna.toml bank_in
+--corner tt``).
 
-====  ========  =================  ==============
-code  C_bank    shunt at rf_in     shunt at mid
-====  ========  =================  ==============
-0     1.50 pF   0.127 pF           0.123 pF
-7     0.33 pF   0.094 pF           0.089 pF
-====  ========  =================  ==============
+====  ==========  ========  ==============  ==============
+code  netlist     C_bank    shunt at rf_in  shunt at mid
+====  ==========  ========  ==============  ==============
+0     extracted   1.686 pF  0.171 pF        0.060 pF
+7     extracted   0.610 pF  0.111 pF        0.064 pF
+0     schematic   1.635 pF  0.082 pF        0.032 pF
+7     schematic   0.575 pF  0.028 pF        0.028 pF
+====  ==========  ========  ==============  ==============
 
-The load at mid at code 7 is within the 0.15 pF budget, bottom plates
-included. The output bank has units of 0.21, 0.41 and 0.82 pF with switches of
-40, 80 and 160 um, and couples the tank to the load through 2.6 pF of MIM.
-S21 falls with frequency, from 16.4 dB at the code 0 centre to 12.7 dB at
-code 7 at tt, as the input network's gain does, and the gain peak lies within
-130 MHz of every centre. A 1 pF coupling capacitor gave 9.7 dB at the code 6
-centre at ff_hot_low (Sahna design failures, section 7).
+The load at mid at code 7 is within its 0.15 pF budget. The output bank has
+units of 0.21, 0.41 and 0.82 pF with switches of 40, 80 and 160 um, and
+couples the tank to the load through 2.6 pF of MIM.
 
 6. Noise budget
 ===============
 
-The contributions at the code 4 centre (2.16 GHz, tt) are listed in the
-following table, as shares of F - 1 (breakdown bench,
-``signoff sim signoff/sahna.toml breakdown --corner tt``). The NF there is
-3.49 dB.
+The contributions at the code 4 centre (2.15 GHz, tt) are listed in the
+following table, as shares of F - 1 (breakdown bench). The NF there is
+3.21 dB. The extracted core lists each finger as a transistor of its own, so
+the bench sums the shares by block.
 
-=================================  ==========
-source                             F - 1
-=================================  ==========
-L_g, both resistors                0.511
-M1                                 0.217
-bank_in switches (units 0 and 1)   0.251
-M2                                 0.069
-gate resistance                    0.047
-L_c, both resistors                0.070
-R_bias                             0.016
-inverters, L_d, L_s and the rest   0.053
-total                              1.234
-=================================  ==========
+=====================================  ==========
+source                                 F - 1
+=====================================  ==========
+L_g, both resistors                    0.429
+core transistors (M1 and M2)           0.251
+bank_in switches                       0.211
+gate resistance                        0.078
+L_c, both resistors                    0.076
+R_bias                                 0.017
+L_d, L_s, bank resistors and the rest  0.033
+total                                  1.095
+=====================================  ==========
 
-L_g is the largest loss after the device, as planned, and the small bank
-switches cost about 0.6 dB at the codes where their units are in. NF stays at
-3.76 dB or below over the band at tt, which leaves 0.74 dB to the limit.
+L_g is the largest loss, as planned. NF stays at 3.47 dB or below over the band
+at tt, which leaves about 1 dB to the limit.
 
 7. The C_m equation row
 =======================
 
-The C_m equation misses by more than the 15% that the row allows. The errors at
-tt, in percent of the equation, are +5.5, +2.8, -0.1, -3.1, -7.1, -10.5, -14.8
-and -20.2 from code 0 to 7 (tuning bench), and the worst is 22.2% at ff_cold.
-The equation leaves out the load of the bank at mid. At code 7, 0.089 pF from
-mid to ground beside a C_bank of 0.33 pF changes the source reactance at the
-gate by about 30 ohm, which to first order is an error of C_sh/C_bank in C_m.
-The lowest-NF frequency also lies 20 to 240 MHz below the reactance match at
-the upper codes. Four attempts are recorded in the following table, each a
-tuning run at tt.
+The row holds at every corner and in the mismatch run. The errors at every
+corner, in percent of the equation, are listed in the following table (tuning
+bench).
 
-=======  ===================================================  ===========
-attempt  change                                               worst error
-=======  ===================================================  ===========
-1        switches 25, 45 and 80 um, L_c 5 nH                  23.8 %
-2        L_c 4.5 nH                                           23.0 %
-3        switches 12, 22 and 40 um, unit cells 11% larger     20.2 %
-4        switches 8, 15 and 27 um                             19.2 %
-=======  ===================================================  ===========
+==========  =====  =====  =====  =====  =====  =====  =====  ======
+corner      0      1      2      3      4      5      6      7
+==========  =====  =====  =====  =====  =====  =====  =====  ======
+tt          +11.5  +8.8   +6.0   +3.1   -0.5   -3.5   -6.9   -10.6
+ss_hot      +3.2   +1.5   -0.2   -1.9   -3.7   -5.5   -7.6   -10.6
+ss_cold     +12.2  +9.5   +6.8   +3.9   +0.4   -2.6   -5.9   -9.7
+ff_cold     +13.2  +9.8   +6.4   +2.8   +0.5   -3.1   -6.8   -10.8
+ff_hot_low  +5.4   +3.2   +1.0   -1.2   -3.7   -6.0   -8.8   -11.8
+==========  =====  =====  =====  =====  =====  =====  =====  ======
 
-Attempt 4 was set back: its worst error was 21.1% at ff_cold, NF rose to
-5.38 dB at ss_hot, and code 7 ran off the top of the sweep at ff_hot_low, so
-two rows had no centre there. A smaller load at mid needs smaller switches,
-whose resistance adds to the NF at the codes where the units are in, and the
-wire at mid alone is 15 fF. The row therefore stays on the list of open items,
-with the NF rows taking priority.
+The worst is 13.2% (ff_cold, code 0), and 12.6% in the mismatch run. On the
+schematic the worst is 10.4% at ff_hot_low and 9.7% in the mismatch run, so
+extraction costs about 3 points.
 
 The tuning bench also splits each code's error in two. C_full is the series
 capacitance that would present X_opt at the gate at f* in the full input
@@ -221,73 +209,164 @@ network, which holds the coil models of L_c and L_g and the bank's measured
 two-port with its shunt loads and losses. C_full/C_eq - 1 is the part that the
 equation leaves out, and C_bank/C_full - 1 is the offset of the lowest-NF
 frequency from the reactance match of the full network, whose frequency is
-printed as f_match_full. The split at tt is listed in the following table
-(``signoff sim signoff/sahna.toml tuning --corner tt``, circuits with L_g of
-9.5 nH).
+printed as f_match_full. The split at tt is listed in the following table.
 
 ====  ======  =======  ============  =======  =======  =======
 code  f*      f_match  f_match_full  error    network  offset
 ====  ======  =======  ============  =======  =======  =======
-0     1.993   1.977    2.002         +4.5     +7.2     -2.5
-1     2.023   2.013    2.037         +2.5     +6.3     -3.6
-2     2.061   2.058    2.081         +0.6     +5.6     -4.7
-3     2.107   2.114    2.134         -1.5     +4.6     -5.8
-4     2.160   2.180    2.200         -3.9     +4.2     -7.7
-5     2.234   2.272    2.284         -6.2     +2.7     -8.7
-6     2.332   2.394    2.394         -8.8     +0.9     -9.6
-7     2.470   2.570    2.542         -12.1    -2.4     -10.0
+0     1.995   1.953    1.974         +11.5    +4.9     +6.3
+1     2.025   1.990    2.009         +8.8     +4.3     +4.3
+2     2.061   2.035    2.052         +6.0     +3.7     +2.2
+3     2.104   2.089    2.104         +3.1     +3.0     +0.1
+4     2.156   2.158    2.172         -0.5     +2.8     -3.2
+5     2.225   2.246    2.253         -3.5     +1.7     -5.1
+6     2.318   2.366    2.364         -6.9     +0.3     -7.2
+7     2.446   2.533    2.509         -10.6    -2.0     -8.7
 ====  ======  =======  ============  =======  =======  =======
 
-Frequencies are in GHz and errors in percent. The offset is the larger part
-from code 3 upward, and the lowest NF lies 9 to 72 MHz below the full
-network's reactance match at every code.
+Frequencies are in GHz and errors in percent. The offset of the NF minimum is
+the larger part at both ends of the ladder. At the low codes the minimum lies
+above the match, because R' rises towards R_opt with frequency, and at the high
+codes below it, because NFmin rises with frequency. The shunt coil sets where
+the two cancel, which is why its value balances code 0 against code 7.
 
-8. Power, stability and linearity
-=================================
+Eleven attempts on the row are recorded in the following table. Attempts 1 to
+4 were made on the first cut and attempts 5 to 9 on the schematic with the
+one-MIM unit, each a tuning run at tt or at the five corners on a copy of the
+design with the change. Attempts 10 and 11 were run with the core extracted
+and the input bank either extracted or, for the two-MIM units before they were
+drawn, simulated with estimated plate and wire loads.
 
-Supply power is 10.88 mW at tt and 12.40 mW with ff_cold transistors, both at
+=======  =====================================================================  =====================
+attempt  change                                                                 worst error
+=======  =====================================================================  =====================
+1        switches 25, 45 and 80 um, L_c 5 nH                                    23.8 % at tt
+2        L_c 4.5 nH                                                             23.0 % at tt
+3        switches 12, 22 and 40 um, unit cells 11% larger                       20.2 % at tt
+4        switches 8, 15 and 27 um                                               19.2 % at tt
+5        one-MIM unit, L_g 9.5 nH, bank 1.72 to 0.60 pF, M1 of 2.5 um fingers   12.1 % tt, 13.1 % corners
+6        attempt 5 with L_g 10.5 nH and the ladder scaled to keep the bands     12.6 % at tt
+7        attempt 5 with switches 5, 10 and 18 um                                11.8 % at tt
+8        attempt 5 with L_c 4.0 nH                                              10.5 % tt, 11.8 % corners
+9        attempt 8 with L_s 0.45 nH                                             10.5 % tt, 11.8 % corners
+10       core extracted: cells 8.9 um, fixed 16.2 um, L_c 4.2 nH, ratio 61.5    12.7 % corners
+11       two-MIM units, 10.3 and 18 um cells, fixed 16.8 um                     13.2 % corners
+=======  =====================================================================  =====================
+
+A larger gate coil steepens the reactance but raises D as well, so it did not
+help (attempt 6). L_c of 5.5 nH narrowed the spread from code 0 to code 7 to 9
+points but moved every code negative (-5.9 to -14.8% at tt). Symmetric two-MIM
+units, with 12.4 um cells on both sides, reached 15.3% at ff_hot_low with
+estimated loads, because the bottom plates on mid doubled.
+
+8. Drawn blocks
+===============
+
+lna_core and bank_in are drawn by one short layout script each (``make
+layout``): Magic's device generators draw the kit devices, and a klayout.db
+script places them, adds straps and labels the ports. Each block has a
+configuration of kind analog of its own name that checks DRC in both decks,
+LVS and extraction, and holds one row on the whole amplifier with that block
+extracted. The drawn areas, from LVS, are listed in the following table.
+
+=========  ======================  ========  ==================================================
+block      size                    area      contents
+=========  ======================  ========  ==================================================
+lna_core   38.5 x 58.4 um          2248 um2  M1 in 8 rows of 28 fingers, M2 in 4 rows of 14, one
+                                             substrate ring, cascode MIM and feed above it
+bank_in    see the picture         15732 um2 mid-side cell array with the fixed plate, switch
+                                             row, rf_in-side cell array, six resistors, inverters
+=========  ======================  ========  ==================================================
+
+The drawn core totals 0.018 mm2, against a budget of 0.05 mm2. Most of bank_in's
+area is the strip of six 100 um bias resistors, which could be folded.
+
+Extraction adds the capacitances listed in the following table (``signoff
+extract`` on each configuration).
+
+===================================  ==========================================
+item                                 extracted
+===================================  ==========================================
+gate to vss, to src, to drain1       27.1 fF, 28.7 fF, 23.3 fF
+drain1 to vss, to src, to tank       7.7 fF, 123 fF, 58.5 fF
+src to vss                           12.3 fF
+tank to vss                          5.5 fF
+mid to vss                           4.4 fF
+na0, na1, na2 to vss                 5.7 fF, 9.3 fF, 15.0 fF
+nb0, nb1, nb2 to vss                 11.1 fF, 16.4 fF, 30.8 fF
+rf_in to vss                         18.2 fF
+metal4 over metal3, mid-side cells   4.84 % of the MIM
+metal4 over metal3, rf_in side       4.53 % of the MIM
+metal4 over metal3, fixed plate      4.49 % of the MIM
+===================================  ==========================================
+
+The gate-to-drain1 coupling is mostly fringe between each poly finger and the
+generator's metal1 strip beside it. Magic's technology file does not treat the
+capm plate as a shield, so the metal4-over-metal3 share makes every MIM
+simulate about 4.5 to 4.8% high. The rows hold both with and without it: the
+schematic has no such coupling. The routes between the drawn core and the
+coils (rf_in, mid, gate, src and tank) are in no extraction and stay in the top
+level as estimated loads of 10 to 15 fF. Without them, code 7 reaches 20 MHz
+higher at tt and ff_hot_low, and the C_m error at tt falls from 11.5% to 11.4%
+(``make route-loads``).
+
+Each row's worst figure on the extracted and on the schematic amplifier is
+listed in the following table. The schematic holds no plate, wire or fringe
+capacitance in the drawn blocks, and the ladder was set for the extraction, so
+its sub-bands sit higher.
+
+=========================  =====================  =====================
+row                        extracted              schematic
+=========================  =====================  =====================
+coverage                   0 MHz                  0 MHz
+overlap                    450 MHz, ff_cold       450 MHz, ff_cold
+centres                    15 MHz, ss_cold        25 MHz, tt
+s21                        10.41 dB, ss_hot       11.22 dB, ss_hot
+nf                         4.83 dB, ss_hot        4.93 dB, ss_hot
+nf_typ                     3.47 dB                3.59 dB
+s11                        -6.83 dB, ss_cold      -6.03 dB, ff_hot_low
+s11_stretch (tt)           -8.15 dB               -6.92 dB
+cm_equation                13.2 %, ff_cold        10.4 %, ff_hot_low
+cm_equation_mismatch       12.6 %                 9.7 %
+rollett_k                  2.26, ff_cold          2.37, ff_cold
+delta                      0.906, ff_hot_low      0.906, ff_hot_low
+power                      13.54 mW, ff_cold      12.66 mW, ff_cold
+iip3 (tt)                  +1.59 dBm              +1.33 dBm
+switch_off_margin          9.05 dB or more, tt    see section 9
+=========================  =====================  =====================
+
+The extracted core draws 7% more current with fast transistors than the
+schematic, because Magic extracts each finger as a device of its own, with its
+own junction geometry.
+
+9. Power, stability, linearity and compression
+==============================================
+
+Supply power is 11.93 mW at tt and 13.54 mW with ff_cold transistors, both at
 1.8 V and 27 C with the reference current included (power bench). The least
-Rollett K from 0.1 to 10 GHz over all codes is 2.29 at ff_cold, and the largest
-delta is 0.900, at 0.1 GHz (stability bench). IIP3 at 2.2 GHz is +1.5 dBm at
-tt, from a two-tone transient at -30 dBm a tone with code 4 (twotone bench). A
-run at -25 dBm a tone gave the same intercept within 0.1 dB.
+Rollett K from 0.1 to 10 GHz over all codes is 2.26 at ff_cold, at 2.37 GHz,
+and the largest delta is 0.906, at 0.1 GHz (stability bench). IIP3 at 2.2 GHz
+is +1.59 dBm at tt, from a two-tone transient at -30 dBm a tone with code 4
+(twotone bench).
 
-An off input unit has its switch source on rf_in, which sits at 0 V, so the
-switch turns on once rf_in swings about 0.3 V below ground and pulls its node
-from vdd. The compression bench drives code 7 with one 2.2 GHz tone from
--20 to 0 dBm of available power and prints the input 1 dB compression point
-and the lowest level at which an off node's mean moves by 0.1 V. The project
-row switch_off_margin holds the difference at 0 dB or more at every corner.
-The figures are listed in the following table (compression bench,
-``signoff sim signoff/sahna.toml compression --corner CORNER --samples 0``).
+Every off switch of the input bank must stay off up to the amplifier's input
+1 dB compression point. The compression bench drives code 7 with one 2.2 GHz
+tone from -20 to +8 dBm of available power in 2 dB steps, each level 40 ns
+long, and then runs +8 dBm for 500 ns so that the off nodes settle through
+their 93 kohm feeds. The project row switch_off_margin holds the margin of the
+nodes above the P1dB at 0 dB or more at every corner. When no node has moved
+by 0.1 V at +8 dBm, the margin is counted from +8 dBm, which is below the true
+one. The figures are listed in the following table.
 
-==========  ========  ============  ==========  ===========
-corner      P1dB      node moves    margin      lowest node
-==========  ========  ============  ==========  ===========
-tt          -0.99     -1.21         -0.22       1.42 V
-ff_hot_low  -1.32     -4.35         -3.03       0.66 V
-==========  ========  ============  ==========  ===========
+==========  ========  ==================  ==========
+corner      P1dB      largest node move   margin
+==========  ========  ==================  ==========
+tt          -1.05     0.4 mV              9.05
+ss_hot      -2.50     1.5 mV              10.50
+ss_cold     -1.76     0.8 mV              9.76
+ff_cold     -4.94     0.2 mV              12.94
+ff_hot_low  -1.82     0.5 mV              9.82
+==========  ========  ==================  ==========
 
-Levels are in dBm and margins in dB. Unit 2, the widest switch, moves first at
-both corners, and at ff_hot_low its node falls from 1.62 V to 0.26 V at 0 dBm.
-The row is not met and stays on the list of open items. The two-MIM unit,
-with both switch nodes at vdd, is the fallback that the Sahna design review
-names for this case (section 2, finding 15).
-
-9. Crossings of the ranges
-==========================
-
-The band, stability, power, tuning and bank_in benches were run once, outside
-CI, at the crossings of the ranges with ``make crossings``, which adds the
-corners of tests/cases/crossings.toml to the configuration. The corners are fast
-transistors and passives at 125 C and 1.62 V, slow transistors with fast
-passives at 27 C and at -40 C, and fast transistors with slow passives at 27 C
-and at 125 C, all at 1.98 V or 1.62 V as named there. The first run found S21
-of 9.72 dB at the code 6 centre at fast, hot and 1.62 V. The output coupling
-was raised from 1 pF to 2.6 pF, and that corner is now a corner of every row
-(ff_hot_low in signoff/sahna.toml). Every row of these benches then held at
-every crossing: S21 10.83 dB, NF 5.02 dB and S11 -6.89 dB at worst, the least
-centre step 25 MHz and power 12.41 mW at most. The C_m equation row, already
-open, reaches 22.4% with slow transistors and fast passives at -40 C, and the
-load of the input bank at mid stays at 0.093 pF or less at code 7. The two-tone
-row is held at tt alone, so that bench was not run at the crossings.
+Levels are in dBm and margins in dB. Code 7 lies above 2.2 GHz, so its gain
+there is 8 to 10.5 dB. The largest move is na2's, at +8 dBm.

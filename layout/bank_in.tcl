@@ -11,7 +11,7 @@ random seed 1
 set devices {
     mim_mid   sky130_fd_pr__cap_mim_m3_1           {w 10.3 l 10.3}
     mim_rf    sky130_fd_pr__cap_mim_m3_1           {w 18.0 l 18.0}
-    mim_fixed sky130_fd_pr__cap_mim_m3_1           {w 16.8 l 16.8}
+    mim_fixed sky130_fd_pr__cap_mim_m3_1           {w 16.4 l 16.4}
     switch0   sky130_fd_pr__nfet_01v8              {w 4.0  l 0.15 nf 2 guard 1 full_metal 1 viagr 100}
     switch1   sky130_fd_pr__nfet_01v8              {w 5.0  l 0.15 nf 3 guard 1 full_metal 1 viagr 100}
     switch2   sky130_fd_pr__nfet_01v8              {w 4.5  l 0.15 nf 6 guard 1 full_metal 1 viagr 100}
