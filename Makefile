@@ -28,7 +28,7 @@ build/gds/%.gds: layout/%.tcl layout/%.py
 pictures: layout
 	for cell in $(DRAWN); do $(PYTHON) layout/picture.py $$cell || exit 1; done
 
-sim:
+sim: layout
 	signoff sim $(CONFIG) band --corner tt
 	@awk -F' = ' '/^code[0-7]_(low|high|centre)_ghz|^code[0-7]_nf_min_db/ { \
 	    split($$1, part, "_"); code = substr(part[1], 5); key = substr($$1, length(part[1]) + 2); \

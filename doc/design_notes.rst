@@ -43,7 +43,7 @@ M1                224 x 2.5 um / 0.15 um      C_gs near 0.6 pF, X_opt of 83 ohm 
 gate resistance   2.0 ohm, noisy              poly fingers contacted at one end, contacts, necks
 M2                56 x 5 um / 0.15 um         half of M1, less drain load on the tank
 mirror device     4 x 2.275 um / 0.15 um      ratio 61.5 to M1, S21 at the hot corners
-R_bias            20 kohm res_high_po         0.017 of F - 1 at the code 4 centre
+R_bias            20 kohm res_high_po         0.016 of F - 1 at the code 4 centre
 L_s               0.45 nH, Q 12               real part of the input near R'
 supply current    6.63 mA at tt               reference current of 100 uA included
 M1 gate           0.78 V at tt
@@ -57,7 +57,7 @@ rather than 5 um, because a finger's resistance rises with the square of its
 width at a fixed total. The resistor sits in the top level between L_g and the
 core, because the kit model has none and the drawn block's schematic may hold
 kit devices only. The project row gate_resistance holds its share of F - 1
-above 0.005 (0.078 at tt, breakdown bench), so a netlist that loses it fails.
+above 0.005 (0.080 at tt, breakdown bench), so a netlist that loses it fails.
 
 3. Noise parameters and the C_m curve
 =====================================
@@ -90,25 +90,25 @@ Resistances and reactances are in ohm. R' stays below R_opt across the band.
 
 The ladder was set on the amplifier with both blocks extracted, because
 extraction moved every sub-band down by 60 to 100 MHz (Sahna design failures,
-section 9). The bank realises C_bank of 1.69 pF at code 0 and 0.61 pF at
+section 9). The bank realises C_bank of 1.67 pF at code 0 and 0.58 pF at
 code 7 at tt. The sub-bands at tt are listed in the following table (band and
 tuning benches). C_bank and D are taken at each code's lowest-NF frequency f*.
 
 ====  ======  ======  ======  =======  ========  =====  ========
 code  low     centre  high    NF min   f*        D      C_bank
 ====  ======  ======  ======  =======  ========  =====  ========
-0     1.59    1.915   2.24    3.17     1.995     52.4   1.699 pF
-1     1.63    1.935   2.24    3.21     2.025     55.4   1.543 pF
-2     1.67    1.970   2.27    3.23     2.061     59.1   1.385 pF
-3     1.73    2.030   2.33    3.28     2.104     63.4   1.229 pF
-4     1.79    2.100   2.41    3.21     2.156     68.5   1.073 pF
-5     1.87    2.190   2.51    3.21     2.225     75.2   0.919 pF
-6     1.99    2.315   2.64    3.12     2.318     83.9   0.762 pF
-7     2.16    2.485   2.81    2.90     2.446     95.4   0.610 pF
+0     1.60    1.925   2.25    3.19     2.000     52.9   1.671 pF
+1     1.64    1.945   2.25    3.23     2.031     56.0   1.515 pF
+2     1.68    1.980   2.28    3.26     2.068     59.8   1.357 pF
+3     1.73    2.035   2.34    3.31     2.113     64.3   1.201 pF
+4     1.80    2.115   2.43    3.25     2.167     69.6   1.045 pF
+5     1.89    2.210   2.53    3.25     2.240     76.6   0.891 pF
+6     2.01    2.340   2.67    3.16     2.339     85.8   0.734 pF
+7     2.19    2.520   2.85    2.94     2.476     98.1   0.582 pF
 ====  ======  ======  ======  =======  ========  =====  ========
 
 Frequencies are in GHz, NF in dB and D in ohm. The largest step between
-centres is 170 MHz and the narrowest sub-band is 600 MHz. Every sub-band is
+centres is 180 MHz and the narrowest sub-band is 600 MHz. Every sub-band is
 limited by S11 at both edges, with NF well inside its limit.
 
 The same ladder at every corner is listed in the following table (band bench).
@@ -116,16 +116,19 @@ The same ladder at every corner is listed in the following table (band bench).
 ==========  ===================  ====================  =============  ==========  ========
 corner      code 0 lowest point  code 7 highest point  least overlap  least step  S21 min
 ==========  ===================  ====================  =============  ==========  ========
-tt          1.59 GHz             2.81 GHz              480 MHz        20 MHz      11.88 dB
-ss_hot      1.58 GHz             2.75 GHz              530 MHz        25 MHz      10.41 dB
-ss_cold     1.57 GHz             2.75 GHz              520 MHz        15 MHz      11.38 dB
-ff_cold     1.63 GHz             2.88 GHz              450 MHz        45 MHz      13.41 dB
-ff_hot_low  1.62 GHz             2.85 GHz              460 MHz        35 MHz      10.86 dB
+tt          1.60 GHz             2.85 GHz              480 MHz        20 MHz      11.96 dB
+ss_hot      1.58 GHz             2.78 GHz              520 MHz        30 MHz      10.51 dB
+ss_cold     1.57 GHz             2.78 GHz              510 MHz        15 MHz      11.47 dB
+ff_cold     1.63 GHz             2.91 GHz              450 MHz        45 MHz      13.44 dB
+ff_hot_low  1.63 GHz             2.89 GHz              440 MHz        35 MHz      10.93 dB
 ==========  ===================  ====================  =============  ==========  ========
 
-Code 7 reaches 2.75 GHz at the slow corners, the target for the extracted
-amplifier. A schematic run with every input-bank MIM 4.6% larger
-(``make mim-scaled``) reaches 2.84 GHz at ss_hot and 2.85 GHz at ss_cold.
+Code 7 reaches 2.78 GHz at the slow corners, above the 2.75 GHz target for the
+extracted amplifier. A schematic run with every input-bank MIM 4.6% larger
+(``make mim-scaled``) reaches 2.88 GHz at ss_hot and ss_cold. The fixed plate
+was made 2.5% smaller than the value first chosen for the corners, so that
+code 7 still reaches 2.7 GHz with fast transistors and slow passives
+(section 10).
 
 5. Banks
 ========
@@ -136,7 +139,7 @@ res_high_po. An off switch therefore has 0 V on its gate and vdd on both nodes.
 The mid-side cell is 10.3 um (0.219 pF) and the rf_in-side cell 18 um
 (0.658 pF), 0.164 pF in series. The smaller cell is on the mid side because its
 bottom plate loads mid at the high codes. Units 0, 1 and 2 use one, two and
-four cells a side, the fixed part is one 16.8 um plate from mid to rf_in, and
+four cells a side, the fixed part is one 16.4 um plate from mid to rf_in, and
 the switches are 8, 15 and 27 um wide. A unit with one MIM and its switch
 straight to rf_in needs half the area, but its off switch conducts below the
 amplifier's P1dB (Sahna design failures, section 10).
@@ -148,10 +151,10 @@ following table (bank_in bench, ``signoff sim signoff/sahna.toml bank_in
 ====  ==========  ========  ==============  ==============
 code  netlist     C_bank    shunt at rf_in  shunt at mid
 ====  ==========  ========  ==============  ==============
-0     extracted   1.686 pF  0.171 pF        0.060 pF
-7     extracted   0.610 pF  0.111 pF        0.064 pF
-0     schematic   1.635 pF  0.082 pF        0.032 pF
-7     schematic   0.575 pF  0.028 pF        0.028 pF
+0     extracted   1.658 pF  0.171 pF        0.060 pF
+7     extracted   0.582 pF  0.110 pF        0.064 pF
+0     schematic   1.608 pF  0.082 pF        0.032 pF
+7     schematic   0.548 pF  0.028 pF        0.028 pF
 ====  ==========  ========  ==============  ==============
 
 The load at mid at code 7 is within its 0.15 pF budget. The output bank has
@@ -161,25 +164,25 @@ couples the tank to the load through 2.6 pF of MIM.
 6. Noise budget
 ===============
 
-The contributions at the code 4 centre (2.15 GHz, tt) are listed in the
+The contributions near the code 4 centre (2.12 GHz, tt) are listed in the
 following table, as shares of F - 1 (breakdown bench). The NF there is
-3.21 dB. The extracted core lists each finger as a transistor of its own, so
+3.25 dB. The extracted core lists each finger as a transistor of its own, so
 the bench sums the shares by block.
 
 =====================================  ==========
 source                                 F - 1
 =====================================  ==========
-L_g, both resistors                    0.429
-core transistors (M1 and M2)           0.251
-bank_in switches                       0.211
-gate resistance                        0.078
-L_c, both resistors                    0.076
-R_bias                                 0.017
-L_d, L_s, bank resistors and the rest  0.033
-total                                  1.095
+L_g, both resistors                    0.430
+core transistors (M1 and M2)           0.253
+bank_in switches                       0.224
+gate resistance                        0.080
+L_c, both resistors                    0.077
+R_bias                                 0.016
+L_d, L_s, bank resistors and the rest  0.035
+total                                  1.115
 =====================================  ==========
 
-L_g is the largest loss, as planned. NF stays at 3.47 dB or below over the band
+L_g is the largest loss, as planned. NF stays at 3.49 dB or below over the band
 at tt, which leaves about 1 dB to the limit.
 
 7. The C_m equation row
@@ -192,16 +195,16 @@ bench).
 ==========  =====  =====  =====  =====  =====  =====  =====  ======
 corner      0      1      2      3      4      5      6      7
 ==========  =====  =====  =====  =====  =====  =====  =====  ======
-tt          +11.5  +8.8   +6.0   +3.1   -0.5   -3.5   -6.9   -10.6
-ss_hot      +3.2   +1.5   -0.2   -1.9   -3.7   -5.5   -7.6   -10.6
-ss_cold     +12.2  +9.5   +6.8   +3.9   +0.4   -2.6   -5.9   -9.7
-ff_cold     +13.2  +9.8   +6.4   +2.8   +0.5   -3.1   -6.8   -10.8
-ff_hot_low  +5.4   +3.2   +1.0   -1.2   -3.7   -6.0   -8.8   -11.8
+tt          +11.0  +8.3   +5.5   +2.6   -0.9   -3.9   -7.4   -11.1
+ss_hot      +2.7   +1.0   -0.7   -2.5   -4.2   -6.0   -8.0   -11.1
+ss_cold     +11.7  +9.0   +6.3   +3.4   -0.1   -3.1   -6.4   -10.2
+ff_cold     +12.6  +9.2   +5.9   +2.2   -0.1   -3.7   -7.4   -11.5
+ff_hot_low  +4.9   +2.8   +0.6   -1.7   -4.2   -6.4   -9.3   -12.3
 ==========  =====  =====  =====  =====  =====  =====  =====  ======
 
-The worst is 13.2% (ff_cold, code 0), and 12.6% in the mismatch run. On the
-schematic the worst is 10.4% at ff_hot_low and 9.7% in the mismatch run, so
-extraction costs about 3 points.
+The worst is 12.6% (ff_cold, code 0), and 12.1% in the mismatch run. On the
+schematic the worst is 10.7% at ff_hot_low and 10.0% in the mismatch run, so
+extraction costs about 2 points.
 
 The tuning bench also splits each code's error in two. C_full is the series
 capacitance that would present X_opt at the gate at f* in the full input
@@ -214,14 +217,14 @@ printed as f_match_full. The split at tt is listed in the following table.
 ====  ======  =======  ============  =======  =======  =======
 code  f*      f_match  f_match_full  error    network  offset
 ====  ======  =======  ============  =======  =======  =======
-0     1.995   1.953    1.974         +11.5    +4.9     +6.3
-1     2.025   1.990    2.009         +8.8     +4.3     +4.3
-2     2.061   2.035    2.052         +6.0     +3.7     +2.2
-3     2.104   2.089    2.104         +3.1     +3.0     +0.1
-4     2.156   2.158    2.172         -0.5     +2.8     -3.2
-5     2.225   2.246    2.253         -3.5     +1.7     -5.1
-6     2.318   2.366    2.364         -6.9     +0.3     -7.2
-7     2.446   2.533    2.509         -10.6    -2.0     -8.7
+0     2.000   1.959    1.979         +11.0    +4.8     +6.0
+1     2.031   1.997    2.016         +8.3     +4.1     +4.0
+2     2.068   2.044    2.060         +5.5     +3.5     +1.9
+3     2.113   2.100    2.114         +2.6     +2.8     -0.2
+4     2.167   2.172    2.185         -0.9     +2.6     -3.5
+5     2.240   2.265    2.271         -3.9     +1.5     -5.4
+6     2.339   2.393    2.387         -7.4     0.0      -7.4
+7     2.476   2.571    2.542         -11.1    -2.5     -8.9
 ====  ======  =======  ============  =======  =======  =======
 
 Frequencies are in GHz and errors in percent. The offset of the NF minimum is
@@ -230,11 +233,11 @@ above the match, because R' rises towards R_opt with frequency, and at the high
 codes below it, because NFmin rises with frequency. The shunt coil sets where
 the two cancel, which is why its value balances code 0 against code 7.
 
-Eleven attempts on the row are recorded in the following table. Attempts 1 to
+Twelve attempts on the row are recorded in the following table. Attempts 1 to
 4 were made on the first cut and attempts 5 to 9 on the schematic with the
 one-MIM unit, each a tuning run at tt or at the five corners on a copy of the
-design with the change. Attempts 10 and 11 were run with the core extracted
-and the input bank either extracted or, for the two-MIM units before they were
+design with the change. Attempts 10 to 12 were run with the core extracted and
+the input bank either extracted or, for the two-MIM units before they were
 drawn, simulated with estimated plate and wire loads.
 
 =======  =====================================================================  =====================
@@ -251,6 +254,7 @@ attempt  change                                                                 
 9        attempt 8 with L_s 0.45 nH                                             10.5 % tt, 11.8 % corners
 10       core extracted: cells 8.9 um, fixed 16.2 um, L_c 4.2 nH, ratio 61.5    12.7 % corners
 11       two-MIM units, 10.3 and 18 um cells, fixed 16.8 um                     13.2 % corners
+12       fixed plate 16.4 um                                                    12.6 % corners
 =======  =====================================================================  =====================
 
 A larger gate coil steepens the reactance but raises D as well, so it did not
@@ -306,33 +310,37 @@ capm plate as a shield, so the metal4-over-metal3 share makes every MIM
 simulate about 4.5 to 4.8% high. The rows hold both with and without it: the
 schematic has no such coupling. The routes between the drawn core and the
 coils (rf_in, mid, gate, src and tank) are in no extraction and stay in the top
-level as estimated loads of 10 to 15 fF. Without them, code 7 reaches 20 MHz
-higher at tt and ff_hot_low, and the C_m error at tt falls from 11.5% to 11.4%
-(``make route-loads``).
+level as estimated loads of 10 to 15 fF. Without them, code 7 reaches 10 MHz
+higher at tt and 20 MHz higher at ff_hot_low, and the worst C_m error falls
+from 11.0% to 10.9% at tt and from 12.3% to 11.7% at ff_hot_low (``make
+route-loads``).
 
 Each row's worst figure on the extracted and on the schematic amplifier is
 listed in the following table. The schematic holds no plate, wire or fringe
 capacitance in the drawn blocks, and the ladder was set for the extraction, so
-its sub-bands sit higher.
+its sub-bands sit 40 to 100 MHz higher. At ff_cold and ff_hot_low the
+schematic's code 0 then starts at 1.71 GHz, and 1.70 GHz lies in no sub-band,
+so those corners print no NF figure there. The binding rows are judged on the
+extraction.
 
 =========================  =====================  =====================
 row                        extracted              schematic
 =========================  =====================  =====================
-coverage                   0 MHz                  0 MHz
-overlap                    450 MHz, ff_cold       450 MHz, ff_cold
+coverage                   0 MHz                  10 MHz, ff_cold
+overlap                    440 MHz, ff_hot_low    440 MHz, ff_cold
 centres                    15 MHz, ss_cold        25 MHz, tt
-s21                        10.41 dB, ss_hot       11.22 dB, ss_hot
-nf                         4.83 dB, ss_hot        4.93 dB, ss_hot
-nf_typ                     3.47 dB                3.59 dB
-s11                        -6.83 dB, ss_cold      -6.03 dB, ff_hot_low
-s11_stretch (tt)           -8.15 dB               -6.92 dB
-cm_equation                13.2 %, ff_cold        10.4 %, ff_hot_low
-cm_equation_mismatch       12.6 %                 9.7 %
-rollett_k                  2.26, ff_cold          2.37, ff_cold
+s21                        10.51 dB, ss_hot       11.29 dB, ff_hot_low
+nf                         4.87 dB, ss_hot        4.97 dB, ss_hot
+nf_typ                     3.49 dB                3.62 dB
+s11                        -7.44 dB, ss_cold      -5.91 dB, ff_hot_low
+s11_stretch (tt)           -9.07 dB               -6.79 dB
+cm_equation                12.6 %, ff_cold        10.7 %, ff_hot_low
+cm_equation_mismatch       12.1 %                 10.0 %
+rollett_k                  2.28, ff_cold          2.39, ff_cold
 delta                      0.906, ff_hot_low      0.906, ff_hot_low
 power                      13.54 mW, ff_cold      12.66 mW, ff_cold
-iip3 (tt)                  +1.59 dBm              +1.33 dBm
-switch_off_margin          9.05 dB or more, tt    see section 9
+iip3 (tt)                  +1.56 dBm              +1.33 dBm
+switch_off_margin          8.79 dB, tt            9.00 dB, ff_hot_low
 =========================  =====================  =====================
 
 The extracted core draws 7% more current with fast transistors than the
@@ -344,9 +352,9 @@ own junction geometry.
 
 Supply power is 11.93 mW at tt and 13.54 mW with ff_cold transistors, both at
 1.8 V and 27 C with the reference current included (power bench). The least
-Rollett K from 0.1 to 10 GHz over all codes is 2.26 at ff_cold, at 2.37 GHz,
+Rollett K from 0.1 to 10 GHz over all codes is 2.28 at ff_cold, at 2.51 GHz,
 and the largest delta is 0.906, at 0.1 GHz (stability bench). IIP3 at 2.2 GHz
-is +1.59 dBm at tt, from a two-tone transient at -30 dBm a tone with code 4
+is +1.56 dBm at tt, from a two-tone transient at -30 dBm a tone with code 4
 (twotone bench).
 
 Every off switch of the input bank must stay off up to the amplifier's input
@@ -361,11 +369,11 @@ one. The figures are listed in the following table.
 ==========  ========  ==================  ==========
 corner      P1dB      largest node move   margin
 ==========  ========  ==================  ==========
-tt          -1.05     0.4 mV              9.05
-ss_hot      -2.50     1.5 mV              10.50
-ss_cold     -1.76     0.8 mV              9.76
-ff_cold     -4.94     0.2 mV              12.94
-ff_hot_low  -1.82     0.5 mV              9.82
+tt          -0.79     0.7 mV              8.79
+ss_hot      -2.28     1.1 mV              10.28
+ss_cold     -1.62     0.8 mV              9.62
+ff_cold     -4.69     0.2 mV              12.69
+ff_hot_low  -1.52     0.2 mV              9.52
 ==========  ========  ==================  ==========
 
 Levels are in dBm and margins in dB. Code 7 lies above 2.2 GHz, so its gain

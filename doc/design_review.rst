@@ -101,14 +101,14 @@ result of each is listed in the following table.
    * - 1
      - Once blocks are drawn, no run puts both extracted blocks into the whole amplifier
      - high
-     - Not built yet. No block is drawn, so every row still runs on schematics that keep their wire loads.
-     - A configuration that runs every binding row on the whole amplifier with both extracted blocks and the coils is to come with the layouts. Wire loads stay in any schematic that is still simulated.
-     - open item extracted_amplifier
+     - Fixed. lna_core and bank_in are drawn, and signoff/sahna.toml takes both layouts, so every row, at every corner and in the mismatch run, runs on the amplifier with both blocks extracted.
+     - The drawn blocks' schematics hold kit devices only. bank_out and bias keep their estimated wire loads, and the top level keeps estimated loads for the routes to the coils.
+     - signoff run on signoff/sahna.toml, whose cells files are headed as extracted by Magic
    * - 2
      - M1's gate resistance is absent from every simulation
      - medium
      - Held for the plan. The kit model has rgatemod = 0.
-     - A noisy 1.2 ohm resistor in series with M1's gate, from 112 fingers of 5 um contacted at both ends. It is 0.047 of F - 1 at the code 4 centre.
+     - A noisy resistor in series with M1's gate, now 2.0 ohm in the top level from the drawn fingers (see finding 14 below). It is 0.078 of F - 1 at the code 4 centre.
      - lna_core schematic; the project row gate_resistance on the breakdown bench
    * - 3
      - The tt ladder targets leave the top of the band bare at ss_hot
@@ -116,3 +116,53 @@ result of each is listed in the following table.
      - Fixed. The ladder is set with code 7 reaching 3.12 GHz at tt, and the table is written at ss_hot and ff_cold too.
      - Code 7 reaches 3.05 GHz at ss_hot, and overlaps are 190 MHz or more at every corner.
      - band bench at every corner; ladder table in the design notes
+
+3. Review after the first cut
+=============================
+
+The plan was changed after the first cut (input bank unit, ladder range, gate
+coil, gate resistance in the top level, every row judged on the extracted
+blocks) and read again against the first-cut circuits. Five findings were made.
+What covers each one is listed in the following table, with figures from the
+amplifier with both blocks extracted unless the run says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 7 28 25 18
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - 11
+     - The fixed part of the bank is no whole number of unit cells
+     - high
+     - A fixed capacitance of 0.62 pF from 0.179 pF cells is 3.46 cells. Four cells lower code 7's top edge by about 140 MHz at the slow corners, and three raise its f* and the C_m error.
+     - The switched units are identical cells (10.3 um on the mid side, 18 um on the rf_in side), and the fixed part is one 16.4 um plate of its own size.
+     - tests/test_bank_layout.py, which compares every drawn cell group with the schematic to 1%; band bench at ss_hot and ss_cold
+   * - 12
+     - Extraction pushes code 7's top edge below its target at the slow corners
+     - medium
+     - The metal4-over-metal3 coupling adds about 4.6% to every MIM, and the bottom plates add load at mid, so a ladder set on the schematic loses about 40 MHz at the top.
+     - The ladder was set on the extracted amplifier (Sahna design failures, section 9). Code 7 reaches 2.78 GHz at ss_hot and ss_cold, and 2.88 GHz in the schematic run with every input-bank MIM 4.6% larger.
+     - make mim-scaled; band bench at every corner
+   * - 13
+     - The routes between the drawn core and the coils are in no netlist
+     - medium
+     - The coils lie outside the drawn blocks, so the wiring at rf_in, mid, gate, src and tank is in no extraction.
+     - The top level carries marked estimated loads of 10 to 15 fF for those five routes. Without them, code 7 reaches 10 MHz higher at tt and 20 MHz higher at ff_hot_low, and the worst C_m error falls by 0.1 and 0.6 points.
+     - make route-loads (band and tuning at tt and ff_hot_low without the loads)
+   * - 14
+     - The gate resistance of the drawn M1 is several times the first estimate
+     - medium
+     - The generator contacts fingers shorter than 0.26 um at one end each, so 112 fingers of 5 um give about 4.7 ohm, which adds about 0.27 dB of NF.
+     - M1 has 224 fingers of 2.5 um. Poly, contacts and pad necks give 2.0 ohm, 0.078 of F - 1 at the code 4 centre, and NF at ss_hot is 4.87 dB.
+     - breakdown bench at tt and the project row gate_resistance; band bench at ss_hot
+   * - 15
+     - An off switch with its source on rf_in conducts under a moderate input
+     - medium
+     - The compression bench put the one-MIM unit's failing level 0.22 dB below the P1dB at tt and 3.03 dB below it at ff_hot_low.
+     - Each unit now has a MIM on each side of its switch, and both nodes sit at vdd when it is off. No node moves by more than 2 mV at +8 dBm, 8.8 dB or more above the P1dB.
+     - compression bench and the project row switch_off_margin at every corner

@@ -2,11 +2,12 @@
 Sahna design failures
 =====================
 
-Each failure met while designing the first cut is listed below with its cause
-and its fix. Figures are from the schematic at tt unless a corner is named, from
-band, bank_in, breakdown and tuning runs (``signoff sim signoff/sahna.toml
-BENCH``) of the design as it stood at the time, and in section 7 from
-``make crossings``.
+Each failure met while designing is listed below with its cause and its fix.
+Figures in sections 1 to 8 are from the schematic at tt unless a corner is
+named, from band, bank_in, breakdown and tuning runs (``signoff sim
+signoff/sahna.toml BENCH``) of the design as it stood at the time, and in
+section 7 from ``make crossings``. Sections 9 to 12 are from the same benches
+with the drawn blocks extracted, and from the compression bench.
 
 1. Code 7 had no sub-band
 =========================
@@ -75,11 +76,13 @@ kept as a corner of every row.
 8. C_m equation row
 ===================
 
-The bank capacitance misses the C_m equation by 22.2% at worst (ff_cold),
-against 15%. The cause is the load of the bank at mid, which the equation
-leaves out, and the lowest-NF frequency lying below the reactance match at the
-upper codes. Four attempts are recorded in section 7 of the design notes. The
-row is open.
+The first cut missed the C_m equation by 22.2% at worst (ff_cold), against
+15%. The largest cause was code 7's lowest-NF frequency at 2.78 GHz, far above
+the band, where the bank's load at mid counts most. The bank range was cut to
+end near 0.55 pF, so that code 7's f* lies near 2.45 GHz, the gate coil was
+lowered to 9.5 nH and the shunt coil set to balance code 0 against code 7. The
+attempts are recorded in section 7 of the design notes, and the row now holds
+at every corner.
 
 9. The extracted core moved the sub-bands down
 ==============================================

@@ -38,7 +38,7 @@ def main():
     match.set_ylabel("S11 (dB)")
     match.set_xlabel("frequency (GHz)")
     noise.legend(ncol=4, fontsize=7)
-    noise.set_title("Sahna at tt, schematic, band bench")
+    noise.set_title("Sahna at tt, lna_core and bank_in extracted, band bench")
     figure.tight_layout()
     figure.savefig(OUTPUT, dpi=90)
 
