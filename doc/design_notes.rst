@@ -378,3 +378,37 @@ ff_hot_low  -1.52     0.2 mV              9.52
 
 Levels are in dBm and margins in dB. Code 7 lies above 2.2 GHz, so its gain
 there is 8 to 10.5 dB. The largest move is na2's, at +8 dBm.
+
+10. Crossings of the ranges
+===========================
+
+The band, stability, power, tuning, bank_in and compression benches were run
+once, outside CI, with both blocks extracted, at the crossings of the ranges
+with ``make crossings``, which adds the corners of tests/cases/crossings.toml
+to the configuration. The added corners are slow transistors with fast
+passives (at 27 C and at -40 C, 1.62 V) and fast transistors with slow passives
+(at 27 C and at 125 C, 1.98 V). The first run, with a 16.8 um fixed plate,
+found code 7 ending at 2.69 GHz with fast transistors and slow passives at
+125 C, so 10 MHz lay in no sub-band and S11 reached -5.90 dB. The plate was cut
+to 16.4 um. Every row of these benches then held at every crossing except the
+C_m equation, as listed in the following table.
+
+=====================  ======  =======  ========  =======  =======  ========  ========
+corner                 code 0  code 7   S11 max   NF max   S21 min  step min  C_m max
+=====================  ======  =======  ========  =======  =======  ========  ========
+ss_fast_passives       1.65    2.95     -7.49     3.92     11.27    30        12.8
+ss_cold_fast_passives  1.65    2.95     -7.73     3.06     11.62    25        12.5
+ff_slow_passives       1.55    2.75     -6.86     3.21     12.97    10        22.0
+ff_hot_slow_passives   1.54    2.72     -6.42     4.32     11.73    20        15.9
+=====================  ======  =======  ========  =======  =======  ========  ========
+
+Code 0 is its lowest point and code 7 its highest, in GHz, S11, NF and S21 are
+in dB, the step in MHz and the C_m error in percent. With fast transistors and
+slow passives the C_m error of code 0 reaches 22.0% at 27 C and 15.9% at
+125 C. The MIMs are 11% high there while the fast core's X_opt is low, and code
+0's lowest-NF frequency stays near 2.0 GHz, so code 0 adds the MIM's 11% to
+its error of +11% at tt. The slow corners of the configuration move both
+together, which is why ss_hot and ss_cold hold. Closing it needs a smaller
+spread of the error from code 0 to code 7, which the shunt coil alone cannot
+give (section 7), so the case is listed among the open items rather than
+mended.
