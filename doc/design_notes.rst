@@ -403,7 +403,9 @@ ff_hot_slow_passives   1.54    2.72     -6.42     4.32     11.73    20        15
 =====================  ======  =======  ========  =======  =======  ========  ========
 
 Code 0 is its lowest point and code 7 its highest, in GHz, S11, NF and S21 are
-in dB, the step in MHz and the C_m error in percent. With fast transistors and
+in dB, the step in MHz and the C_m error in percent. Rollett K stays at 2.28
+or above, power at 13.54 mW or below, and the off-switch margin at 8.41 dB or
+above (ss_cold_fast_passives) over all nine corners. With fast transistors and
 slow passives the C_m error of code 0 reaches 22.0% at 27 C and 15.9% at
 125 C. The MIMs are 11% high there while the fast core's X_opt is low, and code
 0's lowest-NF frequency stays near 2.0 GHz, so code 0 adds the MIM's 11% to
