@@ -62,7 +62,7 @@ mim-scaled:
 	$(PYTHON) benches/what_if.py mim_scaled band ss_hot ss_cold
 
 # top level without its estimated route loads
-route-loads:
+route-loads: layout
 	$(PYTHON) benches/what_if.py no_route_loads band tt ff_hot_low
 	$(PYTHON) benches/what_if.py no_route_loads tuning tt ff_hot_low
 

@@ -9,7 +9,7 @@ The plan was reviewed before any circuit work by reviewers with no part in it,
 who worked concrete cases by hand and with small numerical models. The findings
 and what covers each one in this project are listed in the following table.
 Runs are ``signoff run signoff/sahna.toml`` unless another is named, and every
-figure quoted is from the schematic.
+figure quoted is from the amplifier with lna_core and bank_in extracted.
 
 .. list-table::
    :header-rows: 1
@@ -25,43 +25,43 @@ figure quoted is from the schematic.
      - Equal capacitance steps crowd the low centres and spread the high ones
      - high
      - With L_g of 7 to 9 nH the needed C_m spans about 10:1, so equal steps leave the top of the band uncovered.
-     - L_g raised to 10.5 nH and the bank range cut to 1.51 to 0.33 pF, chosen from ideal-capacitor runs before sizing. The largest step (335 MHz) is below the narrowest sub-band less 80 MHz (470 MHz).
+     - L_g of 9.5 nH and a bank range of 1.67 to 0.58 pF at tt, set on the extracted amplifier. The largest step (180 MHz) is below the narrowest sub-band less 80 MHz (520 MHz).
      - band bench, per-code edges and centres; ladder table in the design notes
    * - 2
      - The MIM-corner margin assumed an LC-tank shift
      - medium
      - A 11 to 14% MIM shift moves the noise match only 1 to 4%, because C_m is in series with the gate.
-     - Targets at tt set from the corner shifts. Code 0 reaches 1.66 GHz at ff_cold and 1.67 GHz at ff_hot_low, and code 7 reaches 3.05 GHz at ss_hot.
+     - Targets at tt set from the corner shifts. Code 0 reaches 1.63 GHz at ff_cold and ff_hot_low, and code 7 reaches 2.78 GHz at ss_hot and ss_cold.
      - band bench at ss_hot and ff_cold
    * - 3
      - The C_m equation row has little headroom at low codes
      - high
      - With small D, 15% of C_m is only a few ohm of reactance, less than a 5% fitter error in X_opt.
-     - D is 57 ohm or more at every centre. The row still misses, for the bank's load at mid (section 7 of the design notes), and is listed as open.
+     - D is 52 ohm or more at every code's lowest-NF frequency. The row holds at 12.6% at worst (section 7 of the design notes), and misses only at two crossings of the ranges, which are listed as open.
      - tuning bench, D, X_opt, R_opt, f* and match frequency per code
    * - 4
      - A code's lowest-NF frequency is not where its reactance matches
      - high
      - NF depends weakly on source reactance, so other slopes move the NF minimum.
-     - Constant-Q coil model, parabola refinement of f* on a 2 MHz sweep, source-pull spread over 10 to 80 ohm and 15 to 200 ohm. The offset is printed per code (20 to 240 MHz below the match).
+     - Constant-Q coil model, parabola refinement of f* on a 2 MHz sweep, source-pull spread over 10 to 80 ohm and 15 to 200 ohm. The offset is printed per code, with the full network's match frequency beside it (f* lies from 41 MHz above the equation's match at code 0 to 95 MHz below it at code 7, tt).
      - tuning bench
    * - 5
      - S11 misses -6 dB at the bottom of the band
      - high
      - With L_g of 6 nH, code 0 at 1.70 GHz gave -3.7 dB.
-     - L_c 4.5 nH and L_g 10.5 nH. Code 0 has -7.0 dB at 1.65 GHz and -9.1 dB at 1.70 GHz at tt.
+     - L_c 4.2 nH and L_g 9.5 nH. Code 0 has -7.8 dB at 1.65 GHz and -9.9 dB at 1.70 GHz at tt.
      - band bench, code0_s11_1p65_db and code0_s11_1p70_db
    * - 6
      - Switch junctions load mid and L_c
      - high
      - Off units put 0.4 to 0.8 pF from mid to ground at code 7, which moves the noise match far from the equation.
-     - MIMs on both sides of each switch, top plates outward, switches of 12 to 40 um. Mid carries 0.089 pF at code 7, bottom plates included.
+     - MIMs on both sides of each switch, top plates outward, the smaller on mid, switches of 8 to 27 um. Mid carries 0.064 pF at code 7, bottom plates and wiring included.
      - bank_in bench, C_bank and shunt loads at codes 0 and 7
    * - 7
      - The noise budget understated the passive losses
      - medium
      - L_g at Q 12 costs over 1 dB, leaving little room to 4.5 dB at the edges.
-     - Budget redone from the schematic. NF is 3.76 dB at worst over the band at tt and 5.02 dB at the hot corners.
+     - Budget redone from the transistor runs. NF is 3.49 dB at worst over the band at tt and 4.87 dB at ss_hot.
      - band bench at tt and ss_hot; breakdown bench at the code 4 centre
    * - 8
      - The tuning bench could mix two mismatch samples
@@ -79,7 +79,7 @@ figure quoted is from the schematic.
      - CI time holds only with one ngspice session per deck
      - low
      - One ngspice start per source impedance would take minutes per corner.
-     - Every bench runs one ngspice session per deck, with its loops inside it. The whole sign-off run takes about 25 s on 8 cores.
+     - Every bench runs one ngspice session per deck, with its loops inside it. The sign-off run of the amplifier took about 8 minutes on 8 cores in CI, most of it the compression bench's transients on the extracted core.
      - the CI log
 
 2. Second review
@@ -108,7 +108,7 @@ result of each is listed in the following table.
      - M1's gate resistance is absent from every simulation
      - medium
      - Held for the plan. The kit model has rgatemod = 0.
-     - A noisy resistor in series with M1's gate, now 2.0 ohm in the top level from the drawn fingers (see finding 14 below). It is 0.078 of F - 1 at the code 4 centre.
+     - A noisy resistor in series with M1's gate, now 2.0 ohm in the top level from the drawn fingers (see finding 14 below). It is 0.080 of F - 1 near the code 4 centre.
      - lna_core schematic; the project row gate_resistance on the breakdown bench
    * - 3
      - The tt ladder targets leave the top of the band bare at ss_hot
@@ -158,7 +158,7 @@ amplifier with both blocks extracted unless the run says otherwise.
      - The gate resistance of the drawn M1 is several times the first estimate
      - medium
      - The generator contacts fingers shorter than 0.26 um at one end each, so 112 fingers of 5 um give about 4.7 ohm, which adds about 0.27 dB of NF.
-     - M1 has 224 fingers of 2.5 um. Poly, contacts and pad necks give 2.0 ohm, 0.078 of F - 1 at the code 4 centre, and NF at ss_hot is 4.87 dB.
+     - M1 has 224 fingers of 2.5 um. Poly, contacts and pad necks give 2.0 ohm, 0.080 of F - 1 near the code 4 centre, and NF at ss_hot is 4.87 dB.
      - breakdown bench at tt and the project row gate_resistance; band bench at ss_hot
    * - 15
      - An off switch with its source on rf_in conducts under a moderate input

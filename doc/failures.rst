@@ -6,8 +6,9 @@ Each failure met while designing is listed below with its cause and its fix.
 Figures in sections 1 to 8 are from the schematic at tt unless a corner is
 named, from band, bank_in, breakdown and tuning runs (``signoff sim
 signoff/sahna.toml BENCH``) of the design as it stood at the time, and in
-section 7 from ``make crossings``. Sections 9 to 12 are from the same benches
-with the drawn blocks extracted, and from the compression bench.
+section 7 from ``make crossings``. Sections 9 to 13 are from the same benches
+with the drawn blocks extracted, from the compression bench, and in section 13
+from ``make crossings``.
 
 1. Code 7 had no sub-band
 =========================
@@ -121,7 +122,11 @@ a transient of the whole amplifier runs about 100 times slower than on the
 schematic. The first compression bench settled every level for 500 ns and took
 about 4 minutes a level. The bench now takes the gain from 60 ns runs and
 settles the off nodes once, at the top level of the sweep, which holds every
-lower level because a node's droop grows with the input level.
+lower level because a node's droop grows with the input level. Two first
+choices failed their own checks on the schematic: 30 ns runs left the gain at
++12 dBm 0.076 dB from the settled run, so the runs are now 40 ns, and at
++12 dBm the off nodes moved by 0.093 V, close enough to 0.1 V that the top of
+the sweep is now +8 dBm, about 9 dB above the P1dB.
 
 12. Gate resistance of the drawn core
 =====================================
@@ -130,3 +135,13 @@ The first estimate of M1's gate resistance, 1.19 ohm, counted only the poly of
 224 fingers contacted at one end. The drawn fingers also have one poly contact
 each (145 ohm) and a neck of 0.73 squares between pad and channel, which bring
 the resistance to 2.0 ohm. The top level carries 2.0 ohm.
+
+13. Top of the band with fast transistors and slow passives
+===========================================================
+
+With a 16.8 um fixed plate, ``make crossings`` found code 7 ending at 2.69 GHz
+with fast transistors and high-capacitance passives at 125 C and 1.98 V, so
+10 MHz at the top of the band lay in no sub-band, and S11 reached -5.90 dB
+there. The configuration's corners move transistors and passives together, so
+none of them showed it. The plate was cut to 16.4 um, and code 7 now ends at
+2.72 GHz at that crossing and at 2.78 GHz at the slow corners.
