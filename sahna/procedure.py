@@ -34,6 +34,9 @@ PULL_POINTS, PULL_START, PULL_STOP = 221, 1.2e9, 3.4e9
 # (reactance from 15 to 200 ohm at 2.2 GHz)
 SOURCES = [(r, l) for r in (10.0, 20.0, 40.0, 80.0) for l in (1.1e-9, 4.0e-9, 7.5e-9, 11e-9)]
 
+# feed of the two-port runs, and the blocking capacitor in series with every source
+FEED_R, FEED_L, BLOCK_C = 50.0, 1e-9, 1e-6
+
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -111,25 +114,28 @@ def amplifier_deck(common):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def pull_deck(common):
-    lines = ["* Sahna tuning: source-pull of the core at its gate", common,
-             ".param rsource = 50 lsource = 1n",
+def pull_deck(common, title="Sahna tuning: source-pull of the core at its gate"):
+    lines = [f"* {title}", common,
+             f".param rsource = {FEED_R} lsource = {FEED_L}",
              "vgate   gsource 0      dc 0 ac 1 portnum 1 z0 {rsource}",
              "lsource gsource gblock {lsource}",
-             "cblock  gblock  gate   1u",
+             f"cblock  gblock  gate   {BLOCK_C}",
              "vbin    bankin  0      dc 0 ac 0 portnum 3 z0 50",
              "vbmid   bankmid 0      dc 0 ac 0 portnum 4 z0 50",
              "xdut    gate bankin bankmid rf_out vdd 0 iref b0 b1 b2 sahna_pull",
              ".control", "set wr_singlescale", "set wr_vecnames"]
     for code in CODES:
-        lines += select_code(code) + [
-                  f"sp lin {PULL_POINTS} {PULL_START} {PULL_STOP}",
-                  "let y11_re = real(y_3_3)", "let y11_im = imag(y_3_3)",
-                  "let y12_re = real(y_3_4)", "let y12_im = imag(y_3_4)",
-                  "let y21_re = real(y_4_3)", "let y21_im = imag(y_4_3)",
-                  "let y22_re = real(y_4_4)", "let y22_im = imag(y_4_4)",
-                  f"wrdata bank_c{code}.txt y11_re y11_im y12_re y12_im y21_re y21_im y22_re y22_im",
-                  "destroy all"]
+        # core from the gate to rf_out (ports 1 and 2), bank (ports 3 and 4)
+        lines += [f"alterparam rsource = {FEED_R}", f"alterparam lsource = {FEED_L}"]
+        lines += select_code(code) + [f"sp lin {PULL_POINTS} {PULL_START} {PULL_STOP}"]
+        for name, first, second in (("bank", 3, 4), ("core", 1, 2)):
+            columns = []
+            for row, column in ((1, 1), (1, 2), (2, 1), (2, 2)):
+                vector = f"y_{(first, second)[row - 1]}_{(first, second)[column - 1]}"
+                lines += [f"let y{row}{column}_re = real({vector})", f"let y{row}{column}_im = imag({vector})"]
+                columns += [f"y{row}{column}_re", f"y{row}{column}_im"]
+            lines.append(f"wrdata {name}_c{code}.txt {' '.join(columns)}")
+        lines.append("destroy all")
         for index, (resistance, inductance) in enumerate(SOURCES):
             lines += [f"alterparam rsource = {resistance}", f"alterparam lsource = {inductance}", "reset",
                       f"noise v(rf_out) vgate lin {PULL_POINTS} {PULL_START} {PULL_STOP}",
@@ -154,8 +160,8 @@ def _same_grid(name, frequency, reference):
         raise ValueError(f"{name} is not on the source-pull frequency grid")
 
 
-def noise_parameters(folder, code):
-    """Fitted (R_opt, X_opt) at every pull frequency."""
+def fitted_noise(folder, code):
+    """Pull frequencies and the noise parameters fitted at each of them."""
     folder = Path(folder)
     tables = [read_table(folder / f"pull_c{code}_s{index}.txt", ["frequency", "nf_db"])
               for index in range(len(SOURCES))]
@@ -163,16 +169,19 @@ def noise_parameters(folder, code):
     for index, table in enumerate(tables):
         _same_grid(f"pull_c{code}_s{index}.txt", table["frequency"], frequency)
 
-    r_opt, x_opt = [], []
+    fitted = []
     for point, f in enumerate(frequency):
         w = 2 * math.pi * f
-        # cblock of the pull deck (1 uF) is in series with every source
-        z_source = [complex(r, w * l - 1 / (w * 1e-6)) for r, l in SOURCES]
-        nf_db = [table["nf_db"][point] for table in tables]
-        parameters = fit(z_source, nf_db)
-        r_opt.append(parameters.r_opt)
-        x_opt.append(parameters.x_opt)
-    return frequency, np.array(r_opt), np.array(x_opt)
+        z_source = [complex(r, w * l - 1 / (w * BLOCK_C)) for r, l in SOURCES]
+        fitted.append(fit(z_source, [table["nf_db"][point] for table in tables]))
+    return frequency, fitted
+
+
+def noise_parameters(folder, code):
+    """Fitted (R_opt, X_opt) at every pull frequency."""
+    frequency, fitted = fitted_noise(folder, code)
+    return (frequency, np.array([parameters.r_opt for parameters in fitted]),
+            np.array([parameters.x_opt for parameters in fitted]))
 
 
 def analyse(folder, code, l_c, l_g, q_c, q_g):

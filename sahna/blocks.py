@@ -1,0 +1,113 @@
+# ==============================================================================
+# blocks.py  Block simulations that feed the amplifier model
+# ==============================================================================
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from sahna import coil
+from sahna.fitter import FitError
+from sahna.model import Bank, Core, ModelError
+from sahna.procedure import (BLOCK_C, CODES, FEED_L, NF, PULL_POINTS, PULL_START, PULL_STOP,
+                             fitted_noise, select_code)
+from sahna.subband import COLUMNS, SWEEP_START_MHZ, SWEEP_STEP_MHZ, SWEEP_STOP_MHZ
+from sahna.tables import TableError, read_table
+from sahna.twoport import TwoPortError, abcd_to_y, y_to_abcd
+
+Y_COLUMNS = [f"y{row}{column}_{part}" for row in (1, 2) for column in (1, 2) for part in ("re", "im")]
+BAND_POINTS = (SWEEP_STOP_MHZ - SWEEP_START_MHZ) // SWEEP_STEP_MHZ + 1
+
+
+class BlockError(ValueError):
+    """A block table that is missing, garbled or off the grid."""
+
+
+# ------------------------------------------------------------------------------
+# Whole amplifier on the band grid
+# ------------------------------------------------------------------------------
+
+def band_deck(common):
+    """NF, S11 and S21 of every code on the band bench's grid."""
+    sweep = f"lin {BAND_POINTS} {SWEEP_START_MHZ}e6 {SWEEP_STOP_MHZ}e6"
+    lines = ["* Sahna model: NF, S11 and S21 of the amplifier, every code", common,
+             "vin     rf_in   0      dc 0 ac 1 portnum 1 z0 50",
+             "xdut    rf_in   rf_out vdd 0 iref b0 b1 b2 sahna_lna",
+             ".control", "set wr_singlescale", "set wr_vecnames"]
+    for code in CODES:
+        lines += select_code(code) + [
+                  f"noise v(rf_out) vin {sweep}", "setplot noise1", NF.format(r=50),
+                  f"sp {sweep}", "let s11_db = db(s_1_1)", "let s21_db = db(s_2_1)",
+                  "let nf_db = noise1.nf_db",
+                  f"wrdata band_c{code}.txt nf_db s11_db s21_db", "destroy all"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def read_band(folder):
+    """The band tables of every code, in code order."""
+    try:
+        return [read_table(Path(folder) / f"band_c{code}.txt", COLUMNS) for code in CODES]
+    except TableError as error:
+        raise BlockError(str(error)) from None
+
+
+# ------------------------------------------------------------------------------
+# Block two-ports
+# ------------------------------------------------------------------------------
+
+def _admittance(folder, name, code):
+    path = Path(folder) / f"{name}_c{code}.txt"
+    try:
+        table = read_table(path, ["frequency"] + Y_COLUMNS)
+    except TableError as error:
+        raise BlockError(str(error)) from None
+    frequency = np.array(table["frequency"])
+    if frequency.size != PULL_POINTS or not np.allclose(
+            frequency, np.linspace(PULL_START, PULL_STOP, PULL_POINTS), rtol=1e-9, atol=0.0):
+        raise BlockError(f"{path}: not on the grid of {PULL_POINTS} points "
+                         f"from {PULL_START:.4g} to {PULL_STOP:.4g} Hz")
+    y = np.empty((frequency.size, 2, 2), dtype=complex)
+    for row in (1, 2):
+        for column in (1, 2):
+            y[:, row - 1, column - 1] = (np.array(table[f"y{row}{column}_re"])
+                                         + 1j * np.array(table[f"y{row}{column}_im"]))
+    return frequency, y
+
+
+def read_bank(folder, code, coils):
+    """Input bank of one code, with L_c's coil model taken out of its Y11.
+
+    Port 3 of the pull deck sits on rf_in beside the shunt coil, which the
+    model places as an element of its own.
+    """
+    frequency, y = _admittance(folder, "bank", code)
+    y[:, 0, 0] -= 1.0 / coil.impedance(frequency, coils.l_c, coils.q_c)
+    try:
+        return Bank.from_admittance(frequency, y)
+    except ModelError as error:
+        raise BlockError(f"bank_c{code}.txt: {error}") from None
+
+
+def read_core(folder, code):
+    """Core from the gate to rf_out, with the feed of the pull deck taken off.
+
+    Port 1 drives the gate through FEED_L and the blocking capacitor, so the
+    measured two-port is that series feed followed by the core.
+    """
+    frequency, y = _admittance(folder, "core", code)
+    omega = 2.0 * math.pi * frequency
+    removal = np.zeros_like(y)
+    removal[:, 0, 0] = removal[:, 1, 1] = 1.0
+    removal[:, 0, 1] = -(1j * omega * FEED_L + 1.0 / (1j * omega * BLOCK_C))
+    try:
+        core_y = abcd_to_y(removal @ y_to_abcd(y))
+        pull_frequency, fitted = fitted_noise(folder, code)
+    except (TwoPortError, TableError, FitError, ValueError) as error:
+        raise BlockError(f"core of code {code}: {error}") from None
+    if not np.allclose(pull_frequency, frequency, rtol=1e-9, atol=0.0):
+        raise BlockError(f"source-pull of code {code} is not on the two-port grid")
+    return Core(frequency=frequency, y=core_y,
+                fmin_db=np.array([parameters.fmin_db for parameters in fitted]),
+                rn=np.array([parameters.rn_ohm for parameters in fitted]),
+                y_opt=np.array([parameters.y_opt for parameters in fitted]))
