@@ -155,9 +155,10 @@ def passive(y, kelvin):
 def noisy(abcd, fmin_db, rn, y_opt):
     """Active two-port from its ABCD matrix and four noise parameters."""
     abcd = _matrices("abcd", abcd)
-    fmin = 10.0 ** (np.asarray(fmin_db, dtype=float) / 10.0)
-    rn = np.asarray(rn, dtype=float)
-    y_opt = _complex("y_opt", y_opt)
+    shape = abcd.shape[:-2]
+    fmin = np.broadcast_to(10.0 ** (np.asarray(fmin_db, dtype=float) / 10.0), shape)
+    rn = np.broadcast_to(np.asarray(rn, dtype=float), shape)
+    y_opt = np.broadcast_to(_complex("y_opt", y_opt), shape)
     if np.any(fmin < 1.0) or np.any(rn <= 0.0):
         raise TwoPortError("Fmin must be at least 0 dB and Rn positive")
 
