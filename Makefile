@@ -7,8 +7,9 @@ CONFIG  := signoff/sahna.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN   := lna_core bank_in
 BANDLOG := build/signoff/sahna.sim.band/spec/band/tt/post.log
+RUN     ?= build/signoff/sahna
 
-.PHONY: all install layout pictures sim test signoff tuning corners crossings mim-scaled route-loads clean
+.PHONY: all install layout pictures plots sim test signoff tuning corners crossings mim-scaled route-loads clean
 
 all: test signoff
 
@@ -27,6 +28,10 @@ build/gds/%.gds: layout/%.tcl layout/%.py
 # layout pictures for the documents, from the drawn blocks
 pictures: layout
 	for cell in $(DRAWN); do $(PYTHON) layout/picture.py $$cell || exit 1; done
+
+# datasheet plots from the tables of a signoff run
+plots:
+	$(PYTHON) doc/plot_datasheet.py $(RUN) $(if $(MODEL),--model $(MODEL))
 
 sim: layout
 	signoff sim $(CONFIG) band --corner tt

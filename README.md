@@ -82,7 +82,14 @@ The sub-bands at tt, from `make sim` (band bench, extracted), are listed in the 
 | 6 | 2.01 GHz | 2.340 GHz | 2.67 GHz | 3.16 dB |
 | 7 | 2.19 GHz | 2.520 GHz | 2.85 GHz | 2.94 dB |
 
-NF and S11 of every code at tt are plotted in doc/band_tt.png, which doc/plot_band.py makes from the tables of `make sim`.
+The curves of the datasheet are drawn by doc/plot_datasheet.py from the tables of one signoff run, and are listed in the following table.
+
+| plot | curves | from | run |
+|---|---|---|---|
+| doc/band_curves_tt.png | NF, S21 and S11 of every code at tt | extracted | signoff run, band bench |
+| doc/nf_centres_corners.png | NF at each sub-band centre, every corner and mismatch sample | extracted | signoff run, band bench |
+| doc/stability_tt.png | Rollett K and delta of every code at tt | extracted | signoff run, stability bench |
+| doc/nf_bank_q_tt.png | NF at the centres of codes 0, 4 and 7 against the Q of the input bank, tt | model | signoff run, model bench |
 
 The open items, with their figures and reasons, are in signoff/pending, which CI prints.
 
@@ -97,7 +104,7 @@ make install && make layout && make sim
 make install && make test
 ```
 
-`make signoff` runs every bench at every corner and the mismatch run on signoff/sahna.toml, as CI does after the tests, and CI also runs signoff/lna_core.toml and signoff/bank_in.toml, which check each drawn block's DRC, LVS and extraction. `make pictures` redraws the layout pictures. The following targets run outside CI: `make tuning` and `make corners` run the tuning and band benches at every corner, `make crossings` runs the band, stability, power, tuning, bank_in and compression benches at the crossings of the ranges as well (tests/cases/crossings.toml), `make mim-scaled` runs the band bench at the slow corners with every input-bank MIM 4.6% larger on the schematic, and `make route-loads` runs the band and tuning benches without the top level's route loads.
+`make signoff` runs every bench at every corner and the mismatch run on signoff/sahna.toml, as CI does after the tests, and CI also runs signoff/lna_core.toml and signoff/bank_in.toml, which check each drawn block's DRC, LVS and extraction. `make pictures` redraws the layout pictures, and `make plots` redraws the datasheet plots from build/signoff/sahna, the folder that `make signoff` leaves (RUN and MODEL name another run folder and another model bench folder). The following targets run outside CI: `make tuning` and `make corners` run the tuning and band benches at every corner, `make crossings` runs the band, stability, power, tuning, bank_in and compression benches at the crossings of the ranges as well (tests/cases/crossings.toml), `make mim-scaled` runs the band bench at the slow corners with every input-bank MIM 4.6% larger on the schematic, and `make route-loads` runs the band and tuning benches without the top level's route loads.
 
 ## 5. Files
 
