@@ -414,3 +414,81 @@ together, which is why ss_hot and ss_cold hold. Closing it needs a smaller
 spread of the error from code 0 to code 7, which the shunt coil alone cannot
 give (section 7), so the case is listed among the open items rather than
 mended.
+
+11. Amplifier model
+===================
+
+sahna/model.py computes gain, NF and S11 of the amplifier from block figures.
+The input network is a cascade of ABCD two-ports with their noise-correlation
+matrices: L_c as a shunt coil model, the input bank as a pi of its series
+capacitance C_bank with quality Q and its two shunt loads, and L_g as a series
+coil model. The core is one two-port from the gate to rf_out, with its bias,
+L_s, the load tank, the output bank and the 300 fF of the mixer, and its four
+noise parameters are referred to the gate. The 50 ohm source stays at 290 K,
+while the coils and the bank make thermal noise at the circuit temperature,
+C_Y = 2kT(Y + Y^H). S21 and S11 are referred to 50 ohm at port 1 and 200 ohm
+at port 2.
+
+The model bench (benches/model.py) simulates the blocks at its corner in one
+source-pull deck: the core's Y matrix and the bank's Y matrix at every code
+with a 50 ohm feed, and the amplifier's NF at sixteen source impedances at the
+gate, from which the noise parameters are fitted at each of 221 frequencies.
+The feed's series coil and blocking capacitor are taken off the core's
+two-port, and L_c's model admittance off the bank's Y11. A second deck runs
+the whole amplifier on the band bench's grid. The model then gives each
+code's NF, S21 and S11 at its sub-band centre, and the bench prints the
+largest NF difference as model.nf_error_max_db. Nothing in the model is fitted
+to the whole amplifier.
+
+The model reads 0.14 dB above the transistors at tt and 0.15 dB at ss_hot,
+while S21 agrees within 0.001 dB and S11 within 0.012 dB (``signoff sim
+signoff/sahna.toml model``). The difference is the input bank's on switches.
+A single on switch (nfet_01v8, w = 27 um, nf = 6, 0 V on drain and source)
+makes 78.5% of the thermal noise power of its own resistance in ngspice's
+.noise at tt, because the kit's noise model (tnoimod 1) does not reduce to
+4kT/R at zero drain voltage. With the bank's noise scaled by 0.785, the model
+meets the transistors within 0.004 dB at every centre at tt. The model keeps
+the bank's thermal noise, which is what a passive network at one temperature
+makes, so code 7, whose units are all off, agrees within 0.002 dB and the
+codes with units on read high.
+
+The bank's Q is an argument of the model, so NF can be swept against it
+(doc/nf_bank_q_tt.png). At tt the bank's own Q at the centres rises from 6.7
+at code 0 to 19 at code 6, as fewer units are on. Raising it to 20 would lower
+NF at the centres of codes 0 to 3 by 0.49 to 0.50 dB and at code 4 by 0.37 dB,
+so at the low codes the on resistance of the input switches costs about half
+a decibel of NF.
+
+12. Input match at the band edges
+=================================
+
+The stretch row for S11 (-10 dB at tt) is set by code 0 at 1.70 GHz and code
+7 at 2.70 GHz, where S11 reaches -9.90 dB and -9.07 dB. Both codes match
+about 150 MHz inside the band edge, so a wider tuning ratio moves both
+matches outward. One attempt was made on the drawn bank. The mid-side cells
+grew from 10.3 um to 10.8 um and the rf_in-side cells from 18.0 um to 18.9 um,
+so every unit gained 10%, and the fixed plate shrank from 16.4 um to 15.6 um.
+The results of the band bench at every corner and the tuning bench at
+ff_cold, with the changed bank extracted, are listed in the following table.
+
+============================  ============  ==============
+row (worst)                   design        attempt
+============================  ============  ==============
+s11_stretch (tt)              -9.07 dB      -10.32 dB
+s11                           -7.44 dB      -9.02 dB
+nf_typ (tt)                   3.49 dB       3.55 dB
+nf                            4.87 dB       4.97 dB
+s21                           10.51 dB      10.67 dB
+overlap                       440 MHz       400 MHz
+centres                       15 MHz        25 MHz
+cm_equation (ff_cold)         12.6 %        14.2 %
+bank_in area                  15732 um2     16379 um2
+============================  ============  ==============
+
+The attempt meets the stretch row, but the wider ratio moves code 0's
+lowest-NF frequency further from the C_m equation, and at ff_cold the error
+rises from 12.6% to 14.2% of its 15% limit, while the worst NF loses 0.1 dB.
+The design keeps the 16.4 um plate and the smaller cells, and the stretch row
+stays open with -9.07 dB. The model, with the bank's capacitance scaled by 1.1
+and lowered by 0.1 pF, gave -10.5 dB for the stretch row before the cells
+were drawn.

@@ -145,3 +145,14 @@ with fast transistors and high-capacitance passives at 125 C and 1.98 V, so
 there. The configuration's corners move transistors and passives together, so
 none of them showed it. The plate was cut to 16.4 um, and code 7 now ends at
 2.72 GHz at that crossing and at 2.78 GHz at the slow corners.
+
+14. Input bank with every unit off
+==================================
+
+The model's first bank reader took the pi's series branch, -1/Y12, as a
+capacitor with a positive resistance and stopped at code 7, where the series
+resistance is -0.19 ohm at 2.2 GHz. With every unit off, each unit is a tee
+of two MIMs and the off switch's junctions, and the pi equivalent of such a
+tee can carry a small negative series resistance while the whole two-port
+stays passive. The reader now accepts a series branch of either sign, and the
+model's noise comes from the whole Y matrix, which stays passive.

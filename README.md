@@ -95,7 +95,7 @@ The open items, with their figures and reasons, are in signoff/pending, which CI
 
 ## 4. Use
 
-The project needs ngspice, Magic, netgen, KLayout's Python module, the SKY130 PDK under $PDK_ROOT, Python 3.10 or later, and `signoff`, the sign-off tool installed on the machine. Only the last line of a signoff run, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that every failed item is on the list of open items.
+The project needs ngspice, Magic, netgen, KLayout's Python module, the SKY130 PDK under $PDK_ROOT, Python 3.11 or later, and `signoff`, the sign-off tool installed on the machine. Only the last line of a signoff run, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that every failed item is on the list of open items.
 
 Two commands set up and run the work. The first draws the layouts, simulates the whole amplifier at tt and prints each code's sub-band, and the second draws the layouts and passes the tests:
 
