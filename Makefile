@@ -8,7 +8,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN   := lna_core bank_in
 BANDLOG := build/signoff/sahna.sim.band/spec/band/tt/post.log
 
-.PHONY: all install layout pictures sim test signoff tuning corners crossings mim-scaled route-loads clean
+.PHONY: all install layout pictures sim test signoff tuning corners crossings mim-scaled route-loads \
+        touchstone clean
 
 all: test signoff
 
@@ -65,6 +66,10 @@ mim-scaled:
 route-loads: layout
 	$(PYTHON) benches/what_if.py no_route_loads band tt ff_hot_low
 	$(PYTHON) benches/what_if.py no_route_loads tuning tt ff_hot_low
+
+# two-port with noise parameters of every code at tt, into build/touchstone/
+touchstone: layout
+	signoff sim benches/touchstone.toml touchstone --corner tt
 
 clean:
 	rm -rf build
