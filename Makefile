@@ -9,7 +9,8 @@ DRAWN   := lna_core bank_in
 BANDLOG := build/signoff/sahna.sim.band/spec/band/tt/post.log
 RUN     ?= build/signoff/sahna
 
-.PHONY: all install layout pictures plots sim test signoff tuning corners crossings mim-scaled route-loads clean
+.PHONY: all install layout pictures plots sim test signoff tuning corners crossings mim-scaled route-loads \
+        touchstone clean
 
 all: test signoff
 
@@ -70,6 +71,10 @@ mim-scaled:
 route-loads: layout
 	$(PYTHON) benches/what_if.py no_route_loads band tt ff_hot_low
 	$(PYTHON) benches/what_if.py no_route_loads tuning tt ff_hot_low
+
+# two-port with noise parameters of every code at tt, into build/touchstone/
+touchstone: layout
+	signoff sim benches/touchstone.toml touchstone --corner tt
 
 clean:
 	rm -rf build
