@@ -91,7 +91,7 @@ def main():
     except ValueError as error:
         sys.exit(f"compression_post: {error}")
     print(f"node_moved_dbm = {LEVELS[-1]:.4f}")
-    print(f"node_held_to_end = 1")
+    print("node_held_to_end = 1")
     print(f"node_min_v = {lowest:.4f}")
     print(f"node_min_node = {NODES.index(lowest_node)}")
     print(f"margin_db = {margin:.4f}")

@@ -10,10 +10,10 @@ from pathlib import Path
 
 from sahna.blocks import BlockError, band_deck, read_band, read_bank, read_core
 from sahna.model import Coils, ModelError, amplifier
-from sahna.procedure import (CODES, COMMON, CURRENT_MATCH, ROOT, TOP, coil_quality, coil_value,
-                             core_currents, pull_circuit, pull_deck)
+from sahna.procedure import (CODES, CURRENT_MATCH, TOP, coil_quality, coil_value, core_currents,
+                             pull_circuit, pull_deck, run_decks)
 from sahna.report import print_figures
-from sahna.spice import SpiceError, run_deck
+from sahna.spice import SpiceError
 from sahna.subband import analyse_band, interpolate
 
 ZERO_CELSIUS = 273.15
@@ -50,17 +50,12 @@ def main():
         fail(f"{TOP.name}: {error}")
 
     # transistor runs
-    logs = {}
     title = "Sahna model: block two-ports and source-pull of the core"
-    for name, circuit, make in (("band", top, band_deck),
-                                ("pull", pull, lambda common: pull_deck(common, title))):
-        common = COMMON.format(header=header, netlist=netlist, root=ROOT, circuit=circuit)
-        deck = folder / f"{name}.sp"
-        deck.write_text(make(common))
-        try:
-            logs[name] = run_deck(deck)
-        except SpiceError as error:
-            fail(str(error))
+    try:
+        logs = run_decks(folder, header, netlist,
+                         {"band": (top, band_deck), "pull": (pull, lambda common: pull_deck(common, title))})
+    except SpiceError as error:
+        fail(str(error))
 
     # same sample in both decks
     try:

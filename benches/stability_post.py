@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import os
-import sys
 from pathlib import Path
 
 from sahna.stability import COLUMNS, from_table, summarise

@@ -8,9 +8,9 @@ import tempfile
 from pathlib import Path
 
 from sahna.fitter import FitError
-from sahna.procedure import (CODES, COMMON, CURRENT_MATCH, ROOT, TOP, amplifier_deck, analyse,
-                             coil_quality, coil_value, core_currents, pull_circuit, pull_deck)
-from sahna.spice import SpiceError, run_deck
+from sahna.procedure import (CODES, CURRENT_MATCH, TOP, amplifier_deck, analyse, coil_quality,
+                             coil_value, core_currents, pull_circuit, pull_deck, run_decks)
+from sahna.spice import SpiceError
 from sahna.tables import TableError
 
 
@@ -27,15 +27,10 @@ def main():
     except (OSError, ValueError) as error:
         sys.exit(f"tuning: {TOP.name}: {error}")
 
-    logs = {}
-    for name, circuit, make in (("amp", top, amplifier_deck), ("pull", pull, pull_deck)):
-        common = COMMON.format(header=header, netlist=netlist, root=ROOT, circuit=circuit)
-        deck = folder / f"{name}.sp"
-        deck.write_text(make(common))
-        try:
-            logs[name] = run_deck(deck)
-        except SpiceError as error:
-            sys.exit(f"tuning: {error}")
+    try:
+        logs = run_decks(folder, header, netlist, {"amp": (top, amplifier_deck), "pull": (pull, pull_deck)})
+    except SpiceError as error:
+        sys.exit(f"tuning: {error}")
 
     try:
         amplifier_ma, pull_ma = core_currents(logs["amp"]), core_currents(logs["pull"])

@@ -10,6 +10,7 @@ import numpy as np
 
 from sahna import coil
 from sahna.fitter import fit
+from sahna.spice import run_deck
 from sahna.tables import read_table
 from sahna.tuning import (bank_two_port, cm_equation, cm_error_pct, error_split_pct,
                           full_match_frequency, full_network_capacitance,
@@ -142,6 +143,17 @@ def pull_deck(common, title="Sahna tuning: source-pull of the core at its gate")
                       "setplot noise1", NF.format(r=resistance),
                       f"wrdata pull_c{code}_s{index}.txt nf_db", "destroy all"]
     return "\n".join(lines + [".endc", ".end", ""])
+
+
+def run_decks(folder, header, netlist, decks):
+    """Write and run each (circuit, deck maker) of decks in folder; the logs by name."""
+    logs = {}
+    for name, (circuit, make) in decks.items():
+        common = COMMON.format(header=header, netlist=netlist, root=ROOT, circuit=circuit)
+        deck = Path(folder) / f"{name}.sp"
+        deck.write_text(make(common))
+        logs[name] = run_deck(deck)
+    return logs
 
 
 def core_currents(log):

@@ -1,6 +1,6 @@
 # Sahna
 
-Sahna is a band-tunable low-noise amplifier IP for SKY130. One inductively degenerated cascode in nfet_01v8 covers 1.7 to 2.7 GHz in eight overlapping sub-bands, chosen by a static 3-bit code. The code moves the noise match rather than the power match: a fixed shunt coil L_c at the 50 ohm input lowers the source resistance towards R_opt, and a switched series capacitor C_m with a fixed gate coil L_g brings the source reactance at the gate to X_opt in each sub-band, so that C_m = 1/(w(X' + wL_g - X_opt)). A second bank of the same form tunes the load tank, and a MIM capacitor couples the tank to the 200 ohm mixer input. The design and its budgets are in the Sahna design notes, the review of the plan in the Sahna design review, and the failures met in the Sahna design failures, all in the doc folder.
+Sahna is a band-tunable low-noise amplifier IP for SKY130. One inductively degenerated cascode in nfet_01v8 covers 1.7 to 2.7 GHz in eight overlapping sub-bands, chosen by a static 3-bit code. The code moves the noise match rather than the power match: a fixed shunt coil L_c at the 50 ohm input lowers the source resistance towards R_opt, and a switched series capacitor C_m with a fixed gate coil L_g brings the source reactance at the gate to X_opt in each sub-band, so that C_m = 1/(w(X' + wL_g - X_opt)). A second bank of the same form tunes the load tank, and a MIM capacitor couples the tank to the 200 ohm mixer input. The datasheet is the Sahna datasheet, and the design and its budgets are in the Sahna design notes, the review of the plan in the Sahna design review, and the failures met in the Sahna design failures, all in the doc folder.
 
 ## 1. Block diagram
 
@@ -66,8 +66,8 @@ The results are listed in the following table. Every figure was made by `signoff
 | IIP3 at 2.2 GHz, tt (stretch) | +1.56 dBm | -12 dBm or more | extracted | signoff run, twotone bench |
 | off input-bank nodes above the input P1dB, code 7 | 8.79 dB or more at tt | 0 dB or more | extracted | signoff run, compression bench |
 | fitter error on a synthetic two-port | 0.0015 % | 5 % | synthetic two-port | signoff run, fitter bench |
-| share of F - 1 from M1's gate resistance | 0.080 at tt | 0.005 or more | extracted | signoff run, breakdown bench |
-| model NF against the transistors (open) | not built | 0.5 dB | model | not built |
+| share of F - 1 from M1's gate resistance | 0.079 at tt | 0.005 or more | extracted | signoff run, breakdown bench |
+| model NF against the transistors at the sub-band centres | MODEL_NF | 0.5 dB | model against extracted | signoff run, model bench |
 
 The sub-bands at tt, from `make sim` (band bench, extracted), are listed in the following table.
 
@@ -113,7 +113,7 @@ make install && make test
 | circuits/ | the blocks, the coil model and the top level |
 | layout/ | device generation (Magic) and placement (klayout.db) of the drawn blocks, and the picture script |
 | benches/ | ngspice decks and the command benches, with their post-processing |
-| sahna/ | measurement code: sub-band analysis, stability, source-pull fitter, tuning arithmetic, two-tone and compression analysis |
+| sahna/ | the amplifier model and its two-port arithmetic, and the measurement code: sub-band analysis, stability, source-pull fitter, tuning arithmetic, two-tone and compression analysis, Touchstone export |
 | tests/ | unit tests; tests/cases/ holds the inputs that the project writes, tests/faults/ the planted faults |
 | signoff/ | sign-off configurations, the locked limits and the list of open items |
 | doc/ | design notes, design review, failure notes and pictures |
