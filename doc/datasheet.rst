@@ -92,41 +92,41 @@ simulated from their schematics with estimated wire loads, and the top level's
 estimated route loads. The value is the worst over the corners or samples
 named in the row, and the corner where it occurs is given.
 
-=============================================  ============  ==========  ============  =========  ==============
-figure                                         worst         limit       where         source     bench
-=============================================  ============  ==========  ============  =========  ==============
-band span in no sub-band, tt                   0 MHz         0 MHz       tt            extracted  band
-band span in no sub-band                       0 MHz         0 MHz       all corners   extracted  band
-band span in no sub-band, mismatch             0 MHz         0 MHz       10 samples    extracted  band
-least overlap of adjacent sub-bands            440 MHz       20 MHz min  ff_hot_low    extracted  band
-least overlap, mismatch                        480 MHz       20 MHz min  10 samples    extracted  band
-least rise of the centre from code to code     15 MHz        5 MHz min   ss_cold       extracted  band
-least rise of the centre, mismatch             15 MHz        5 MHz min   sample 2      extracted  band
-least S21 at a sub-band centre                 10.51 dB      10 dB min   ss_hot        extracted  band
-least S21 at a centre, mismatch                11.93 dB      10 dB min   10 samples    extracted  band
-worst NF across the sub-bands                  4.87 dB       5.5 dB      ss_hot        extracted  band
-worst NF across the sub-bands, tt              3.49 dB       4.5 dB      tt            extracted  band
-worst NF, mismatch                             3.52 dB       4.5 dB      sample 1      extracted  band
-worst S11 across the sub-bands                 -7.44 dB      -6 dB       ss_cold       extracted  band
-worst S11, mismatch                            -8.98 dB      -6 dB       10 samples    extracted  band
-worst S11, tt (stretch, not met)               -9.07 dB      -10 dB      tt            extracted  band
-C_bank against the C_m equation                12.6 %        15 %        ff_cold       extracted  tuning
-C_bank against the C_m equation, mismatch      12.1 %        15 %        sample 4      extracted  tuning
-least Rollett K, 0.1 to 10 GHz                 2.28          above 1     ff_cold       extracted  stability
-least Rollett K, mismatch                      2.37          above 1     10 samples    extracted  stability
-largest delta, 0.1 to 10 GHz                   0.906         below 1     ff_hot_low    extracted  stability
-largest delta, mismatch                        0.906         below 1     10 samples    extracted  stability
-supply power at 1.8 V and 27 C                 13.54 mW      15 mW       ff_cold       extracted  power
-supply power, mismatch                         11.95 mW      15 mW       10 samples    extracted  power
-IIP3 at 2.2 GHz, code 4 (stretch)              +1.56 dBm     -12 dBm min tt            extracted  twotone
-model NF against the transistors               0.15 dB       0.5 dB      ss_hot        model      model
-noise parameters of a synthetic two-port       0.0015 %      5 %         no corner     synthetic  fitter
-off input-bank nodes above the input P1dB      8.79 dB       0 dB min    tt            extracted  compression
-share of F - 1 from M1's gate resistance       0.080         0.005 min   tt            extracted  breakdown
-=============================================  ============  ==========  ============  =========  ==============
+==========================================  =========  ===========  ==============  =========  ===========
+figure                                      worst      limit        where           source     bench
+==========================================  =========  ===========  ==============  =========  ===========
+band span in no sub-band, tt                0 MHz      0 MHz        tt              extracted  band
+band span in no sub-band                    0 MHz      0 MHz        every corner    extracted  band
+band span in no sub-band, mismatch          0 MHz      0 MHz        every sample    extracted  band
+least overlap of adjacent sub-bands         440 MHz    20 MHz min   ff_hot_low      extracted  band
+least overlap, mismatch                     480 MHz    20 MHz min   every sample    extracted  band
+least rise of the centre from code to code  15 MHz     5 MHz min    ss_cold         extracted  band
+least rise of the centre, mismatch          15 MHz     5 MHz min    sample 2        extracted  band
+least S21 at a sub-band centre              10.51 dB   10 dB min    ss_hot          extracted  band
+least S21 at a centre, mismatch             11.73 dB   10 dB min    sample 1        extracted  band
+worst NF across the sub-bands               4.87 dB    5.5 dB       ss_hot          extracted  band
+worst NF across the sub-bands, tt           3.49 dB    4.5 dB       tt              extracted  band
+worst NF, mismatch                          3.52 dB    4.5 dB       sample 1        extracted  band
+worst S11 across the sub-bands              -7.44 dB   -6 dB        ss_cold         extracted  band
+worst S11, mismatch                         -9.02 dB   -6 dB        sample 1        extracted  band
+worst S11, tt (stretch, not met)            -9.07 dB   -10 dB       tt              extracted  band
+C_bank against the C_m equation             12.6 %     15 %         ff_cold         extracted  tuning
+C_bank against the C_m equation, mismatch   12.1 %     15 %         sample 4        extracted  tuning
+least Rollett K, 0.1 to 10 GHz              2.28       above 1      ff_cold         extracted  stability
+least Rollett K, mismatch                   2.91       above 1      sample 4        extracted  stability
+largest delta, 0.1 to 10 GHz                0.906      below 1      ff_hot_low      extracted  stability
+largest delta, mismatch                     0.906      below 1      every sample    extracted  stability
+supply power at 1.8 V and 27 C              13.54 mW   15 mW        ff transistors  extracted  power
+supply power at 1.8 V and 27 C, mismatch    12.97 mW   15 mW        sample 4        extracted  power
+IIP3 at 2.2 GHz, code 4 (stretch)           +1.56 dBm  -12 dBm min  tt              extracted  twotone
+model NF against the transistors            0.24 dB    0.5 dB       ff_cold         model      model
+noise parameters of a synthetic two-port    0.0015 %   5 %          no corner       synthetic  fitter
+off input-bank nodes above the input P1dB   8.79 dB    0 dB min     tt              extracted  compression
+share of F - 1 from M1's gate resistance    0.080      0.005 min    tt              extracted  breakdown
+==========================================  =========  ===========  ==============  =========  ===========
 
-The IIP3 row of the specification asks for a schematic run; the figure above
-is from the extracted amplifier, and the schematic gives +1.33 dBm. The last
+The specification's IIP3 row asks for a schematic run. The figure above is
+from the extracted amplifier, and the schematic gives +1.33 dBm. The last
 two rows are the project's own. The first holds every off switch of the input
 bank off up to the amplifier's input 1 dB compression point, and the second
 shows that the gate resistance is simulated.
@@ -196,10 +196,11 @@ code  NF trans.  NF model  S21 trans.  S21 model  S11 trans.   S11 model   bank 
 7     2.94 dB    2.95 dB   11.96 dB    11.96 dB   -19.49 dB    -19.49 dB   all off
 ====  =========  ========  ==========  =========  ===========  ==========  =========
 
-The model reads up to 0.14 dB high at tt because it counts the input switches'
-on resistance as full thermal noise, while the kit's noise model makes 78.5%
-of it at zero drain voltage. With every unit off (code 7) the two agree within
-0.002 dB. NF at the sub-band centres of codes 0, 4 and 7 against the bank's Q
+The model reads up to 0.14 dB high at tt, and 0.13 to 0.24 dB high at the
+other corners (0.24 dB at ff_cold). It counts the input switches' on
+resistance as full thermal noise, while the kit's noise model makes 78.5% of it
+at zero drain voltage at tt. With every unit off (code 7) the two agree within
+0.003 dB at every corner. NF at the sub-band centres of codes 0, 4 and 7 against the bank's Q
 is shown below, from the model. Raising the bank's Q from its own 6.7 to 20
 would lower NF at code 0's centre by 0.49 dB.
 

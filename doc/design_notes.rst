@@ -273,14 +273,14 @@ configuration of kind analog of its own name that checks DRC in both decks,
 LVS and extraction, and holds one row on the whole amplifier with that block
 extracted. The drawn areas, from LVS, are listed in the following table.
 
-=========  ======================  ========  ==================================================
-block      size                    area      contents
-=========  ======================  ========  ==================================================
-lna_core   38.5 x 58.4 um          2248 um2  M1 in 8 rows of 28 fingers, M2 in 4 rows of 14, one
-                                             substrate ring, cascode MIM and feed above it
-bank_in    see the picture         15732 um2 mid-side cell array with the fixed plate, switch
-                                             row, rf_in-side cell array, six resistors, inverters
-=========  ======================  ========  ==================================================
+=========  ======================  =========  ==================================================
+block      size                    area       contents
+=========  ======================  =========  ==================================================
+lna_core   38.5 x 58.4 um          2248 um2   M1 in 8 rows of 28 fingers, M2 in 4 rows of 14, one
+                                              substrate ring, cascode MIM and feed above it
+bank_in    see the picture         15732 um2  mid-side cell array with the fixed plate, switch
+                                              row, rf_in-side cell array, six resistors, inverters
+=========  ======================  =========  ==================================================
 
 The drawn core totals 0.018 mm2, against a budget of 0.05 mm2. Most of bank_in's
 area is the strip of six 100 um bias resistors, which could be folded.
@@ -440,9 +440,10 @@ code's NF, S21 and S11 at its sub-band centre, and the bench prints the
 largest NF difference as model.nf_error_max_db. Nothing in the model is fitted
 to the whole amplifier.
 
-The model reads 0.14 dB above the transistors at tt and 0.15 dB at ss_hot,
-while S21 agrees within 0.001 dB and S11 within 0.012 dB (``signoff sim
-signoff/sahna.toml model``). The difference is the input bank's on switches.
+The model reads 0.13 to 0.24 dB above the transistors at the sub-band
+centres (0.14 dB at tt and 0.24 dB at ff_cold), while S21 agrees within
+0.002 dB and S11 within 0.017 dB at every corner (model bench). The
+difference is the input bank's on switches.
 A single on switch (nfet_01v8, w = 27 um, nf = 6, 0 V on drain and source)
 makes 78.5% of the thermal noise power of its own resistance in ngspice's
 .noise at tt, because the kit's noise model (tnoimod 1) does not reduce to

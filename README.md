@@ -66,8 +66,8 @@ The results are listed in the following table. Every figure was made by `signoff
 | IIP3 at 2.2 GHz, tt (stretch) | +1.56 dBm | -12 dBm or more | extracted | signoff run, twotone bench |
 | off input-bank nodes above the input P1dB, code 7 | 8.79 dB or more at tt | 0 dB or more | extracted | signoff run, compression bench |
 | fitter error on a synthetic two-port | 0.0015 % | 5 % | synthetic two-port | signoff run, fitter bench |
-| share of F - 1 from M1's gate resistance | 0.079 at tt | 0.005 or more | extracted | signoff run, breakdown bench |
-| model NF against the transistors at the sub-band centres | MODEL_NF | 0.5 dB | model against extracted | signoff run, model bench |
+| share of F - 1 from M1's gate resistance | 0.080 at tt | 0.005 or more | extracted | signoff run, breakdown bench |
+| model NF against the transistors at the sub-band centres | 0.24 dB at ff_cold | 0.5 dB | model against extracted | signoff run, model bench |
 
 The sub-bands at tt, from `make sim` (band bench, extracted), are listed in the following table.
 
