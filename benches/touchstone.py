@@ -12,7 +12,7 @@ import numpy as np
 
 from sahna.fitter import RESIDUAL_DB, FitError, NoiseParameters, fit
 from sahna.procedure import (BLOCK_C, CODES, COMMON, FEED_L, NF, ROOT, TOP, core_currents,
-                             select_code)
+                             feed_removal, select_code)
 from sahna.report import print_figures
 from sahna.spice import SpiceError, run_deck
 from sahna.tables import TableError, read_table
@@ -112,11 +112,7 @@ def amplifier_s(folder, code):
             measured[:, row - 1, column - 1] = (np.array(table[f"s{row}{column}_re"])
                                                 + 1j * np.array(table[f"s{row}{column}_im"]))
 
-    omega = 2.0 * math.pi * frequency
-    removal = np.zeros((POINTS, 2, 2), dtype=complex)
-    removal[:, 0, 0] = removal[:, 1, 1] = 1.0
-    removal[:, 0, 1] = -(1j * omega * FEED_L + 1.0 / (1j * omega * BLOCK_C))
-    return frequency, abcd_to_s(removal @ s_to_abcd(measured, *REFERENCES), *REFERENCES)
+    return frequency, abcd_to_s(feed_removal(frequency) @ s_to_abcd(measured, *REFERENCES), *REFERENCES)
 
 
 def impedance(frequency, resistance, inductance, capacitance):

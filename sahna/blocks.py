@@ -2,7 +2,6 @@
 # blocks.py  Block simulations that feed the amplifier model
 # ==============================================================================
 
-import math
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +9,7 @@ import numpy as np
 from sahna import coil
 from sahna.fitter import FitError
 from sahna.model import Bank, Core, ModelError
-from sahna.procedure import (BLOCK_C, CODES, FEED_L, NF, PULL_POINTS, PULL_START, PULL_STOP,
+from sahna.procedure import (CODES, NF, PULL_POINTS, PULL_START, PULL_STOP, feed_removal,
                              fitted_noise, select_code)
 from sahna.subband import COLUMNS, SWEEP_START_MHZ, SWEEP_STEP_MHZ, SWEEP_STOP_MHZ
 from sahna.tables import TableError, read_table
@@ -96,12 +95,8 @@ def read_core(folder, code):
     measured two-port is that series feed followed by the core.
     """
     frequency, y = _admittance(folder, "core", code)
-    omega = 2.0 * math.pi * frequency
-    removal = np.zeros_like(y)
-    removal[:, 0, 0] = removal[:, 1, 1] = 1.0
-    removal[:, 0, 1] = -(1j * omega * FEED_L + 1.0 / (1j * omega * BLOCK_C))
     try:
-        core_y = abcd_to_y(removal @ y_to_abcd(y))
+        core_y = abcd_to_y(feed_removal(frequency) @ y_to_abcd(y))
         pull_frequency, fitted = fitted_noise(folder, code)
     except (TwoPortError, TableError, FitError, ValueError) as error:
         raise BlockError(f"core of code {code}: {error}") from None

@@ -156,6 +156,15 @@ def run_decks(folder, header, netlist, decks):
     return logs
 
 
+def feed_removal(frequency):
+    """ABCD matrices that take the feed's series coil and blocking capacitor off port 1."""
+    omega = 2.0 * math.pi * np.asarray(frequency, dtype=float)
+    removal = np.zeros(omega.shape + (2, 2), dtype=complex)
+    removal[..., 0, 0] = removal[..., 1, 1] = 1.0
+    removal[..., 0, 1] = -(1j * omega * FEED_L + 1.0 / (1j * omega * BLOCK_C))
+    return removal
+
+
 def core_currents(log):
     found = {int(code): float(value) for code, value in re.findall(r"(?m)^core_ma_(\d) = (\S+)", log)}
     if sorted(found) != list(CODES):
