@@ -138,7 +138,7 @@ The sub-bands at tt are listed in the following table, from the band bench of
 the run of section 4. A sub-band is the set of 10 MHz grid points where the
 code meets both the NF limit (4.5 dB at tt) and S11 of -6 dB, and its centre
 is the mid-point of its lowest and highest points. S21 and S11 at the centre
-are from the model bench of the same run.
+are from the amplifier runs of the model bench in the same run.
 
 ====  ============  ==========  =============  =============  ===========  ===========
 code  lowest point  centre      highest point  NF at centre   S21 centre   S11 centre
