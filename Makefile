@@ -10,7 +10,7 @@ BANDLOG := build/signoff/sahna.sim.band/spec/band/tt/post.log
 RUN     ?= build/signoff/sahna
 
 .PHONY: all install layout pictures plots sim test signoff tuning corners crossings mim-scaled route-loads \
-        touchstone clean
+        switch-noise touchstone clean
 
 all: test signoff
 
@@ -66,6 +66,10 @@ crossings:
 # input-bank MIMs 4.6% larger on the schematic: code 7 must still reach 2.75 GHz
 mim-scaled:
 	$(PYTHON) benches/what_if.py mim_scaled band ss_hot ss_cold
+
+# noise of an on input switch against a resistor, every corner
+switch-noise:
+	signoff sim $(CONFIG) switch_noise --samples 0
 
 # top level without its estimated route loads
 route-loads: layout

@@ -9,14 +9,12 @@ import tempfile
 from pathlib import Path
 
 from sahna.blocks import BlockError, band_deck, read_band, read_bank, read_core
-from sahna.model import Coils, ModelError, amplifier
+from sahna.model import ZERO_CELSIUS, Coils, ModelError, amplifier
 from sahna.procedure import (CODES, CURRENT_MATCH, TOP, coil_quality, coil_value, core_currents,
                              pull_circuit, pull_deck, run_decks)
 from sahna.report import print_figures
 from sahna.spice import SpiceError
 from sahna.subband import analyse_band, interpolate
-
-ZERO_CELSIUS = 273.15
 
 
 def fail(message):

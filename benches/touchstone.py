@@ -12,16 +12,14 @@ import numpy as np
 
 from sahna.fitter import RESIDUAL_DB, FitError, NoiseParameters, fit
 from sahna.procedure import (BLOCK_C, CODES, COMMON, FEED_L, NF, ROOT, TOP, core_currents,
-                             feed_removal, select_code)
+                             feed_removal, read_two_port, select_code, two_port_columns,
+                             two_port_lets)
 from sahna.report import print_figures
 from sahna.spice import SpiceError, run_deck
 from sahna.tables import TableError, read_table
 from sahna.twoport import TwoPortError, abcd_to_s, s_to_abcd
 
-try:
-    from sahna.touchstone import REFERENCES, Sweep, TouchstoneError, check, write
-except ImportError as error:
-    sys.exit(f"touchstone: {error}")
+from sahna.touchstone import REFERENCES, Sweep, TouchstoneError, check, write
 
 PROJECT   = Path(__file__).resolve().parents[1]
 OUTPUT    = PROJECT / "build" / "touchstone"
@@ -39,10 +37,6 @@ SOURCES = [(r, l, c) for r in (25.0, 50.0, 100.0)
 
 # a source left out of the fit, where the written parameters must predict NF
 HELD_OUT = (35.0, 2.5e-9, 1.5e-12)
-
-S_COLUMNS = [f"s{row}{column}_{part}"
-             for row in (1, 2) for column in (1, 2) for part in ("re", "im")]
-
 
 def fail(message):
     sys.exit(f"touchstone: {message}")
@@ -75,11 +69,8 @@ def touchstone_deck(common):
     for code in CODES:
         # port 1 behind the feed, taken off afterwards
         lines += source(REFERENCES[0], FEED_L, BLOCK_C) + select_code(code) + [f"sp {sweep}"]
-        for row in (1, 2):
-            for column in (1, 2):
-                lines += [f"let s{row}{column}_re = real(s_{row}_{column})",
-                          f"let s{row}{column}_im = imag(s_{row}_{column})"]
-        lines += [f"wrdata sp_c{code}.txt {' '.join(S_COLUMNS)}", "destroy all"]
+        lines += two_port_lets("s", (1, 2))
+        lines += [f"wrdata sp_c{code}.txt {' '.join(two_port_columns('s'))}", "destroy all"]
 
         for name, (resistance, inductance, capacitance) in pull_names(code):
             lines += source(resistance, inductance, capacitance) + [
@@ -92,8 +83,7 @@ def touchstone_deck(common):
 # Analysis
 # ------------------------------------------------------------------------------
 
-def grid(path, table):
-    frequency = np.array(table["frequency"])
+def grid(path, frequency):
     if frequency.size != POINTS or not np.allclose(frequency, np.linspace(START, STOP, POINTS),
                                                    rtol=1e-9, atol=0.0):
         raise ValueError(f"{path.name} is not on the grid of {POINTS} points "
@@ -104,14 +94,8 @@ def grid(path, table):
 def amplifier_s(folder, code):
     """S of the amplifier from rf_in, with the series feed of port 1 taken off."""
     path = folder / f"sp_c{code}.txt"
-    table = read_table(path, ["frequency"] + S_COLUMNS)
-    frequency = grid(path, table)
-    measured = np.empty((POINTS, 2, 2), dtype=complex)
-    for row in (1, 2):
-        for column in (1, 2):
-            measured[:, row - 1, column - 1] = (np.array(table[f"s{row}{column}_re"])
-                                                + 1j * np.array(table[f"s{row}{column}_im"]))
-
+    frequency, measured = read_two_port(path, "s")
+    grid(path, frequency)
     return frequency, abcd_to_s(feed_removal(frequency) @ s_to_abcd(measured, *REFERENCES), *REFERENCES)
 
 
@@ -127,7 +111,7 @@ def noise(folder, code, frequency):
     for name, _ in pull_names(code):
         path = folder / name
         table = read_table(path, ["frequency", "nf_db"])
-        if not np.allclose(grid(path, table), frequency, rtol=1e-12, atol=0.0):
+        if not np.allclose(grid(path, np.array(table["frequency"])), frequency, rtol=1e-12, atol=0.0):
             raise ValueError(f"{path.name} is off the grid of the S-parameters")
         tables.append(np.array(table["nf_db"]))
     held = tables.pop()

@@ -7,8 +7,8 @@
 * ------------------------------------------------------------------------------
 * Common-source device M1
 * ------------------------------------------------------------------------------
-* 224 fingers of 2.5 um at 6 mA: X_opt near 90 ohm and R_opt near 38 ohm at 2.2 GHz
-* Short fingers keep the poly gate resistance near 1.2 ohm, since the kit's
+* 224 fingers of 2.5 um at 6.5 mA: X_opt near 83 ohm and R_opt near 42 ohm at 2.2 GHz
+* Short fingers keep the poly gate resistance at 2.0 ohm, since the kit's
 * generator contacts each finger at one end only (see the top level).
 xm1     drain1  gate   src    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=560 nf=224
 +       ad=92.4 as=98.2 pd=65 ps=65.5

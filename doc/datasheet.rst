@@ -198,10 +198,11 @@ code  NF trans.  NF model  S21 trans.  S21 model  S11 trans.   S11 model   bank 
 
 The model reads up to 0.14 dB high at tt, and 0.13 to 0.24 dB high at the
 other corners (0.24 dB at ff_cold). It counts the input switches' on
-resistance as full thermal noise, while the kit's noise model makes 78.5% of it
-at zero drain voltage at tt. With every unit off (code 7) the two agree within
-0.003 dB at every corner. NF at the sub-band centres of codes 0, 4 and 7 against the bank's Q
-is shown below, from the model. Raising the bank's Q from its own 6.7 to 20
+resistance as full thermal noise, while the kit's noise model makes 0.34
+(ff_cold) to 0.85 of it at zero drain voltage (switch-noise bench, ``make
+switch-noise``). With every unit off (code 7) the two agree within 0.003 dB at
+every corner. NF at the sub-band centres of codes 0, 4 and 7 against the
+bank's Q is shown below, from the model. Raising the bank's Q from its own 6.7 to 20
 would lower NF at code 0's centre by 0.49 dB.
 
 .. image:: nf_bank_q_tt.png

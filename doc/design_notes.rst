@@ -443,18 +443,32 @@ to the whole amplifier.
 The model reads 0.13 to 0.24 dB above the transistors at the sub-band
 centres (0.14 dB at tt and 0.24 dB at ff_cold), while S21 agrees within
 0.002 dB and S11 within 0.017 dB at every corner (model bench). The
-difference is the input bank's on switches.
-A single on switch (nfet_01v8, w = 27 um, nf = 6, 0 V on drain and source)
-makes 78.5% of the thermal noise power of its own resistance in ngspice's
-.noise at tt, because the kit's noise model (tnoimod 1) does not reduce to
-4kT/R at zero drain voltage. With the bank's noise scaled by 0.785, the model
-meets the transistors within 0.004 dB at every centre at tt. The model keeps
-the bank's thermal noise, which is what a passive network at one temperature
-makes, so code 7, whose units are all off, agrees within 0.002 dB and the
-codes with units on read high.
+difference is the input bank's on switches. The switch-noise bench
+(``make switch-noise``) compares the noise voltage of unit 2's on switch
+(w = 27 um, nf = 6, 0 V on both nodes) with that of a resistor in the same
+run. The kit's noise model (tnoimod 1) does not reduce to 4kT/R at zero drain
+voltage, and the switch makes the share of its own resistance's thermal noise
+power listed in the following table.
+
+==========  ==============  ===========
+corner      on resistance   noise share
+==========  ==============  ===========
+tt          28.1 ohm        0.78
+ss_hot      43.2 ohm        0.84
+ss_cold     28.0 ohm        0.76
+ff_cold     15.9 ohm        0.34
+ff_hot_low  39.0 ohm        0.85
+==========  ==============  ===========
+
+The lowest share, at ff_cold, goes with the largest model error. With the
+bank's noise scaled by 0.785 in a one-off script that was not kept, the model
+met the transistors within 0.004 dB at every centre at tt. The model keeps the
+bank's thermal noise, which is what a passive network at one temperature
+makes, so code 7, whose units are all off, agrees within 0.003 dB at every
+corner and the codes with units on read high.
 
 The bank's Q is an argument of the model, so NF can be swept against it
-(doc/nf_bank_q_tt.png). At tt the bank's own Q at the centres rises from 6.7
+(doc/nf_bank_q_tt.png, the model on the model bench's tables at tt). At tt the bank's own Q at the centres rises from 6.7
 at code 0 to 19 at code 6, as fewer units are on. Raising it to 20 would lower
 NF at the centres of codes 0 to 3 by 0.49 to 0.50 dB and at code 4 by 0.37 dB,
 so at the low codes the on resistance of the input switches costs about half
@@ -469,8 +483,10 @@ about 150 MHz inside the band edge, so a wider tuning ratio moves both
 matches outward. One attempt was made on the drawn bank. The mid-side cells
 grew from 10.3 um to 10.8 um and the rf_in-side cells from 18.0 um to 18.9 um,
 so every unit gained 10%, and the fixed plate shrank from 16.4 um to 15.6 um.
-The results of the band bench at every corner and the tuning bench at
-ff_cold, with the changed bank extracted, are listed in the following table.
+The results are listed in the following table. The design column is from
+the signoff run, and the attempt column from ``signoff sim`` of the band bench
+at every corner and of the tuning bench at ff_cold on a copy of the project
+with the changed bank drawn and extracted.
 
 ============================  ============  ==============
 row (worst)                   design        attempt

@@ -151,7 +151,7 @@ none of them showed it. The plate was cut to 16.4 um, and code 7 now ends at
 
 The model's first bank reader took the pi's series branch, -1/Y12, as a
 capacitor with a positive resistance and stopped at code 7, where the series
-resistance is -0.19 ohm at 2.2 GHz. With every unit off, each unit is a tee
+resistance is -0.19 ohm at 2.2 GHz (model bench at tt, bank extracted). With every unit off, each unit is a tee
 of two MIMs and the off switch's junctions, and the pi equivalent of such a
 tee can carry a small negative series resistance while the whole two-port
 stays passive. The reader now accepts a series branch of either sign, and the

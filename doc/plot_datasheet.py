@@ -19,7 +19,7 @@ import numpy as np
 from PIL import Image
 
 from sahna.blocks import BlockError, read_band, read_bank, read_core
-from sahna.model import Coils, ModelError, amplifier
+from sahna.model import ZERO_CELSIUS, Coils, ModelError, amplifier
 from sahna.procedure import CODES, TOP, coil_quality, coil_value
 from sahna.stability import COLUMNS as STABILITY_COLUMNS, PARAMETERS, from_table, rollett
 from sahna.subband import (BAND_HIGH_MHZ, BAND_LOW_MHZ, COLUMNS as BAND_COLUMNS, S11_LIMIT_DB,
@@ -32,7 +32,6 @@ OUTPUT         = ROOT / "doc"
 RUN            = Path("build/signoff/sahna")
 DRAWN          = ("lna_core", "bank_in")
 TYPICAL        = "tt"
-ZERO_CELSIUS   = 273.15
 STABILITY_SPAN = (0.1e9, 10e9)
 Q_CODES        = (0, 4, 7)
 Q_SWEEP        = np.geomspace(3.0, 50.0, 41)

@@ -10,12 +10,11 @@ from sahna import coil
 from sahna.fitter import FitError
 from sahna.model import Bank, Core, ModelError
 from sahna.procedure import (CODES, NF, PULL_POINTS, PULL_START, PULL_STOP, feed_removal,
-                             fitted_noise, select_code)
+                             fitted_noise, read_two_port, select_code)
 from sahna.subband import COLUMNS, SWEEP_START_MHZ, SWEEP_STEP_MHZ, SWEEP_STOP_MHZ
 from sahna.tables import TableError, read_table
 from sahna.twoport import TwoPortError, abcd_to_y, y_to_abcd
 
-Y_COLUMNS = [f"y{row}{column}_{part}" for row in (1, 2) for column in (1, 2) for part in ("re", "im")]
 BAND_POINTS = (SWEEP_STOP_MHZ - SWEEP_START_MHZ) // SWEEP_STEP_MHZ + 1
 
 
@@ -58,19 +57,13 @@ def read_band(folder):
 def _admittance(folder, name, code):
     path = Path(folder) / f"{name}_c{code}.txt"
     try:
-        table = read_table(path, ["frequency"] + Y_COLUMNS)
+        frequency, y = read_two_port(path, "y")
     except TableError as error:
         raise BlockError(str(error)) from None
-    frequency = np.array(table["frequency"])
     if frequency.size != PULL_POINTS or not np.allclose(
             frequency, np.linspace(PULL_START, PULL_STOP, PULL_POINTS), rtol=1e-9, atol=0.0):
         raise BlockError(f"{path}: not on the grid of {PULL_POINTS} points "
                          f"from {PULL_START:.4g} to {PULL_STOP:.4g} Hz")
-    y = np.empty((frequency.size, 2, 2), dtype=complex)
-    for row in (1, 2):
-        for column in (1, 2):
-            y[:, row - 1, column - 1] = (np.array(table[f"y{row}{column}_re"])
-                                         + 1j * np.array(table[f"y{row}{column}_im"]))
     return frequency, y
 
 

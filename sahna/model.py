@@ -11,8 +11,9 @@ from sahna import coil
 from sahna.twoport import (TwoPortError, abcd_to_s, cascade, noise_factor, noisy, passive,
                            series, shunt, y_to_abcd)
 
-R_SOURCE = 50.0
-R_LOAD   = 200.0
+R_SOURCE     = 50.0
+R_LOAD       = 200.0
+ZERO_CELSIUS = 273.15
 
 
 class ModelError(ValueError):

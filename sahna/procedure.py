@@ -12,6 +12,7 @@ from sahna import coil
 from sahna.fitter import fit
 from sahna.spice import run_deck
 from sahna.tables import read_table
+from sahna.twoport import BOLTZMANN, T0
 from sahna.tuning import (bank_two_port, cm_equation, cm_error_pct, error_split_pct,
                           full_match_frequency, full_network_capacitance,
                           reactance_match_frequency, refine_minimum, shunt_section)
@@ -19,7 +20,6 @@ from sahna.tuning import (bank_two_port, cm_equation, cm_error_pct, error_split_
 ROOT          = Path(__file__).resolve().parents[1]
 TOP           = ROOT / "circuits" / "sahna_lna.sp"
 CODES         = range(8)
-BOLTZMANN     = 1.380649e-23
 REFERENCE_A   = 100e-6
 CURRENT_MATCH = 1e-3
 
@@ -94,7 +94,7 @@ vout    rf_out  0      dc 0 ac 0 portnum 2 z0 200
 cmixer  rf_out  0      300f
 """
 
-NF = "let nf_db = 10*log10(1 + inoise_spectrum^2/(4*{k}*290*{{r}}))".format(k=BOLTZMANN)
+NF = "let nf_db = 10*log10(1 + inoise_spectrum^2/(4*{k}*{t}*{{r}}))".format(k=BOLTZMANN, t=T0)
 
 
 def select_code(code):
@@ -129,13 +129,8 @@ def pull_deck(common, title="Sahna tuning: source-pull of the core at its gate")
         # core from the gate to rf_out (ports 1 and 2), bank (ports 3 and 4)
         lines += [f"alterparam rsource = {FEED_R}", f"alterparam lsource = {FEED_L}"]
         lines += select_code(code) + [f"sp lin {PULL_POINTS} {PULL_START} {PULL_STOP}"]
-        for name, first, second in (("bank", 3, 4), ("core", 1, 2)):
-            columns = []
-            for row, column in ((1, 1), (1, 2), (2, 1), (2, 2)):
-                vector = f"y_{(first, second)[row - 1]}_{(first, second)[column - 1]}"
-                lines += [f"let y{row}{column}_re = real({vector})", f"let y{row}{column}_im = imag({vector})"]
-                columns += [f"y{row}{column}_re", f"y{row}{column}_im"]
-            lines.append(f"wrdata {name}_c{code}.txt {' '.join(columns)}")
+        for name, ports in (("bank", (3, 4)), ("core", (1, 2))):
+            lines += two_port_lets("y", ports) + [f"wrdata {name}_c{code}.txt {' '.join(two_port_columns('y'))}"]
         lines.append("destroy all")
         for index, (resistance, inductance) in enumerate(SOURCES):
             lines += [f"alterparam rsource = {resistance}", f"alterparam lsource = {inductance}", "reset",
@@ -176,6 +171,35 @@ def core_currents(log):
 # Analysis
 # ------------------------------------------------------------------------------
 
+def two_port_lets(parameter, ports):
+    """Control lines that split the matrix of two of a deck's ports into table columns."""
+    lines = []
+    for row in (1, 2):
+        for column in (1, 2):
+            vector = f"{parameter}_{ports[row - 1]}_{ports[column - 1]}"
+            lines += [f"let {parameter}{row}{column}_re = real({vector})",
+                      f"let {parameter}{row}{column}_im = imag({vector})"]
+    return lines
+
+
+def two_port_columns(parameter):
+    """Table columns of a 2 x 2 matrix, real and imaginary parts."""
+    return [f"{parameter}{row}{column}_{part}" for row in (1, 2) for column in (1, 2)
+            for part in ("re", "im")]
+
+
+def read_two_port(path, parameter):
+    """Frequency and the 2 x 2 matrices of a table written with two_port_columns."""
+    table = read_table(path, ["frequency"] + two_port_columns(parameter))
+    frequency = np.array(table["frequency"])
+    matrix = np.empty((frequency.size, 2, 2), dtype=complex)
+    for row in (1, 2):
+        for column in (1, 2):
+            name = f"{parameter}{row}{column}"
+            matrix[:, row - 1, column - 1] = np.array(table[f"{name}_re"]) + 1j * np.array(table[f"{name}_im"])
+    return frequency, matrix
+
+
 def _same_grid(name, frequency, reference):
     if len(frequency) != len(reference) or not np.allclose(frequency, reference, rtol=1e-9, atol=0.0):
         raise ValueError(f"{name} is not on the source-pull frequency grid")
@@ -211,13 +235,10 @@ def analyse(folder, code, l_c, l_g, q_c, q_g):
     f_star, nf_star = refine_minimum(amplifier["frequency"], amplifier["nf_db"])
 
     frequency, r_opt, x_opt = noise_parameters(folder, code)
-    bank = read_table(folder / f"bank_c{code}.txt",
-                      ["frequency"] + [f"{name}_{part}" for name in ("y11", "y12", "y21", "y22")
-                                       for part in ("re", "im")])
-    _same_grid(f"bank_c{code}.txt", bank["frequency"], frequency)
-    y = {name: np.array(bank[f"{name}_re"]) + 1j * np.array(bank[f"{name}_im"])
-         for name in ("y11", "y12", "y21", "y22")}
-    c_bank, _, _ = bank_two_port(np.array(bank["frequency"]), y["y11"], y["y12"], y["y21"], y["y22"])
+    bank_frequency, matrix = read_two_port(folder / f"bank_c{code}.txt", "y")
+    _same_grid(f"bank_c{code}.txt", bank_frequency, frequency)
+    y = {f"y{row + 1}{column + 1}": matrix[:, row, column] for row in (0, 1) for column in (0, 1)}
+    c_bank, _, _ = bank_two_port(bank_frequency, y["y11"], y["y12"], y["y21"], y["y22"])
 
     x_opt_star = float(np.interp(f_star, frequency, x_opt))
     r_opt_star = float(np.interp(f_star, frequency, r_opt))

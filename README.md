@@ -104,7 +104,7 @@ make install && make layout && make sim
 make install && make test
 ```
 
-`make signoff` runs every bench at every corner and the mismatch run on signoff/sahna.toml, as CI does after the tests, and CI also runs signoff/lna_core.toml and signoff/bank_in.toml, which check each drawn block's DRC, LVS and extraction. `make pictures` redraws the layout pictures, and `make plots` redraws the datasheet plots from build/signoff/sahna, the folder that `make signoff` leaves (RUN and MODEL name another run folder and another model bench folder). The following targets run outside CI: `make tuning` and `make corners` run the tuning and band benches at every corner, `make crossings` runs the band, stability, power, tuning, bank_in and compression benches at the crossings of the ranges as well (tests/cases/crossings.toml), `make mim-scaled` runs the band bench at the slow corners with every input-bank MIM 4.6% larger on the schematic, and `make route-loads` runs the band and tuning benches without the top level's route loads. `make touchstone` writes one Touchstone 2.0 file a code at tt into build/touchstone/ (sahna_code0.s2p to sahna_code7.s2p), holding the S-parameters of the extracted amplifier on 50 ohm at rf_in and 200 ohm at rf_out with the 300 fF mixer load inside, and the noise parameters fitted from a source-pull at rf_in.
+`make signoff` runs every bench at every corner and the mismatch run on signoff/sahna.toml, as CI does after the tests, and CI also runs signoff/lna_core.toml and signoff/bank_in.toml, which check each drawn block's DRC, LVS and extraction. `make pictures` redraws the layout pictures, and `make plots` redraws the datasheet plots from build/signoff/sahna, the folder that `make signoff` leaves (RUN and MODEL name another run folder and another model bench folder). The following targets run outside CI: `make tuning` and `make corners` run the tuning and band benches at every corner, `make crossings` runs the band, stability, power, tuning, bank_in and compression benches at the crossings of the ranges as well (tests/cases/crossings.toml), `make mim-scaled` runs the band bench at the slow corners with every input-bank MIM 4.6% larger on the schematic, `make route-loads` runs the band and tuning benches without the top level's route loads, and `make switch-noise` compares the noise of an on input-bank switch with that of a resistor at every corner. `make touchstone` writes one Touchstone 2.0 file a code at tt into build/touchstone/ (sahna_code0.s2p to sahna_code7.s2p), holding the S-parameters of the extracted amplifier on 50 ohm at rf_in and 200 ohm at rf_out with the 300 fF mixer load inside, and the noise parameters fitted from a source-pull at rf_in.
 
 ## 5. Files
 
