@@ -71,10 +71,10 @@ mim-scaled:
 switch-noise:
 	signoff sim $(CONFIG) switch_noise --samples 0
 
-# top level without its estimated route loads
+# top level with its routes shorted, against the design
 route-loads: layout
-	$(PYTHON) benches/what_if.py no_route_loads band tt ff_hot_low
-	$(PYTHON) benches/what_if.py no_route_loads tuning tt ff_hot_low
+	$(PYTHON) benches/what_if.py no_routes band ss_hot
+	$(PYTHON) benches/what_if.py no_routes tuning tt
 
 # two-port with noise parameters of every code at tt, into build/touchstone/
 touchstone: layout

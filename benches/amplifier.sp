@@ -5,6 +5,7 @@
 * Included by the band, stability and breakdown benches.
 
 .include ../circuits/coil.sp
+.include ../circuits/route.sp
 .include ../circuits/lna_core.sp
 .include ../circuits/bank_in.sp
 .include ../circuits/bank_out.sp

@@ -4,6 +4,7 @@
 * ==============================================================================
 
 .include ../circuits/coil.sp
+.include ../circuits/route.sp
 .include ../circuits/lna_core.sp
 .include ../circuits/bank_in.sp
 .include ../circuits/bank_out.sp

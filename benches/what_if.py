@@ -32,17 +32,18 @@ def scale_mims(text, factor):
     return "".join(lines)
 
 
-def drop_route_loads(text):
-    kept, count = re.subn(r"(?m)^cw\w+\s+\w+\s+vss\s+\S+\n", "", text)
+def short_routes(text):
+    """Every route of the top level replaced by a short."""
+    shorted, count = re.subn(r"(?m)^x(\w+)(\s+)(\w+)\s+(\w+)\s+\w+\s+route\b.*$", r"v\1\2\3 \4 0", text)
     if count == 0:
-        raise ValueError("no route loads in the top level")
-    return kept
+        raise ValueError("no routes in the top level")
+    return shorted
 
 
 VARIANTS = {
     # extraction's metal4 over metal3 adds about 4.6% to every MIM
     "mim_scaled": ("circuits/bank_in.sp", lambda text: scale_mims(text, 1.046), True),
-    "no_route_loads": ("circuits/sahna_lna.sp", drop_route_loads, False),
+    "no_routes": ("circuits/sahna_lna.sp", short_routes, False),
 }
 
 
@@ -58,6 +59,31 @@ def figures(log, names):
     return {name: values[name] for name in names}
 
 
+def run_copy(name, change, bench, corners, schematic):
+    """Run bench at each corner on a copy of the project with one file changed."""
+    path, edit = change
+    copy = ROOT / "build" / "what_if" / name
+    shutil.rmtree(copy, ignore_errors=True)
+    for part in COPIED:
+        if (ROOT / part).exists():
+            shutil.copytree(ROOT / part, copy / part)
+    (copy / path).write_text(edit((ROOT / path).read_text()))
+
+    # the command benches find the circuits through the package, so it must be the copy's
+    environment = dict(os.environ, PYTHONPATH=str(copy))
+    for corner in corners:
+        command = ["signoff", "sim", "signoff/sahna.toml", bench, "--corner", corner, "--samples", "0"]
+        subprocess.run(command + (["--schematic"] if schematic else []), cwd=copy, env=environment,
+                       stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL, check=False)
+        log_name = "post.log" if bench == "band" else "command.log"
+        log = copy / "build/signoff" / f"sahna.sim.{bench}" / "spec" / bench / corner / log_name
+        try:
+            values = figures(log, FIGURES[bench])
+        except (OSError, ValueError) as error:
+            sys.exit(f"what_if: {name} {bench} {corner}: {error}")
+        print(f"{name} {bench} {corner}: " + ", ".join(f"{k}={v}" for k, v in values.items()))
+
+
 def main():
     if len(sys.argv) < 4 or sys.argv[1] not in VARIANTS:
         sys.exit(f"usage: what_if.py {'|'.join(VARIANTS)} band|tuning CORNER ...")
@@ -66,26 +92,9 @@ def main():
         sys.exit(f"what_if: no figures listed for bench {bench}")
     path, change, schematic = VARIANTS[variant]
 
-    copy = ROOT / "build" / "what_if" / variant
-    shutil.rmtree(copy, ignore_errors=True)
-    for part in COPIED:
-        if (ROOT / part).exists():
-            shutil.copytree(ROOT / part, copy / part)
-    (copy / path).write_text(change((ROOT / path).read_text()))
-
-    # the command benches find the circuits through the package, so it must be the copy's
-    environment = dict(os.environ, PYTHONPATH=str(copy))
-    for corner in corners:
-        command = ["signoff", "sim", "signoff/sahna.toml", bench, "--corner", corner, "--samples", "0"]
-        subprocess.run(command + (["--schematic"] if schematic else []), cwd=copy, env=environment,
-                       stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL, check=False)
-        name = "post.log" if bench == "band" else "command.log"
-        log = copy / "build/signoff" / f"sahna.sim.{bench}" / "spec" / bench / corner / name
-        try:
-            values = figures(log, FIGURES[bench])
-        except (OSError, ValueError) as error:
-            sys.exit(f"what_if: {variant} {bench} {corner}: {error}")
-        print(f"{variant} {bench} {corner}: " + ", ".join(f"{k}={v}" for k, v in values.items()))
+    # the design first, on the same netlist kind, then the changed copy
+    run_copy("design", (path, lambda text: text), bench, corners, schematic)
+    run_copy(variant, (path, change), bench, corners, schematic)
 
 
 if __name__ == "__main__":

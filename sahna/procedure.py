@@ -83,6 +83,7 @@ def pull_circuit(text):
 COMMON = """.include "{header}"
 .include "{netlist}"
 .include "{root}/circuits/coil.sp"
+.include "{root}/circuits/route.sp"
 {circuit}
 .param code = 0
 vb0     b0      0      {{vdd*(code - 2*floor(code/2))}}

@@ -30,11 +30,16 @@ def test_scale_mims_scales_capacitance_only():
                         rel_tol=1e-3)
 
 
-def test_drop_route_loads():
-    text = "xlg mid gate coil l=9.5n q=12\ncwmid   mid     vss    10f\ncwin rf_in vss 10f\n"
-    assert what_if.drop_route_loads(text) == "xlg mid gate coil l=9.5n q=12\n"
+def test_short_routes():
+    text = ("xlg     mid     gate                coil      l=9.5n   q=12\n"
+            "xrmid   bank_mid mid    vss         route     len=60\n"
+            "xrsrc   src     ls     vss          route     len=40 width=30\n")
+    assert what_if.short_routes(text).splitlines() == [
+        "xlg     mid     gate                coil      l=9.5n   q=12",
+        "vrmid   bank_mid mid 0",
+        "vrsrc   src ls 0"]
 
 
-def test_drop_route_loads_without_loads_fails():
-    with pytest.raises(ValueError, match="no route loads"):
-        what_if.drop_route_loads("xlg mid gate coil l=9.5n q=12\n")
+def test_short_routes_without_routes_fails():
+    with pytest.raises(ValueError, match="no routes"):
+        what_if.short_routes("xlg mid gate coil l=9.5n q=12\n")

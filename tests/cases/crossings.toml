@@ -16,12 +16,12 @@ cap     = "low"
 params  = {nf_limit_db = 5.5}
 
 [[corner]]
-name    = "ff_slow_passives"
+name    = "ff_hot_low"
 process = "ff"
-vdd     = 1.98
-temp    = 27
-res     = "high"
-cap     = "high"
+vdd     = 1.62
+temp    = 125
+res     = "low"
+cap     = "low"
 params  = {nf_limit_db = 5.5}
 
 [[corner]]
