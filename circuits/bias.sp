@@ -9,7 +9,9 @@
 xm3     iref    iref   vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=9.1 nf=4
 +       ad=1.45 as=1.45 pd=1.2 ps=1.2
 
-* 20 x 20 um MIM on the diode gate, shorts the mirror noise at RF
+* 20 x 20 um MIM on the diode gate, 90 ohm at 2.2 GHz against the diode's
+* 1/gm: it grounds the far end of the gate feed, which then sets the noise at
+* M1's gate. A 2 x 2 um cap moved NF at the code 4 centre by 0.001 dB.
 xcdec   iref    vss           sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * gate feed, 20 kohm: noise at the gate falls as the resistance rises

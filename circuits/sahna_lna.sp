@@ -20,11 +20,13 @@ xlg     mid     gate                coil      l=9.5n   q=12
 * ------------------------------------------------------------------------------
 * Core and bias
 * ------------------------------------------------------------------------------
-* M1's poly gate, which the kit model lacks (noisy): 48 ohm/sq x 16.7 sq / 3
-* over 224 fingers contacted at one end, plus 145 ohm per contact and 0.73 sq
-* of pad neck per finger
+* M1's gate, which the kit model lacks (noisy): poly 48 ohm/sq x 16.7 sq / 3
+* over 224 fingers contacted at one end (1.19), 145 ohm per contact over 224
+* (0.65) and 0.73 sq of pad neck per finger (0.16), 2.00 ohm, plus the drawn
+* feed of stitches, spines and rails under the 224 finger loads (0.32, from
+* python3 -m sahna.gate_feed), 2.32 ohm
 xrgate  gate    gpin   vss          route     len=80
-rgate   gpin    gcore  2.0
+rgate   gpin    gcore  2.32
 xcore   gcore   src  tank vdd vss      lna_core
 * degeneration: real part of the core input near R'. The coil is 0.437 nH,
 * because its route adds 0.013 nH to the 0.45 nH that the core needs.

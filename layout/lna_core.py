@@ -50,8 +50,14 @@ M2_ORIGIN   = (17.5, 2.5)
 BAND_GAP    = 0.2
 PATCH_WIDTH = 0.26
 
+# The gate runs up a metal4 spine over the metal1 one, because a metal3 spine
+# beside the src bus coupled 3 fF more to src. Its stitches down to metal1 sit
+# in the gaps between the src straps, which cross the metal1 spine at every row.
 GATE_SPINE  = (-1.4, -0.4)
 GATE_BOTTOM = -1.2
+GATE_STITCH = (-1.6, 0.25)
+GATE_UPPER  = (-1.4, 1.5)
+STRAP_SPACE = 0.3
 SRC_BUS     = (-6.0, -2.0)
 DRAIN1_BUS  = (14.6, 16.6)
 CASC_SPINE  = (24.9, 25.9)
@@ -64,8 +70,8 @@ PORT_REACH  = 0.6
 # The casc via stack below the MIM must stay 1.34 um from its capm (capm.11),
 # which sets the height of the MIM.
 CASC_LINE   = (32.5, 33.1)
-RCASC_AT    = (6.5, 32.2)
-CCASC_AT    = (8.0, 34.8)
+RCASC_AT    = (-5.5, 32.2)
+CCASC_AT    = (-2.0, 34.8)
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -187,8 +193,8 @@ def gate_rails(bottom_pads, top_pads, rows, pitch, origin, x1, x2):
 pads_bottom, pads_top, m1_low, m1_high = finger_rows(
     m1_row, M1_ROWS, M1_PITCH, (0, 0), SRC_BUS[1] - 0.5, DRAIN1_BUS[0] + 0.5)
 pads_right = max(pad.right for pad in pads_bottom + pads_top)
-gate_low, gate_high = gate_rails(pads_bottom, pads_top, M1_ROWS, M1_PITCH, (0, 0),
-                                 GATE_SPINE[0], pads_right)
+_, gate_high = gate_rails(pads_bottom, pads_top, M1_ROWS, M1_PITCH, (0, 0),
+                         GATE_SPINE[0], pads_right)
 
 # M2: drain1 to the left, tank to the right
 casc_bottom, casc_top, m2_low, m2_high = finger_rows(
@@ -260,10 +266,23 @@ cut_array(LICON, 0.17, 0.17, column_left + 0.12, y1 + 0.3, column_right - 0.12, 
 # ------------------------------------------------------------------------------
 middle = (m1_low + m1_top_row + m1_high) / 2
 
-# gate leaves at the bottom on metal2
-stack(MET1, MET2, GATE_SPINE[0], GATE_BOTTOM, GATE_SPINE[1], gate_low - 0.05)
-rect(MET2, GATE_SPINE[0], Y1 - PORT_REACH, GATE_SPINE[1], GATE_BOTTOM)
-label(MET2, "gate", sum(GATE_SPINE) / 2, Y1 - PORT_REACH / 2)
+# gate: metal4 spine from the port pad up over the metal1 spine
+port_bottom = Y1 - PORT_REACH
+rect(MET4, GATE_UPPER[0], port_bottom, GATE_UPPER[1], gate_high)
+
+# stitches in every gap between src straps, the lowest one the port pad
+gaps = [(port_bottom, m1_low - STRAP_SPACE)]
+for row in range(1, M1_ROWS + 1):
+    low_edge = (row - 1) * M1_PITCH + m1_low + band_m1 + STRAP_SPACE
+    high_edge = row * M1_PITCH + m1_low - STRAP_SPACE if row < M1_ROWS else gate_high
+    gaps.append((low_edge, high_edge))
+for low_edge, high_edge in gaps:
+    stack(MET2, MET4, GATE_STITCH[0], low_edge, GATE_STITCH[1], high_edge)
+    cut_array(*CUTS[1], GATE_SPINE[0] + INSET, max(low_edge, GATE_BOTTOM) + INSET,
+              GATE_SPINE[1] - INSET, high_edge - INSET)
+
+# gate label on metal4, where the metal5-over-metal4 route lands
+label(MET4, "gate", sum(GATE_SPINE) / 2, Y1 - PORT_REACH / 2)
 
 # src leaves on the left, at the middle of its bus
 stack(MET2, MET3, X1 - PORT_REACH, middle - 2.5, SRC_BUS[0], middle + 2.5)
@@ -303,6 +322,14 @@ capacitor_box = ccasc.dbbox()
 plate_right = CCASC_AT[0] + capacitor_box.right
 stack(MET1, MET3, plate_right - 1.4, y2, plate_right - 0.06, Y2)
 rect(MET3, plate_right - 1.4, y2, plate_right - 0.06, CCASC_AT[1] + 0.5)
+
+# The MIM returns through a metal3 sheet over the casc line and a via row
+# along the ring's top side, and vss is labelled on that sheet as well, so
+# the decoupling current need not run round the ring past M1's body taps.
+sheet_right = CASC_SPINE[0] - 0.5
+rect(MET3, CCASC_AT[0], y2, sheet_right, CCASC_AT[1] + 0.5)
+stack(MET1, MET3, CCASC_AT[0], y2, sheet_right, Y2)
+label(MET3, "vss", (CCASC_AT[0] + sheet_right) / 2, (Y2 + CASC_LINE[0]) / 2)
 
 # ------------------------------------------------------------------------------
 # Flat output

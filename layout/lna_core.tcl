@@ -13,7 +13,7 @@ set devices {
     lna_core_m1row  sky130_fd_pr__nfet_01v8         {w 2.5 l 0.15 nf 28 guard 0 full_metal 1}
     lna_core_m2row  sky130_fd_pr__nfet_01v8         {w 5   l 0.15 nf 14 guard 0 full_metal 1}
     lna_core_rcasc  sky130_fd_pr__res_high_po_0p35  {l 5 guard 0}
-    lna_core_ccasc  sky130_fd_pr__cap_mim_m3_1      {w 20 l 20}
+    lna_core_ccasc  sky130_fd_pr__cap_mim_m3_1      {w 30 l 30}
 }
 
 foreach {cell device parameters} $devices {
