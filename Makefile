@@ -10,7 +10,7 @@ BANDLOG := build/signoff/sahna.sim.band/spec/band/tt/post.log
 RUN     ?= build/signoff/sahna
 
 .PHONY: all install layout pictures plots sim test signoff tuning corners crossings mim-scaled route-loads \
-        switch-noise touchstone clean
+        switch-noise coupling touchstone clean
 
 all: test signoff
 
@@ -70,6 +70,12 @@ mim-scaled:
 # noise of an on input switch against a resistor, every corner
 switch-noise:
 	signoff sim $(CONFIG) switch_noise --samples 0
+
+# largest coupling of each coil pair with K above 1 and |delta| below 1 at every code
+coupling: layout
+	signoff sim $(CONFIG) coupling --corner ff_cold --samples 0
+	@grep -E '^(bound|k[a-z]+_(limit|(plus|minus)_(limit|fail_[a-z]+))) = ' \
+	    build/signoff/sahna.sim.coupling/spec/coupling/ff_cold/command.log
 
 # top level with its routes shorted, against the design
 route-loads: layout

@@ -7,8 +7,39 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from sahna.tables import read_table
+
 PARAMETERS = ("s11", "s12", "s21", "s22")
 COLUMNS = ("frequency",) + tuple(f"{name}_{part}" for name in PARAMETERS for part in ("re", "im"))
+
+# sweep grid of the stability decks: 0.1 to 10 GHz at 40 points a decade
+GRID_HZ        = np.logspace(8, 10, 81)
+GRID_TOLERANCE = 1e-6
+
+# coupled coil pairs: K element of the stability deck and the coil instances it joins
+PAIRS = {
+    "kgd": ("xlg", "xld"),
+    "kcd": ("xlc", "xld"),
+    "kgc": ("xlg", "xlc"),
+}
+COUPLING = 0.02
+
+
+@dataclass(frozen=True)
+class Case:
+    """One coil pair coupled at one coefficient, numbered from 1."""
+
+    number: int
+    pair: str
+    coefficient: float
+
+    def table(self, code):
+        return f"stab_c{code}_{self.pair}{self.coefficient:g}.txt"
+
+
+CASES = tuple(Case(2 * index + side + 1, pair, sign * COUPLING)
+              for index, pair in enumerate(PAIRS)
+              for side, sign in enumerate((1, -1)))
 
 
 @dataclass(frozen=True)
@@ -78,6 +109,24 @@ def from_table(table):
     return frequency, parameters
 
 
+def on_grid(frequency, name="table"):
+    """Raise ValueError unless frequency is the stability grid, point for point."""
+    frequency = _vector(frequency, f"{name} frequency", float)
+    if frequency.size != GRID_HZ.size:
+        raise ValueError(f"{name}: {frequency.size} points, the grid has {GRID_HZ.size} "
+                         f"from {GRID_HZ[0] / 1e9:g} to {GRID_HZ[-1] / 1e9:g} GHz")
+    error = np.max(np.abs(frequency / GRID_HZ - 1))
+    if error > GRID_TOLERANCE:
+        raise ValueError(f"{name}: frequencies are off the grid by up to {error:.2g} of the value")
+    return frequency
+
+
+def read_sweep(path):
+    """Frequency and S-parameters of one stab table, which must hold the whole grid."""
+    frequency, parameters = from_table(read_table(path, COLUMNS))
+    return on_grid(frequency, str(path)), parameters
+
+
 def summarise(sweeps):
     """Least K and largest |Delta| over several codes.
 
@@ -109,3 +158,64 @@ def summarise(sweeps):
 
     return StabilitySummary(*k_min, *delta_max)
 
+
+# ------------------------------------------------------------------------------
+# Coupled coils
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class CoupledSummary:
+    """Least K and largest |Delta| over several cases, with the case of each."""
+
+    k_min: float
+    k_min_case: int
+    k_min_code: int
+    k_min_hz: float
+    delta_max: float
+    delta_max_case: int
+    delta_max_code: int
+    delta_max_hz: float
+
+
+def check_changed(reference, sweep, name):
+    """Raise ValueError when a coupled sweep equals the uncoupled one.
+
+    A coupling that ngspice did not apply would otherwise pass as a stable case.
+    """
+    if all(np.array_equal(reference[1][parameter], sweep[1][parameter]) for parameter in PARAMETERS):
+        raise ValueError(f"{name}: the S-parameters equal the uncoupled ones, so the coupling was not applied")
+
+
+def summarise_cases(summaries):
+    """Worst of several StabilitySummary, keyed by case; a tie goes to the first case given."""
+    if not isinstance(summaries, Mapping) or not summaries:
+        raise ValueError("summaries must map at least one case to its summary")
+    cases = list(summaries)
+    low = min(cases, key=lambda case: summaries[case].k_min)
+    high = max(cases, key=lambda case: summaries[case].delta_max)
+    return CoupledSummary(summaries[low].k_min, low, summaries[low].k_min_code, summaries[low].k_min_hz,
+                          summaries[high].delta_max, high, summaries[high].delta_max_code,
+                          summaries[high].delta_max_hz)
+
+
+def stable(summary):
+    return summary.k_min > 1 and summary.delta_max < 1
+
+
+def coupling_limit(summaries):
+    """Largest coefficient magnitude up to which every step is stable.
+
+    summaries maps each magnitude of one pair and sign to its StabilitySummary.
+    Returns (limit, first failing magnitude or None); the limit is 0 when the
+    smallest step already fails, and the largest step when none fails.
+    """
+    if not isinstance(summaries, Mapping) or not summaries:
+        raise ValueError("summaries must map at least one magnitude to its summary")
+    limit = 0.0
+    for magnitude in sorted(summaries):
+        if magnitude <= 0:
+            raise ValueError(f"magnitude {magnitude} is not positive")
+        if not stable(summaries[magnitude]):
+            return limit, magnitude
+        limit = magnitude
+    return limit, None
