@@ -10,7 +10,7 @@ BANDLOG := build/signoff/sahna.sim.band/spec/band/tt/post.log
 RUN     ?= build/signoff/sahna
 
 .PHONY: all install layout pictures plots sim test signoff tuning corners crossings mim-scaled route-loads \
-        switch-noise touchstone clean
+        switch-noise full-noise-check touchstone clean
 
 all: test signoff
 
@@ -70,6 +70,11 @@ mim-scaled:
 # noise of an on input switch against a resistor, every corner
 switch-noise:
 	signoff sim $(CONFIG) switch_noise --samples 0
+
+# switch noise restored at the bank's port against a pair at each switch, schematic
+full-noise-check:
+	for corner in tt ff_cold; do \
+	    signoff sim $(CONFIG) full_noise_check --corner $$corner --samples 0 --schematic || exit 1; done
 
 # top level with its routes shorted, against the design
 route-loads: layout

@@ -7,7 +7,7 @@ import math
 import os
 from pathlib import Path
 
-from sahna.subband import COLUMNS, analyse_band, interpolate
+from sahna.subband import COLUMNS, analyse_band, figure_lines, interpolate
 from sahna.report import fail as report_failure, print_figures
 from sahna.tables import TableError, read_table
 
@@ -44,17 +44,7 @@ def main():
         fail(str(error))
 
     # results
-    lines = list(report.figures().items())
-    for band in report.subbands:
-        prefix = f"code{band.code}"
-        lines += [
-            (f"{prefix}_low_ghz",      band.low_ghz),
-            (f"{prefix}_high_ghz",     band.high_ghz),
-            (f"{prefix}_centre_ghz",   band.centre_ghz),
-            (f"{prefix}_width_mhz",    band.width_mhz),
-            (f"{prefix}_nf_min_db",    band.nf_min_db),
-            (f"{prefix}_nf_centre_db", band.nf_centre_db),
-        ]
+    lines = figure_lines(report)
     lines += probes
     print_figures(lines)
 

@@ -243,3 +243,19 @@ def analyse_band(sweeps, nf_limit_db, s11_limit_db=S11_LIMIT_DB):
         s11_max_db=_worst_of_best(s11, nf_ok),
         subbands=tuple(subbands),
     )
+
+
+def figure_lines(report):
+    """Figure lines of a band report: the coverage figures, then each code's sub-band."""
+    lines = list(report.figures().items())
+    for band in report.subbands:
+        prefix = f"code{band.code}"
+        lines += [
+            (f"{prefix}_low_ghz",      band.low_ghz),
+            (f"{prefix}_high_ghz",     band.high_ghz),
+            (f"{prefix}_centre_ghz",   band.centre_ghz),
+            (f"{prefix}_width_mhz",    band.width_mhz),
+            (f"{prefix}_nf_min_db",    band.nf_min_db),
+            (f"{prefix}_nf_centre_db", band.nf_centre_db),
+        ]
+    return lines
