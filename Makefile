@@ -10,7 +10,7 @@ BANDLOG := build/signoff/sahna.sim.band/spec/band/tt/post.log
 RUN     ?= build/signoff/sahna
 
 .PHONY: all install layout pictures plots sim test signoff tuning corners crossings mim-scaled route-loads \
-        switch-noise coupling touchstone clean
+        switch-noise coupling full-noise-check touchstone clean
 
 all: test signoff
 
@@ -76,6 +76,11 @@ coupling: layout
 	signoff sim $(CONFIG) coupling --corner ff_cold --samples 0
 	@grep -E '^(bound|k[a-z]+_(limit|(plus|minus)_(limit|fail_[a-z]+))) = ' \
 	    build/signoff/sahna.sim.coupling/spec/coupling/ff_cold/command.log
+
+# switch noise restored at the bank's port against a pair at each switch, schematic
+full-noise-check:
+	for corner in tt ff_cold; do \
+	    signoff sim $(CONFIG) full_noise_check --corner $$corner --samples 0 --schematic || exit 1; done
 
 # top level with its routes shorted, against the design
 route-loads: layout
