@@ -10,8 +10,12 @@
 * Output coupling, 2.6 pF
 * ------------------------------------------------------------------------------
 * two cells: S21 at ss_hot and at fast, hot and 1.62 V rises with the coupling
-xcc1    tank    rf_out       sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc2    tank    rf_out       sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcc1    tank    couple       sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc2    tank    couple       sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* 3 ohm of poly in series: it damps the output below the band, where the
+* load coil's coupling to L_c or L_g otherwise takes Rollett K below 1.
+* It costs 0.18 dB of S21.
+xrout   couple  rf_out       sky130_fd_pr__res_generic_po w=16 l=1
 
 * ------------------------------------------------------------------------------
 * Unit 0, 0.21 pF
@@ -63,7 +67,7 @@ xn2     g2      b2     vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 ad=0.29 a
 cbp0    n0      vss    3f
 cbp1    n1      vss    6f
 cbp2    n2      vss    12f
-cbpc    rf_out  vss    40f
+cbpc    couple  vss    40f
 cwtank  tank    vss    30f
 cwout   rf_out  vss    15f
 

@@ -7,9 +7,9 @@
 * ------------------------------------------------------------------------------
 * Input match
 * ------------------------------------------------------------------------------
-* shunt coil: R' of 25 to 35 ohm across the band; its value also balances
-* the C_m error between code 0 and code 7
-xlc     rf_in   vss                 coil      l=4.2n   q=12
+* shunt coil: R' of 27 to 37 ohm across the band. Below 5 nH code 0's
+* NF curve flattens, and its C_m error passes 15% with the MIMs high.
+xlc     rf_in   vss                 coil      l=5.0n   q=12
 * routes of the floor plan in the datasheet, metal5 over metal4
 xrin    rf_in   bank_rf vss         route     len=60
 xbin    bank_rf bank_mid b0 b1 b2 vdd vss  bank_in
@@ -28,10 +28,11 @@ xlg     mid     gate                coil      l=9.5n   q=12
 xrgate  gate    gpin   vss          route     len=80
 rgate   gpin    gcore  2.32
 xcore   gcore   src  tank vdd vss      lna_core
-* degeneration: real part of the core input near R'. The coil is 0.437 nH,
-* because its route adds 0.013 nH to the 0.45 nH that the core needs.
+* degeneration, 0.40 nH with the route's 0.013 nH: a larger one flattens
+* S11 above each low code's match, and its upper sub-band edges fall out
+* of order
 xrsrc   src     ls     vss          route     len=40 width=30
-xls     ls      vss                 coil      l=0.437n q=12
+xls     ls      vss                 coil      l=0.387n q=12
 xbias   iref    gcore vdd vss          bias
 
 * ------------------------------------------------------------------------------
