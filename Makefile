@@ -58,7 +58,7 @@ tuning:
 corners:
 	signoff sim $(CONFIG) band
 
-# corners at the crossings of the ranges, added to the four of the configuration
+# corners at the crossings of the ranges, added to the five of the configuration
 crossings:
 	status=0; for bench in band stability power tuning bank_in compression; do \
 	    signoff sim tests/cases/crossings.toml $$bench --samples 0 || status=1; done; exit $$status

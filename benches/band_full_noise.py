@@ -29,7 +29,6 @@
 #     it moves by a few percent over that band.
 # benches/full_noise_check.py compares this with a pair at each switch.
 
-import math
 import os
 import sys
 import tempfile
@@ -38,7 +37,7 @@ from pathlib import Path
 from sahna.fullnoise import (BANK, FLOOR_OHM, FullNoiseError, band_deck, bank_switches, measure_deck,
                              port_restored_top, read_restoration, read_sweeps, subcircuit)
 from sahna.procedure import CODES, COMMON, ROOT, TOP
-from sahna.report import print_figures
+from sahna.report import environment_number, print_figures
 from sahna.spice import SpiceError, run_deck
 from sahna.subband import analyse_band, figure_lines
 
@@ -51,15 +50,7 @@ def environment():
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         fail("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and the cells")
-    limit_text = os.environ.get("SIGNOFF_NF_LIMIT_DB")
-    if not limit_text:
-        fail("SIGNOFF_NF_LIMIT_DB is not set")
-    try:
-        nf_limit = float(limit_text)
-    except ValueError:
-        fail(f"SIGNOFF_NF_LIMIT_DB is not a number: '{limit_text}'")
-    if not math.isfinite(nf_limit):
-        fail(f"SIGNOFF_NF_LIMIT_DB is not finite: '{limit_text}'")
+    nf_limit = environment_number("SIGNOFF_NF_LIMIT_DB", fail)
     return header, netlist, nf_limit
 
 

@@ -3,12 +3,11 @@
 # band_post.py  Sub-band figures from the band bench tables
 # ==============================================================================
 
-import math
 import os
 from pathlib import Path
 
 from sahna.subband import COLUMNS, analyse_band, figure_lines, interpolate
-from sahna.report import fail as report_failure, print_figures
+from sahna.report import environment_number, fail as report_failure, print_figures
 from sahna.tables import TableError, read_table
 
 CODES = range(8)
@@ -24,15 +23,7 @@ def main():
     directory = os.environ.get("SIGNOFF_DIR")
     if not directory:
         fail("SIGNOFF_DIR is not set")
-    limit_text = os.environ.get("SIGNOFF_NF_LIMIT_DB")
-    if not limit_text:
-        fail("SIGNOFF_NF_LIMIT_DB is not set")
-    try:
-        nf_limit = float(limit_text)
-    except ValueError:
-        fail(f"SIGNOFF_NF_LIMIT_DB is not a number: '{limit_text}'")
-    if not math.isfinite(nf_limit):
-        fail(f"SIGNOFF_NF_LIMIT_DB is not finite: '{limit_text}'")
+    nf_limit = environment_number("SIGNOFF_NF_LIMIT_DB", fail)
 
     # tables and analysis
     try:

@@ -178,7 +178,8 @@ def main():
     conditions = f"corner {corner} ({settings['SIGNOFF_TEMP']} C, {settings['SIGNOFF_VDD']} V)"
     notes = [f"Port 1 rf_in on {REFERENCES[0]:g} ohm, port 2 rf_out on {REFERENCES[1]:g} ohm",
              "The 300 fF mixer load on rf_out is part of the network",
-             "Noise parameters fitted from a source-pull at rf_in, source at 290 K"]
+             "Noise parameters fitted from a source-pull at rf_in, source at 290 K",
+             "Simulated by ngspice with HSPICE compatibility (set ngbehavior=hsa), which the kit needs"]
     lines, misfit, held_error, written = [], 0.0, 0.0, 0
     for code in CODES:
         try:

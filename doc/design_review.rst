@@ -166,3 +166,62 @@ amplifier with both blocks extracted unless the run says otherwise.
      - The compression bench put the one-MIM unit's failing level 0.22 dB below the P1dB at tt and 3.03 dB below it at ff_hot_low.
      - Each unit now has a MIM on each side of its switch, and both nodes sit at vdd when it is off. No node moves by more than 2 mV at +8 dBm, 8.8 dB or more above the P1dB.
      - compression bench and the project row switch_off_margin at every corner
+
+4. Review of the drawn amplifier
+================================
+
+After every row was met with both blocks extracted, copies of the sign-off
+decks were run with one physical effect added at a time: resistance and
+inductance on the routes to the coils, coupling between coils, the full
+thermal noise of the input switches, and fast transistors with slow passives.
+The cascode gate's decoupling and the decks' dependence on one ngspice setting
+were read from the netlists and runs. The findings are listed in the following
+table. Figures after the fix are from ``signoff run signoff/sahna.toml`` with
+both blocks extracted, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 7 28 25 18
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - 16
+     - The routes to the coils had capacitance only
+     - high
+     - 100 um of 3 um metal4 is about 1.6 ohm and 0.09 nH. With 1.57 ohm at mid, gate and src, S21 at ss_hot fell from 10.51 to 9.54 dB and NF rose from 4.87 to 5.40 dB. M1's 1 um metal1 gate spine, fed from one end, added about 1.3 ohm that no netlist held.
+     - The five routes of the datasheet's floor plan are strips of metal5 over metal4 in the top level, with the kit's metal resistors, their inductance and their capacitance. The src route's 0.013 nH is counted in L_s. A metal4 spine stitched to every gate rail leaves 0.32 ohm of feed, added to R_g (2.32 ohm). The routes cost 0.16 dB of S21 and 0.03 dB of NF at ss_hot, and 0.03 points of the C_m error at tt.
+     - every row; ``make route-loads``; tests/test_gate_feed.py
+   * - 17
+     - Coupling between the coils can make the amplifier unstable
+     - high
+     - At ff_cold, L_g coupled to L_d at k = -0.02 gave a least Rollett K of 1.19, and L_c coupled to L_d at k = -0.02 gave 0.97, 0.79 once L_c became 5.0 nH (code 0, 1.33 GHz).
+     - The output bank has 3 ohm of poly in series with its coupling capacitor, which damps the output below the band. The stability bench runs every code with each pair coupled at k = +0.02 and -0.02, and the least K is 1.18 at ff_cold. The coupling limits and placement are in the datasheet.
+     - stability bench at every corner, project rows rollett_k_coupled and delta_coupled; ``make coupling``
+   * - 18
+     - The NF rows missed part of the input switches' thermal noise
+     - medium
+     - The kit's nfet_01v8 under ngspice's BSIM4.5 holistic noise makes only 0.33 (ff_cold) to 0.84 (ss_hot) of the thermal noise of an on switch's resistance. Restored, NF at the centres rose by up to 0.14 dB at tt and 0.24 dB at ff_cold.
+     - The band_full_noise bench measures each switch's resistance and noise share at the corner and restores the missing part of every on unit, referred to the bank's port, as a noisy resistor in series with an equal noiseless negative one. Worst NF with it is 3.31 dB at tt and 4.65 dB at ss_hot. Placed at each switch on the schematic bank, the same restoration gives NF within 0.003 dB at tt and ff_cold.
+     - band_full_noise bench at every corner, project rows nf_full_noise_typ and nf_full_noise; ``make full-noise-check``
+   * - 19
+     - The cascode gate was not an RF ground
+     - medium
+     - The 0.8 pF MIM at M2's gate is about 90 ohm at 2.2 GHz, while its comment said below 1 ohm, and the mirror's 0.8 pF had the same comment.
+     - The cascode gate has a 30 x 30 um MIM (1.8 pF, 40 ohm at 2.2 GHz) with its own return to the substrate ring. On the schematic at ss_hot an ideal 100 pF would add only 0.20 dB of S21 more. The mirror's MIM grounds the far end of the 20 kohm gate feed, and its comment says so.
+     - band bench at ss_hot, stability bench at ff_cold
+   * - 20
+     - The C_m row failed with fast transistors and slow passives
+     - high
+     - At 1.98 V, 27 C, code 0's error was 22.0%, because its flat NF curve holds its lowest-NF frequency near 2.0 GHz while the MIMs are 11% high.
+     - That crossing is a sign-off corner (ff_slow_passives). L_c is 5.0 nH and L_s 0.40 nH (Sahna design failures, sections 15 and 16). The error is 12.4% there and 13.3% at worst (ff_cold, code 7).
+     - tuning and band benches at every corner
+   * - 21
+     - The figures depend on one ngspice setting
+     - low
+     - Without ngspice's HSPICE compatibility (ngbehavior=hsa), which the sign-off tool sets, the ss_hot band deck gave S21 of 9.57 dB instead of 10.51 dB.
+     - The README names the setting, and every Touchstone file carries it in a comment line.
+     - none, a statement

@@ -8,7 +8,10 @@ named, from band, bank_in, breakdown and tuning runs (``signoff sim
 signoff/sahna.toml BENCH``) of the design as it stood at the time, and in
 section 7 from ``make crossings``. Sections 9 to 13 are from the same benches
 with the drawn blocks extracted, from the compression bench, and in section 13
-from ``make crossings``.
+from ``make crossings``. Sections 15 to 19 are from band, tuning and stability
+runs (``signoff sim signoff/sahna.toml BENCH --corner CORNER --samples 0``) on
+copies of the design with both blocks extracted and the routes of the top
+level in place.
 
 1. Code 7 had no sub-band
 =========================
@@ -156,3 +159,63 @@ of two MIMs and the off switch's junctions, and the pi equivalent of such a
 tee can carry a small negative series resistance while the whole two-port
 stays passive. The reader now accepts a series branch of either sign, and the
 model's noise comes from the whole Y matrix, which stays passive.
+
+15. C_m row with fast transistors and slow passives
+===================================================
+
+With L_c at 4.2 nH the C_m error of code 0 was 22.0% with fast transistors at
+1.98 V and 27 C and high-capacitance passives (tuning bench), once that
+crossing became a sign-off corner. Code 0's NF curve is flat there (2.97 dB
+at its lowest-NF frequency of 1.98 GHz), because the loss of the input network
+falls with frequency about as fast as Fmin rises, so its lowest-NF frequency
+hardly moves while the MIMs are 11% high. A larger shunt coil raises R'
+towards R_opt and flattens R' against frequency, which steepens code 0's NF
+curve. L_c of 4.8 nH gave 15.1% and 5.0 nH gave 12.4% at that corner, and L_c
+is now 5.0 nH (12.4%, with 13.3% at ff_cold, code 7, as the worst corner).
+
+16. Upper sub-band edges out of order with the larger shunt coil
+================================================================
+
+With L_c at 4.8 or 5.0 nH and L_s at 0.45 to 0.55 nH, the sub-band centres of
+codes 0 to 2 fell by 5 to 10 MHz from code to code with fast transistors and
+slow passives. Above each low code's match S11 runs along a slow tail near
+-6 dB, where the series branch through the bank resonates and the input
+resistance is that of the core in parallel with L_c, nearly the same for every
+code (Sahna design failures, section 2). A larger L_c lifts that tail towards
+-6 dB, and a larger L_s raises the core's input resistance and flattens it
+further, so the upper edges of codes 0 to 2 stopped rising with the code. A
+degeneration of 0.40 nH lowered the core's input resistance, and the centres
+rise by at least 10 MHz at every corner.
+
+17. Gate coil of 10.25 and 11 nH
+================================
+
+A larger gate coil steepens the source reactance and narrows the spread of the
+C_m error from code 0 to code 7 (10.9 points at tt with 11 nH, against 16.1
+points with 9.5 nH in the final design), but its loss and the smaller bank that it needs cost
+gain at the top of the band. With 11 nH S21 at code 7's centre was 9.85 dB at
+ss_hot, and with 10.25 nH 9.72 dB, both below 10 dB, and with 11 nH 10 to 30
+MHz at the bottom of the band lay in no sub-band at ff_cold. L_g stays at
+9.5 nH.
+
+18. Coupled coils took Rollett K below 1
+========================================
+
+With L_c coupled to L_d at k = -0.02, the least Rollett K at ff_cold was 0.97
+with L_c at 4.2 nH and 0.79 with 5.0 nH (code 0, 1.33 GHz). The load coil's
+current induces a voltage in L_c, which the input network and M1 return to
+the tank, bypassing the cascode. Below the band the output is nearly lossless
+(|S22| near 0.95) and the input poorly matched, so a small feedback is enough.
+Two ohm in L_c's ground return raised K to 1.11 but puts its noise at the
+input, and 3 kohm across the tank gave only 0.86. A small resistance in series
+with the output damps |S22| below the band at little cost in gain. The output bank now has 3 ohm of poly in series with its
+coupling capacitor, which raised K to 1.18 at ff_cold and cost 0.18 dB of S21
+at ss_hot.
+
+19. Gate spine on metal3 and metal4
+===================================
+
+M1's gate feed was first strapped with a metal3 spine under a metal4 one. The
+metal3 layer added 3 fF of gate-to-src coupling (39.4 against 36.3 fF,
+extracted) and cost 0.04 dB more S21 at ss_hot than metal4 alone, for no
+measurable gain in resistance, so the spine is metal4 only.

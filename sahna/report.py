@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import os
 import sys
 
 
@@ -23,3 +24,17 @@ def print_figures(lines):
 def fail(tool, message):
     print(f"{tool}: {message}", file=sys.stderr)
     sys.exit(1)
+
+
+def environment_number(name, fail):
+    """A finite number from the environment variable name, or fail(message)."""
+    text = os.environ.get(name)
+    if not text:
+        fail(f"{name} is not set")
+    try:
+        value = float(text)
+    except ValueError:
+        fail(f"{name} is not a number: '{text}'")
+    if not math.isfinite(value):
+        fail(f"{name} is not finite: '{text}'")
+    return value

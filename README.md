@@ -12,18 +12,19 @@ Sahna is a band-tunable low-noise amplifier IP for SKY130. One inductively degen
                                                              vss
 ```
 
-The blocks are hand-written SPICE subcircuits, one a file, in circuits/. lna_core and bank_in are drawn, and every figure of the specification is judged with both of them extracted. The coils are lumped constant-Q models outside the blocks. The blocks are listed in the following table.
+The blocks are hand-written SPICE subcircuits, one a file, in circuits/. lna_core and bank_in are drawn, and every figure of the specification is judged with both of them extracted. The coils are lumped constant-Q models outside the blocks, and the routes between the blocks and the coils are modelled from the floor plan. The blocks are listed in the following table.
 
 | block | file | contents |
 |---|---|---|
-| lna_core | circuits/lna_core.sp, layout/lna_core.* | M1 (224 fingers of 2.5 um) and cascode M2 (56 of 5 um), cascode gate feed and decoupling MIM; drawn |
+| lna_core | circuits/lna_core.sp, layout/lna_core.* | M1 (224 fingers of 2.5 um) and cascode M2 (56 of 5 um), metal4 gate spine, cascode gate feed and 1.8 pF decoupling MIM; drawn |
 | bank_in | circuits/bank_in.sp, layout/bank_in.* | 0.55 pF fixed MIM and three binary units of 0.164 pF, 0.33 pF and 0.66 pF, each a MIM on both sides of an nfet_01v8 switch, bias resistors and bit inverters; drawn |
-| bank_out | circuits/bank_out.sp | three binary MIM units of 0.21, 0.41 and 0.82 pF switched to vss, and 2.6 pF of output coupling MIM |
+| bank_out | circuits/bank_out.sp | three binary MIM units of 0.21, 0.41 and 0.82 pF switched to vss, and 2.6 pF of output coupling MIM with 3 ohm of poly in series |
 | bias | circuits/bias.sp | mirror device at 1/61.5 of M1, MIM decoupling, 20 kohm res_high_po gate feed |
 | coil | circuits/coil.sp | L in parallel with R_p = 2Qw0L, in series with R_s = w0L/(2Q), w0 at 2.2 GHz |
-| sahna_lna | circuits/sahna_lna.sp | top level: the four blocks, the four coils (L_c 4.2 nH, L_g 9.5 nH, L_s 0.45 nH at Q 12, L_d 3 nH at Q 10), M1's 2.0 ohm gate resistance and the estimated loads of the routes to the coils |
+| route | circuits/route.sp | strip of metal5 over metal4 from a block to a coil: the kit's metal resistors, its inductance and its capacitance |
+| sahna_lna | circuits/sahna_lna.sp | top level: the four blocks, the four coils (L_c 5.0 nH, L_g 9.5 nH, L_s 0.387 nH at Q 12, L_d 3 nH at Q 10), M1's 2.32 ohm gate and feed resistance and the five routes to the coils |
 
-The drawn blocks are shown below, lna_core (2248 um2) first and bank_in (15732 um2) second, both areas from LVS.
+The drawn blocks are shown below, lna_core (2633 um2) first and bank_in (15732 um2) second, both areas from LVS.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
@@ -44,43 +45,46 @@ The top-level pins are listed in the following table.
 
 ## 3. Results
 
-The results are listed in the following table. Every figure was made by `signoff run signoff/sahna.toml`, whose bench is named beside it, on the amplifier with lna_core and bank_in extracted by Magic (capacitance only), the coil models attached, and bank_out and bias simulated from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot_low (fast transistors and passives at 1.62 V and 125 C), and the mismatch run has ten fixed-seed samples at tt. The figures of the amplifier with every block simulated from its schematic are in section 8 of the design notes.
+The results are listed in the following table. Every figure was made by `signoff run signoff/sahna.toml`, whose bench is named beside it, on the amplifier with lna_core and bank_in extracted by Magic (capacitance only), the coil models and the routes attached, and bank_out and bias simulated from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_slow_passives (fast transistors with slow passives at 1.98 V and 27 C), and the mismatch run has ten fixed-seed samples at tt. The figures of the amplifier with every block simulated from its schematic are in section 8 of the design notes.
 
 | figure | value (worst) | limit | from | run |
 |---|---|---|---|---|
 | span of 1.7 to 2.7 GHz in no sub-band, tt | 0 MHz | 0 MHz | extracted | signoff run, band bench |
 | span in no sub-band, every corner and sample | 0 MHz | 0 MHz | extracted | signoff run, band bench |
-| least overlap of adjacent sub-bands | 440 MHz at ff_hot_low | 20 MHz or more | extracted | signoff run, band bench |
-| least rise of the centre from code to code | 15 MHz at ss_cold and in sample 2 | 5 MHz or more | extracted | signoff run, band bench |
-| least S21 at a centre | 10.51 dB at ss_hot | 10 dB or more | extracted | signoff run, band bench |
-| worst NF of the serving code, tt | 3.49 dB | 4.5 dB | extracted | signoff run, band bench |
-| worst NF of the serving code | 4.87 dB at ss_hot | 5.5 dB | extracted | signoff run, band bench |
-| worst NF, mismatch | 3.52 dB in sample 1 | 4.5 dB | extracted | signoff run, band bench |
-| worst S11 of the serving code | -7.44 dB at ss_cold | -6 dB | extracted | signoff run, band bench |
-| worst S11, tt (stretch, not met) | -9.07 dB | -10 dB | extracted | signoff run, band bench |
-| C_bank against the C_m equation | 12.6 % at ff_cold | 15 % | extracted | signoff run, tuning bench |
-| C_bank against the C_m equation, mismatch | 12.1 % in sample 4 | 15 % | extracted | signoff run, tuning bench |
-| least Rollett K, 0.1 to 10 GHz | 2.28 at ff_cold | above 1 | extracted | signoff run, stability bench |
-| largest delta, 0.1 to 10 GHz | 0.906 at ff_hot_low | below 1 | extracted | signoff run, stability bench |
-| supply power at 1.8 V and 27 C | 13.54 mW with ff_cold transistors | 15 mW | extracted | signoff run, power bench |
-| IIP3 at 2.2 GHz, tt (stretch) | +1.56 dBm | -12 dBm or more | extracted | signoff run, twotone bench |
-| off input-bank nodes above the input P1dB, code 7 | 8.79 dB or more at tt | 0 dB or more | extracted | signoff run, compression bench |
+| least overlap of adjacent sub-bands | 500 MHz at ff_cold | 20 MHz or more | extracted | signoff run, band bench |
+| least rise of the centre from code to code | 10 MHz at ff_slow_passives | 5 MHz or more | extracted | signoff run, band bench |
+| least S21 at a centre | 10.65 dB at ss_hot | 10 dB or more | extracted | signoff run, band bench |
+| worst NF of the serving code, tt | 3.18 dB | 4.5 dB | extracted | signoff run, band bench |
+| worst NF of the serving code | 4.51 dB at ss_hot | 5.5 dB | extracted | signoff run, band bench |
+| worst NF, mismatch | 3.22 dB in sample 6 | 4.5 dB | extracted | signoff run, band bench |
+| worst NF with the switches' full noise, tt | 3.31 dB | 4.5 dB | extracted | signoff run, band_full_noise bench |
+| worst NF with the switches' full noise | 4.65 dB at ss_hot | 5.5 dB | extracted | signoff run, band_full_noise bench |
+| worst S11 of the serving code | -7.40 dB at ff_slow_passives | -6 dB | extracted | signoff run, band bench |
+| worst S11, tt (stretch, not met) | -9.86 dB | -10 dB | extracted | signoff run, band bench |
+| C_bank against the C_m equation | 13.3 % at ff_cold | 15 % | extracted | signoff run, tuning bench |
+| C_bank against the C_m equation, mismatch | 12.8 % in sample 6 | 15 % | extracted | signoff run, tuning bench |
+| least Rollett K, 0.1 to 10 GHz | 2.68 at ff_cold | above 1 | extracted | signoff run, stability bench |
+| least Rollett K, coils coupled at k of +0.02 and -0.02 | 1.18 at ff_cold | above 1 | extracted | signoff run, stability bench |
+| largest delta, 0.1 to 10 GHz, coupled or not | 0.888 at ff_cold | below 1 | extracted | signoff run, stability bench |
+| supply power at 1.8 V and 27 C | 13.56 mW with ff_cold transistors | 15 mW | extracted | signoff run, power bench |
+| IIP3 at 2.2 GHz, tt (stretch) | +1.12 dBm | -12 dBm or more | extracted | signoff run, twotone bench |
+| off input-bank nodes above the input P1dB, code 7 | 8.93 dB or more at tt | 0 dB or more | extracted | signoff run, compression bench |
 | fitter error on a synthetic two-port | 0.0015 % | 5 % | synthetic two-port | signoff run, fitter bench |
 | share of F - 1 from M1's gate resistance | 0.080 at tt | 0.005 or more | extracted | signoff run, breakdown bench |
-| model NF against the transistors at the sub-band centres | 0.24 dB at ff_cold | 0.5 dB | model against extracted | signoff run, model bench |
+| model NF against the transistors at the sub-band centres | 0.22 dB at ff_cold | 0.5 dB | model against extracted | signoff run, model bench |
 
 The sub-bands at tt, from `make sim` (band bench, extracted), are listed in the following table.
 
 | code | lowest point | centre | highest point | lowest NF |
 |---|---|---|---|---|
-| 0 | 1.60 GHz | 1.925 GHz | 2.25 GHz | 3.19 dB |
-| 1 | 1.64 GHz | 1.945 GHz | 2.25 GHz | 3.23 dB |
-| 2 | 1.68 GHz | 1.980 GHz | 2.28 GHz | 3.26 dB |
-| 3 | 1.73 GHz | 2.035 GHz | 2.34 GHz | 3.31 dB |
-| 4 | 1.80 GHz | 2.115 GHz | 2.43 GHz | 3.25 dB |
-| 5 | 1.89 GHz | 2.210 GHz | 2.53 GHz | 3.25 dB |
-| 6 | 2.01 GHz | 2.340 GHz | 2.67 GHz | 3.16 dB |
-| 7 | 2.19 GHz | 2.520 GHz | 2.85 GHz | 2.94 dB |
+| 0 | 1.57 GHz | 1.960 GHz | 2.35 GHz | 2.97 dB |
+| 1 | 1.60 GHz | 1.980 GHz | 2.36 GHz | 3.02 dB |
+| 2 | 1.65 GHz | 2.015 GHz | 2.38 GHz | 3.05 dB |
+| 3 | 1.70 GHz | 2.060 GHz | 2.42 GHz | 3.10 dB |
+| 4 | 1.77 GHz | 2.130 GHz | 2.49 GHz | 3.05 dB |
+| 5 | 1.86 GHz | 2.220 GHz | 2.58 GHz | 3.07 dB |
+| 6 | 1.99 GHz | 2.350 GHz | 2.71 GHz | 3.00 dB |
+| 7 | 2.17 GHz | 2.525 GHz | 2.88 GHz | 2.81 dB |
 
 The curves of the datasheet are drawn by doc/plot_datasheet.py from the tables of one signoff run, and are listed in the following table.
 
@@ -95,7 +99,7 @@ The open items, with their figures and reasons, are in signoff/pending, which CI
 
 ## 4. Use
 
-The project needs ngspice, Magic, netgen, KLayout's Python module, the SKY130 PDK under $PDK_ROOT, Python 3.11 or later, and `signoff`, the sign-off tool installed on the machine. Only the last line of a signoff run, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that every failed item is on the list of open items.
+The project needs ngspice, Magic, netgen, KLayout's Python module, the SKY130 PDK under $PDK_ROOT, Python 3.11 or later, and `signoff`, the sign-off tool installed on the machine. Only the last line of a signoff run, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that every failed item is on the list of open items. The kit's models need ngspice's HSPICE compatibility, `set ngbehavior=hsa` in a `.spiceinit`, which the sign-off tool sets for every run; a deck run by hand without it gives S21 about 1 dB lower.
 
 Two commands set up and run the work. The first draws the layouts, simulates the whole amplifier at tt and prints each code's sub-band, and the second draws the layouts and passes the tests:
 
@@ -104,16 +108,16 @@ make install && make layout && make sim
 make install && make test
 ```
 
-`make signoff` runs every bench at every corner and the mismatch run on signoff/sahna.toml, as CI does after the tests, and CI also runs signoff/lna_core.toml and signoff/bank_in.toml, which check each drawn block's DRC, LVS and extraction. `make pictures` redraws the layout pictures, and `make plots` redraws the datasheet plots from build/signoff/sahna, the folder that `make signoff` leaves (RUN and MODEL name another run folder and another model bench folder). The following targets run outside CI: `make tuning` and `make corners` run the tuning and band benches at every corner, `make crossings` runs the band, stability, power, tuning, bank_in and compression benches at the crossings of the ranges as well (tests/cases/crossings.toml), `make mim-scaled` runs the band bench at the slow corners with every input-bank MIM 4.6% larger on the schematic, `make route-loads` runs the band and tuning benches without the top level's route loads, and `make switch-noise` compares the noise of an on input-bank switch with that of a resistor at every corner. `make touchstone` writes one Touchstone 2.0 file a code at tt into build/touchstone/ (sahna_code0.s2p to sahna_code7.s2p), holding the S-parameters of the extracted amplifier on 50 ohm at rf_in and 200 ohm at rf_out with the 300 fF mixer load inside, and the noise parameters fitted from a source-pull at rf_in.
+`make signoff` runs every bench at every corner and the mismatch run on signoff/sahna.toml, as CI does after the tests, and CI also runs signoff/lna_core.toml and signoff/bank_in.toml, which check each drawn block's DRC, LVS and extraction. `make pictures` redraws the layout pictures, and `make plots` redraws the datasheet plots from build/signoff/sahna, the folder that `make signoff` leaves (RUN and MODEL name another run folder and another model bench folder). The following targets run outside CI: `make tuning` and `make corners` run the tuning and band benches at every corner, `make crossings` runs the band, stability, power, tuning, bank_in and compression benches at the crossings of the ranges as well (tests/cases/crossings.toml), `make mim-scaled` runs the band bench at the slow corners with every input-bank MIM 4.6% larger on the schematic, `make route-loads` runs the band bench at ss_hot and the tuning bench at tt on the design and with every route shorted, `make switch-noise` compares the noise of an on input-bank switch with that of a resistor at every corner, `make coupling` finds at ff_cold the largest coupling of each coil pair that keeps Rollett K above 1, and `make full-noise-check` compares, on the schematic at tt and ff_cold, the switch-noise restoration of the band_full_noise bench with the same noise placed at each switch. `make touchstone` writes one Touchstone 2.0 file a code at tt into build/touchstone/ (sahna_code0.s2p to sahna_code7.s2p), holding the S-parameters of the extracted amplifier on 50 ohm at rf_in and 200 ohm at rf_out with the 300 fF mixer load inside, and the noise parameters fitted from a source-pull at rf_in.
 
 ## 5. Files
 
 | folder | contents |
 |---|---|
-| circuits/ | the blocks, the coil model and the top level |
+| circuits/ | the blocks, the coil and route models and the top level |
 | layout/ | device generation (Magic) and placement (klayout.db) of the drawn blocks, and the picture script |
 | benches/ | ngspice decks and the command benches, with their post-processing |
-| sahna/ | the amplifier model and its two-port arithmetic, and the measurement code: sub-band analysis, stability, source-pull fitter, tuning arithmetic, two-tone and compression analysis, Touchstone export |
+| sahna/ | the amplifier model and its two-port arithmetic, and the measurement code: sub-band analysis, stability and coil coupling, source-pull fitter, tuning arithmetic, switch-noise restoration, gate-feed resistance, two-tone and compression analysis, Touchstone export |
 | tests/ | unit tests; tests/cases/ holds the inputs that the project writes, tests/faults/ the planted faults |
 | signoff/ | sign-off configurations, the locked limits and the list of open items |
 | doc/ | design notes, design review, failure notes and pictures |
