@@ -60,7 +60,7 @@ corners:
 
 # corners at the crossings of the ranges, added to the five of the configuration
 crossings:
-	status=0; for bench in band stability power tuning bank_in compression; do \
+	status=0; for bench in band band_full_noise stability power tuning bank_in compression; do \
 	    signoff sim tests/cases/crossings.toml $$bench --samples 0 || status=1; done; exit $$status
 
 # input-bank MIMs 4.6% larger on the schematic: code 7 must still reach 2.75 GHz

@@ -325,13 +325,10 @@ them from signoff/pending.
 =========================  =================================================================
 item                       figure and reason
 =========================  =================================================================
-S11 stretch row, tt        -9.07 dB against -10 dB, at 2.70 GHz (code 7). A wider tuning
-                           ratio met it (-10.32 dB) but took the C_m error at ff_cold from
-                           12.6% to 14.2% and the worst NF from 4.87 to 4.97 dB, so it was
-                           not kept.
-C_m equation, crossings    22.0% at fast transistors with high-capacitance passives (1.98 V,
-                           27 C, code 0) and 15.9% at 125 C, against 15%, in ``make
-                           crossings``, outside the sign-off corners.
+S11 stretch row, tt        -9.86 dB against -10 dB, at 2.70 GHz (code 7). A wider tuning
+                           ratio met it on an earlier design (-10.32 dB) but raised the C_m
+                           error at ff_cold by 1.6 points, and the design has 1.7 points of
+                           C_m margin there, so it was not kept.
 coil Q at 100 MHz          the coil model's Q falls to 0.091 Q at 100 MHz, not below 1 for
                            Q of 12 as first planned. Three test cases are listed misses.
 =========================  =================================================================

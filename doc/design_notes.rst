@@ -74,10 +74,11 @@ loses it fails.
 The cascode gate's MIM was 0.8 pF (90 ohm at 2.2 GHz). On the schematic at
 ss_hot, 1.8 pF raised S21 by 0.22 dB and the least Rollett K at ff_cold from
 2.40 to 2.78, and an ideal 100 pF would add only 0.20 dB more (band and
-stability benches, ``--schematic``, with L_c then at 4.2 nH). The MIM returns to the substrate ring
-through its own metal3 sheet and via row (about 0.1 ohm of cuts). The
-mirror's 0.8 pF MIM only grounds the far end of the 20 kohm gate feed, against
-the diode's 1/g_m. A 2 x 2 um MIM in its place changed NF at tt by 0.001 dB.
+stability benches, ``--schematic``, with L_c then at 4.2 nH). The MIM returns
+to the substrate ring through its own metal3 sheet and via row (about 0.1 ohm
+of cuts). The mirror's 0.8 pF MIM only grounds the far end of the 20 kohm gate
+feed, against the diode's 1/g_m. A 2 x 2 um MIM in its place changed NF at tt
+by 0.001 dB.
 
 3. Noise parameters and the C_m curve
 =====================================
@@ -274,8 +275,8 @@ the input bank either extracted or, for the two-MIM units before they were
 drawn, simulated with estimated plate and wire loads. Attempts 13 to 19 were
 run with both blocks extracted, the routes of section 13 in place and
 ff_slow_passives among the corners, on copies of the design with tuning runs at
-tt, ff_cold and ff_slow_passives and band runs at the five corners. Attempts
-13 to 17 used the core before its gate feed and cascode MIM were redrawn.
+tt, ff_cold and ff_slow_passives and band runs at the five corners. Attempts 13
+to 17 used the core before its gate feed and cascode MIM were redrawn.
 
 =======  =====================================================================  =====================
 attempt  change                                                                 worst error
@@ -294,11 +295,11 @@ attempt  change                                                                 
 12       fixed plate 16.4 um                                                    12.6 % corners
 13       routes in place, L_c 4.8 nH                                            15.1 %, ff_slow_passives
 14       L_c 5.0 nH, L_s 0.55 nH                                                13.1 % tt; centres -5 MHz
-15       L_g 11 nH, L_s 0.50 nH, cells 7.5 and 13.1 um, fixed 14.2 um            14.7 %, ff_cold; gaps
-16       attempt 15 with L_c 4.6 nH and cells 7.69 and 13.27 um, fixed 14.55 um  13.2 %; S21 9.85 dB
+15       L_g 11 nH, L_s 0.50 nH, cells 7.5 and 13.1 um, fixed 14.2 um           14.7 %, ff_cold; gaps
+16       attempt 15, L_c 4.6 nH, cells 7.69 and 13.27 um, fixed 14.55 um        13.2 %; S21 9.85 dB
 17       L_g 10.25 nH, L_c 4.8 nH, cells 9.04 and 15.69 um, fixed 15.68 um       12.9 %; S21 9.72 dB
 18       attempt 17 with L_s 0.35 nH, core redrawn                              12.8 %; S11 -5.83 dB
-19       L_c 5.0 nH, L_s 0.40 nH, ladder of attempt 12, core redrawn           13.4 % at ff_cold
+19       L_c 5.0 nH, L_s 0.40 nH, ladder of attempt 12, core redrawn            13.4 % at ff_cold
 =======  =====================================================================  =====================
 
 The design is attempt 19 with 3 ohm in series with the output (13.3% at
@@ -430,38 +431,37 @@ there is 8.8 to 11.9 dB. The largest move is na2's, at +8 dBm.
 10. Crossings of the ranges
 ===========================
 
-The band, stability, power, tuning, bank_in and compression benches were run
-once, outside CI, with both blocks extracted, at the crossings of the ranges
-with ``make crossings``, which adds the corners of tests/cases/crossings.toml
-to the configuration. The added corners are slow transistors with fast
-passives (at 27 C and at -40 C, 1.62 V) and fast transistors with slow passives
-(at 27 C and at 125 C, 1.98 V). The first run, with a 16.8 um fixed plate,
-found code 7 ending at 2.69 GHz with fast transistors and slow passives at
-125 C, so 10 MHz lay in no sub-band and S11 reached -5.90 dB. The plate was cut
-to 16.4 um. Every row of these benches then held at every crossing except the
-C_m equation, as listed in the following table.
+The band, band_full_noise, stability, power, tuning, bank_in and compression
+benches were run once on the final design, outside CI, with both blocks
+extracted, at the crossings of the ranges with ``make crossings``, which adds
+the corners of tests/cases/crossings.toml to the five of the configuration.
+The added corners are slow transistors with fast passives (at 27 C and at
+-40 C, 1.62 V), fast transistors with slow passives at 125 C and 1.98 V, and
+fast transistors and passives at 125 C and 1.62 V (ff_hot_low, once a
+configured corner). Fast transistors with slow passives at 27 C is now the
+configured corner ff_slow_passives. Every row of these benches held at every
+crossing, as listed in the following table.
 
-=====================  ======  =======  ========  =======  =======  ========  ========
-corner                 code 0  code 7   S11 max   NF max   S21 min  step min  C_m max
-=====================  ======  =======  ========  =======  =======  ========  ========
-ss_fast_passives       1.65    2.95     -7.49     3.92     11.27    30        12.8
-ss_cold_fast_passives  1.65    2.95     -7.73     3.06     11.62    25        12.5
-ff_slow_passives       1.55    2.75     -6.86     3.21     12.97    10        22.0
-ff_hot_slow_passives   1.54    2.72     -6.42     4.32     11.73    20        15.9
-=====================  ======  =======  ========  =======  =======  ========  ========
+=====================  ======  ======  =======  ======  ======  ======  ====  =====  ========  ======
+corner                 code 0  code 7  S11 max  NF max  NF      S21     step  C_m    K         margin
+                                                        full    min     min   max    coupled
+=====================  ======  ======  =======  ======  ======  ======  ====  =====  ========  ======
+ss_fast_passives       1.62    2.98    -8.41    3.58    3.70    11.66   30    14.0   1.69      8.48
+ss_cold_fast_passives  1.61    2.98    -8.67    2.76    2.88    12.04   30    13.8   1.58      8.10
+ff_hot_low             1.60    2.92    -9.59    4.40    4.52    11.30   30    13.6   1.63      9.26
+ff_hot_slow_passives   1.51    2.75    -6.88    3.99    4.11    11.96   20    11.7   1.52      9.84
+=====================  ======  ======  =======  ======  ======  ======  ====  =====  ========  ======
 
-Code 0 is its lowest point and code 7 its highest, in GHz, S11, NF and S21 are
-in dB, the step in MHz and the C_m error in percent. Rollett K stays at 2.28
-or above, power at 13.54 mW or below, and the off-switch margin at 8.41 dB or
-above (ss_cold_fast_passives) over all nine corners. With fast transistors and
-slow passives the C_m error of code 0 reaches 22.0% at 27 C and 15.9% at
-125 C. The MIMs are 11% high there while the fast core's X_opt is low, and code
-0's lowest-NF frequency stays near 2.0 GHz, so code 0 adds the MIM's 11% to
-its error of +11% at tt. The slow corners of the configuration move both
-together, which is why ss_hot and ss_cold hold. Closing it needs a smaller
-spread of the error from code 0 to code 7, which the shunt coil alone cannot
-give (section 7), so the case is listed among the open items rather than
-mended.
+Code 0 is its lowest point and code 7 its highest, in GHz. S11, NF, the NF
+with the switches' full noise, S21 and the off-switch margin are in dB, the
+step in MHz and the C_m error in percent. The uncoupled Rollett K stays at
+2.68 or above and the power at 13.56 mW or below over all nine corners. The
+C_m error is highest with slow transistors and fast passives (14.0%, code 7),
+where the MIMs are 11% low and code 7's lowest-NF frequency lies furthest
+below its reactance match. The first run of the crossings, with a 16.8 um
+fixed plate, found code 7 ending at 2.69 GHz with fast transistors and slow
+passives at 125 C, so the plate was cut to 16.4 um, and code 7 now ends at
+2.75 GHz there.
 
 11. Amplifier model
 ===================
@@ -521,18 +521,18 @@ units are on. The plot names its run.
 12. Input match at the band edges
 =================================
 
-The stretch row for S11 (-10 dB at tt) is set by code 7 at 2.70 GHz, where
-S11 reaches -9.86 dB, while code 0 reaches -11.19 dB at 1.70 GHz. The larger
-shunt coil of the final design lifted both band edges (from -9.07 and
--9.90 dB with L_c of 4.2 nH). Both codes match about 150 MHz inside the band
-edge, so a wider tuning ratio moves both matches outward. One attempt was made
-on the drawn bank with L_c of 4.2 nH, before the routes were modelled. The mid-side cells
-grew from 10.3 um to 10.8 um and the rf_in-side cells from 18.0 um to 18.9 um,
-so every unit gained 10%, and the fixed plate shrank from 16.4 um to 15.6 um.
-The results are listed in the following table. The design column is from
-the signoff run of that design, and the attempt column from ``signoff sim`` of the band bench
-at every corner and of the tuning bench at ff_cold on a copy of the project
-with the changed bank drawn and extracted.
+The stretch row for S11 (-10 dB at tt) is set by code 7 at 2.70 GHz, where S11
+reaches -9.86 dB, while code 0 reaches -11.19 dB at 1.70 GHz. The larger shunt
+coil of the final design lifted both band edges (from -9.07 and -9.90 dB with
+L_c of 4.2 nH). Both codes match about 150 MHz inside the band edge, so a wider
+tuning ratio moves both matches outward. One attempt was made on the drawn bank
+with L_c of 4.2 nH, before the routes were modelled. The mid-side cells grew
+from 10.3 um to 10.8 um and the rf_in-side cells from 18.0 um to 18.9 um, so
+every unit gained 10%, and the fixed plate shrank from 16.4 um to 15.6 um. The
+results are listed in the following table. The design column is from the
+signoff run of that design, and the attempt column from ``signoff sim`` of the
+band bench at every corner and of the tuning bench at ff_cold on a copy of the
+project with the changed bank drawn and extracted.
 
 ============================  ============  ==============
 row (worst)                   design        attempt

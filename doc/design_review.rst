@@ -25,19 +25,19 @@ figure quoted is from the amplifier with lna_core and bank_in extracted.
      - Equal capacitance steps crowd the low centres and spread the high ones
      - high
      - With L_g of 7 to 9 nH the needed C_m spans about 10:1, so equal steps leave the top of the band uncovered.
-     - L_g of 9.5 nH and a bank range of 1.67 to 0.58 pF at tt, set on the extracted amplifier. The largest step (180 MHz) is below the narrowest sub-band less 80 MHz (520 MHz).
+     - L_g of 9.5 nH and a bank range of 1.70 to 0.59 pF at tt, set on the extracted amplifier. The largest step (175 MHz) is below the narrowest sub-band less 80 MHz (630 MHz).
      - band bench, per-code edges and centres; ladder table in the design notes
    * - 2
      - The MIM-corner margin assumed an LC-tank shift
      - medium
      - A 11 to 14% MIM shift moves the noise match only 1 to 4%, because C_m is in series with the gate.
-     - Targets at tt set from the corner shifts. Code 0 reaches 1.63 GHz at ff_cold and ff_hot_low, and code 7 reaches 2.78 GHz at ss_hot and ss_cold.
+     - Targets at tt set from the corner shifts. Code 0 reaches 1.60 GHz at ff_cold, and code 7 reaches 2.78 GHz at ff_slow_passives and 2.81 GHz at ss_hot and ss_cold.
      - band bench at ss_hot and ff_cold
    * - 3
      - The C_m equation row has little headroom at low codes
      - high
      - With small D, 15% of C_m is only a few ohm of reactance, less than a 5% fitter error in X_opt.
-     - D is 52 ohm or more at every code's lowest-NF frequency. The row holds at 12.6% at worst (section 7 of the design notes), and misses only at two crossings of the ranges, which are listed as open.
+     - D is 49 ohm or more at every code's lowest-NF frequency. The row holds at 13.3% at worst over the five corners (section 7 of the design notes) and at 14.0% at worst over the crossings of the ranges.
      - tuning bench, D, X_opt, R_opt, f* and match frequency per code
    * - 4
      - A code's lowest-NF frequency is not where its reactance matches
@@ -61,7 +61,7 @@ figure quoted is from the amplifier with lna_core and bank_in extracted.
      - The noise budget understated the passive losses
      - medium
      - L_g at Q 12 costs over 1 dB, leaving little room to 4.5 dB at the edges.
-     - Budget redone from the transistor runs. NF is 3.49 dB at worst over the band at tt and 4.87 dB at ss_hot.
+     - Budget redone from the transistor runs. NF is 3.18 dB at worst over the band at tt and 4.51 dB at ss_hot, and 3.31 and 4.65 dB with the switches' full noise.
      - band bench at tt and ss_hot; breakdown bench at the code 4 centre
    * - 8
      - The tuning bench could mix two mismatch samples
@@ -108,7 +108,7 @@ result of each is listed in the following table.
      - M1's gate resistance is absent from every simulation
      - medium
      - Held for the plan. The kit model has rgatemod = 0.
-     - A noisy resistor in series with M1's gate, now 2.0 ohm in the top level from the drawn fingers (see finding 14 below). It is 0.080 of F - 1 near the code 4 centre.
+     - A noisy resistor in series with M1's gate, now 2.32 ohm in the top level from the drawn fingers and gate feed (see findings 14 and 16 below). It is 0.080 of F - 1 near the code 4 centre.
      - lna_core schematic; the project row gate_resistance on the breakdown bench
    * - 3
      - The tt ladder targets leave the top of the band bare at ss_hot
@@ -146,25 +146,25 @@ amplifier with both blocks extracted unless the run says otherwise.
      - Extraction pushes code 7's top edge below its target at the slow corners
      - medium
      - The metal4-over-metal3 coupling adds about 4.6% to every MIM, and the bottom plates add load at mid, so a ladder set on the schematic loses about 40 MHz at the top.
-     - The ladder was set on the extracted amplifier (Sahna design failures, section 9). Code 7 reaches 2.78 GHz at ss_hot and ss_cold, and 2.88 GHz in the schematic run with every input-bank MIM 4.6% larger.
+     - The ladder was set on the extracted amplifier (Sahna design failures, section 9). Code 7 reaches 2.81 GHz at ss_hot and ss_cold, and 2.92 GHz in the schematic run with every input-bank MIM 4.6% larger.
      - make mim-scaled; band bench at every corner
    * - 13
      - The routes between the drawn core and the coils are in no netlist
      - medium
      - The coils lie outside the drawn blocks, so the wiring at rf_in, mid, gate, src and tank is in no extraction.
-     - The top level carries marked estimated loads of 10 to 15 fF for those five routes. Without them, code 7 reaches 10 MHz higher at tt and 20 MHz higher at ff_hot_low, and the worst C_m error falls by 0.1 and 0.6 points.
-     - make route-loads (band and tuning at tt and ff_hot_low without the loads)
+     - The top level first carried marked estimated loads of 10 to 15 fF for those five routes. Each route is now modelled from the floor plan with its resistance, inductance and capacitance (finding 16).
+     - make route-loads (band at ss_hot and tuning at tt, with the routes and with them shorted)
    * - 14
      - The gate resistance of the drawn M1 is several times the first estimate
      - medium
      - The generator contacts fingers shorter than 0.26 um at one end each, so 112 fingers of 5 um give about 4.7 ohm, which adds about 0.27 dB of NF.
-     - M1 has 224 fingers of 2.5 um. Poly, contacts and pad necks give 2.0 ohm, 0.080 of F - 1 near the code 4 centre, and NF at ss_hot is 4.87 dB.
+     - M1 has 224 fingers of 2.5 um. Poly, contacts and pad necks give 2.0 ohm, and the drawn feed 0.32 ohm more, 0.080 of F - 1 near the code 4 centre. NF at ss_hot is 4.51 dB.
      - breakdown bench at tt and the project row gate_resistance; band bench at ss_hot
    * - 15
      - An off switch with its source on rf_in conducts under a moderate input
      - medium
      - The compression bench put the one-MIM unit's failing level 0.22 dB below the P1dB at tt and 3.03 dB below it at ff_hot_low.
-     - Each unit now has a MIM on each side of its switch, and both nodes sit at vdd when it is off. No node moves by more than 2 mV at +8 dBm, 8.8 dB or more above the P1dB.
+     - Each unit now has a MIM on each side of its switch, and both nodes sit at vdd when it is off. No node moves by more than 2 mV at +8 dBm, 8.9 dB or more above the P1dB.
      - compression bench and the project row switch_off_margin at every corner
 
 4. Review of the drawn amplifier
