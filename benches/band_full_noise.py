@@ -37,7 +37,7 @@ from pathlib import Path
 from sahna.fullnoise import (BANK, FLOOR_OHM, FullNoiseError, band_deck, bank_switches, measure_deck,
                              port_restored_top, read_restoration, read_sweeps, subcircuit)
 from sahna.procedure import CODES, COMMON, ROOT, TOP
-from sahna.report import environment_number, print_figures
+from sahna.report import environment_number, print_figures, simulation_files
 from sahna.spice import SpiceError, run_deck
 from sahna.subband import analyse_band, figure_lines
 
@@ -47,11 +47,8 @@ def fail(message):
 
 
 def environment():
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        fail("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and the cells")
-    nf_limit = environment_number("SIGNOFF_NF_LIMIT_DB", fail)
-    return header, netlist, nf_limit
+    header, netlist = simulation_files(fail)
+    return header, netlist, environment_number("SIGNOFF_NF_LIMIT_DB", fail)
 
 
 def main():

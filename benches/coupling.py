@@ -8,7 +8,7 @@ import tempfile
 from pathlib import Path
 
 from sahna.procedure import CODES, TOP, run_decks
-from sahna.report import print_figures
+from sahna.report import print_figures, simulation_files
 from sahna.spice import SpiceError
 from sahna.stability import (COLUMNS, PAIRS, check_changed, coupling_limit, read_sweep,
                              summarise)
@@ -74,9 +74,7 @@ def limits(folder):
 
 
 def main():
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        sys.exit("coupling: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and the cells")
+    header, netlist = simulation_files(lambda message: sys.exit(f"coupling: {message}"))
     folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="coupling_"))
 
     try:

@@ -13,7 +13,6 @@
 # The copies are made from the simulated bank, so the check runs on the
 # schematic (--schematic) and on the extraction alike.
 
-import math
 import os
 import re
 import sys
@@ -25,7 +24,7 @@ from sahna.fullnoise import (BANK, SWITCH_MODEL, FullNoiseError, band_deck, bank
                              measure_deck, port_restored_top, read_restoration, read_sweeps,
                              subcircuit, switch_restored_bank, top_with_bank)
 from sahna.procedure import CODES, COMMON, ROOT, TOP
-from sahna.report import print_figures
+from sahna.report import environment_number, print_figures, simulation_files
 from sahna.spice import SpiceError, run_deck
 from sahna.subband import analyse_band, interpolate
 
@@ -39,17 +38,8 @@ def fail(message):
 
 
 def environment():
-    values = {name: os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_NF_LIMIT_DB")}
-    missing = [name for name, value in values.items() if not value]
-    if missing:
-        fail(f"{', '.join(missing)} not set")
-    try:
-        nf_limit = float(values["SIGNOFF_NF_LIMIT_DB"])
-    except ValueError:
-        fail("SIGNOFF_NF_LIMIT_DB is not a number")
-    if not math.isfinite(nf_limit):
-        fail("SIGNOFF_NF_LIMIT_DB is not finite")
-    return values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"], nf_limit
+    header, netlist = simulation_files(fail)
+    return header, netlist, environment_number("SIGNOFF_NF_LIMIT_DB", fail)
 
 
 # ------------------------------------------------------------------------------

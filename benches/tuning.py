@@ -10,14 +10,13 @@ from pathlib import Path
 from sahna.fitter import FitError
 from sahna.procedure import (CODES, CURRENT_MATCH, TOP, amplifier_deck, analyse, coil_quality,
                              coil_value, core_currents, pull_circuit, pull_deck, run_decks)
+from sahna.report import simulation_files
 from sahna.spice import SpiceError
 from sahna.tables import TableError
 
 
 def main():
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        sys.exit("tuning: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and the cells")
+    header, netlist = simulation_files(lambda message: sys.exit(f"tuning: {message}"))
     folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="tuning_"))
     try:
         top = TOP.read_text()

@@ -38,3 +38,11 @@ def environment_number(name, fail):
     if not math.isfinite(value):
         fail(f"{name} is not finite: '{text}'")
     return value
+
+
+def simulation_files(fail):
+    """The models header and the cells netlist that signoff gives a command bench."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        fail("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and the cells")
+    return header, netlist
