@@ -20,17 +20,18 @@ xlg     mid     gate                coil      l=9.5n   q=12
 * ------------------------------------------------------------------------------
 * Core and bias
 * ------------------------------------------------------------------------------
+xrgate  gate    gpin   vss          route     len=80
 * M1's gate, which the kit model lacks (noisy): poly 48 ohm/sq x 16.7 sq / 3
 * over 224 fingers contacted at one end (1.19), 145 ohm per contact over 224
 * (0.65) and 0.73 sq of pad neck per finger (0.16), 2.00 ohm, plus the drawn
 * feed of stitches, spines and rails under the 224 finger loads (0.32, from
 * python3 -m sahna.gate_feed), 2.32 ohm
-xrgate  gate    gpin   vss          route     len=80
 rgate   gpin    gcore  2.32
 xcore   gcore   src  tank vdd vss      lna_core
 * degeneration, 0.40 nH with the route's 0.013 nH: a larger one flattens
 * S11 above each low code's match, and its upper sub-band edges fall out
 * of order
+* src route 30 um wide: its resistance adds to the degeneration's loss
 xrsrc   src     ls     vss          route     len=40 width=30
 xls     ls      vss                 coil      l=0.387n q=12
 xbias   iref    gcore vdd vss          bias

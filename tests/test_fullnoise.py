@@ -15,6 +15,7 @@ import pytest
 from sahna import fullnoise
 from sahna.fullnoise import FullNoiseError
 from sahna.procedure import TOP, two_port_columns
+from table_files import write_table
 
 ROOT      = Path(__file__).resolve().parents[1]
 BANK_TEXT = (ROOT / "circuits" / "bank_in.sp").read_text()
@@ -117,14 +118,6 @@ RESISTANCE = (95.0, 50.0, 28.0)
 FIXED_PF  = 0.55
 UNIT_PF   = (0.164, 0.33, 0.66)
 KELVIN    = 300.0
-
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = [" " + "".join(f"{name:<18}" for name in names)]
-    for values in zip(*columns.values()):
-        rows.append(" " + "".join(f"{value: .10e}  " for value in values))
-    path.write_text("\n".join(rows) + "\n")
 
 
 def bank_series(code):

@@ -10,6 +10,7 @@ import pytest
 
 from sahna import coil, procedure
 from sahna.tables import TableError
+from table_files import write_table
 
 TOP_TEXT = procedure.TOP.read_text()
 
@@ -211,14 +212,6 @@ def c_equation(f):
     shunt = 50.0 * 1j * w * L_C / (50.0 + 1j * w * L_C)
     difference = shunt.imag + w * L_G - z_opt(f).imag
     return 1.0 / (w * difference), difference
-
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = [" " + "".join(f"{name:<18}" for name in names)]
-    for values in zip(*columns.values()):
-        rows.append(" " + "".join(f"{value: .10e}  " for value in values))
-    path.write_text("\n".join(rows) + "\n")
 
 
 def write_tables(folder, c_bank):
