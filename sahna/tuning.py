@@ -7,8 +7,8 @@ import math
 import numpy as np
 
 
-def _finite(name, values):
-    array = np.asarray(values, dtype=float)
+def _finite(name, values, dtype=float):
+    array = np.asarray(values, dtype=dtype)
     if array.size == 0:
         raise ValueError(f"{name} is empty")
     if not np.all(np.isfinite(array)):
@@ -79,12 +79,7 @@ def cm_equation(f, l_c, l_g, x_opt, r_source=50.0):
 # ------------------------------------------------------------------------------
 
 def _complex(name, values):
-    array = np.asarray(values, dtype=complex)
-    if array.size == 0:
-        raise ValueError(f"{name} is empty")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} holds a value that is not finite")
-    return array
+    return _finite(name, values, complex)
 
 
 def coil_branches(y_coil, reciprocity=0.01):
