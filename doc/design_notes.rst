@@ -358,7 +358,7 @@ shield, so every MIM simulates about 4.4 to 4.7% high on the extraction.
 9. Power, stability, linearity and compression
 ==============================================
 
-Supply power is 11.97 mW at tt and 13.35 mW with ff_cold transistors, both at
+Supply power is 11.69 mW at tt and 13.35 mW with ff_cold transistors, both at
 1.8 V and 27 C with the reference current included (power bench). The least
 Rollett K from 0.1 to 10 GHz over all codes is 2.34 at ff_cold (code 0,
 2.00 GHz), and the largest delta is 0.900 (stability bench). With the coils
@@ -392,36 +392,40 @@ the earlier design.
 ===========================
 
 The band, band_full_noise, stability, power, tuning, bank_in and compression
-benches were run once on the final design, outside CI, with both blocks
-extracted, at the crossings of the ranges with ``make crossings``, which adds
-the corners of tests/cases/crossings.toml to the five of the configuration.
-The added corners are slow transistors with fast passives (at 27 C and at
--40 C, 1.62 V), fast transistors with slow passives at 125 C and 1.98 V, and
-fast transistors and passives at 125 C and 1.62 V (ff_hot_low, once a
-configured corner). Fast transistors with slow passives at 27 C is now the
-configured corner ff_slow_passives. Every row of these benches held at every
-crossing, as listed in the following table.
+benches were run once on the final design, outside CI, with lna_core and
+bank_in extracted and the spiral coil models attached, at the crossings of the
+ranges with ``make crossings``, which adds the corners of
+tests/cases/crossings.toml to the five of the configuration. The added corners
+are slow transistors with fast passives (at 27 C and at -40 C, 1.62 V), fast
+transistors with slow passives at 125 C and 1.98 V, and fast transistors and
+passives at 125 C and 1.62 V (ff_hot_low). Every row of these benches held at
+every one of the nine corners, as listed in the following table.
 
 =====================  ======  ======  =======  ======  ======  ======  ====  =====  ========  ======
 corner                 code 0  code 7  S11 max  NF max  NF      S21     step  C_m    K         margin
                                                         full    min     min   max    coupled
 =====================  ======  ======  =======  ======  ======  ======  ====  =====  ========  ======
-ss_fast_passives       1.62    2.98    -8.41    3.58    3.70    11.66   30    14.0   1.69      8.48
-ss_cold_fast_passives  1.61    2.98    -8.67    2.76    2.88    12.04   30    13.8   1.58      8.10
-ff_hot_low             1.60    2.92    -9.59    4.40    4.52    11.30   30    13.6   1.63      9.26
-ff_hot_slow_passives   1.51    2.75    -6.88    3.99    4.11    11.96   20    11.7   1.52      9.84
+tt                     1.43    3.01    -11.30   3.06    3.06    14.85   25    12.5   1.62      13.92
+ss_hot                 1.43    2.72    -9.78    5.40    5.40    11.95   25    14.0   2.49      12.84
+ss_cold                1.39    2.89    -8.72    2.78    2.78    15.10   30    11.7   1.59      14.18
+ff_cold                1.52    3.08    -12.33   1.72    1.72    16.50   25    11.7   1.08      15.88
+ff_slow_passives       1.34    2.94    -9.00    3.11    3.11    14.44   20    12.9   1.62      15.41
+ss_fast_passives       1.52    3.07    -10.69   3.02    3.02    14.73   35    13.6   1.60      13.32
+ss_cold_fast_passives  1.55    3.06    -10.31   2.16    2.16    15.56   35    12.9   1.18      13.65
+ff_hot_low             1.47    3.07    -13.18   3.96    4.01    13.22   30    13.9   1.79      13.06
+ff_hot_slow_passives   1.31    2.91    -9.21    4.59    4.59    12.38   25    12.4   2.11      13.31
 =====================  ======  ======  =======  ======  ======  ======  ====  =====  ========  ======
 
 Code 0 is its lowest point and code 7 its highest, in GHz. S11, NF, the NF
 with the switches' full noise, S21 and the off-switch margin are in dB, the
 step in MHz and the C_m error in percent. The uncoupled Rollett K stays at
-2.68 or above and the power at 13.56 mW or below over all nine corners. The
-C_m error is highest with slow transistors and fast passives (14.0%, code 7),
-where the MIMs are 11% low and code 7's lowest-NF frequency lies furthest
-below its reactance match. The first run of the crossings, with a 16.8 um
-fixed plate, found code 7 ending at 2.69 GHz with fast transistors and slow
-passives at 125 C, so the plate was cut to 16.4 um, and code 7 now ends at
-2.75 GHz there.
+2.34 or above (ff_cold) and the power at 13.35 mW or below over all nine
+corners; the input P1dB runs from -7.88 dBm (ff_cold) to -4.84 dBm (ss_hot).
+The C_m error is highest at ss_hot (14.0%, code 7) and next with fast
+transistors and passives at 125 C and 1.62 V (13.9%); no added corner
+exceeds the configured ones. The least coupled K among the added corners,
+1.18, is with slow transistors and fast passives at -40 C and 1.62 V; the
+configured ff_cold, at 1.08, stays the lowest.
 
 11. Amplifier model
 ===================
@@ -514,12 +518,14 @@ tank     lna_core, L_d        80 um   10 um  0.14 ohm    49 pH       12.6 fF
 
 The src route's 13 pH is part of the 0.40 nH degeneration, so the chip's coil
 is 0.387 nH. The resistance is that of direct current, and current crowding at
-the strip's edges at 2.2 GHz may raise it by a few tens of percent, which the
-src and gate routes, at 0.02 and 0.14 ohm, can carry. On the earlier design (constant-Q coils) the routes cost 0.16
-dB of S21 and 0.03 dB of NF at ss_hot (10.65 against 10.80 dB, and 4.51
-against 4.48 dB), and 0.03 points of the C_m error at tt (12.75 against
-12.71%), from ``make route-loads``, which runs the band bench at ss_hot and the tuning bench
-at tt on the design and on a copy with every route shorted. The tuning and
+the strip's edges at 2.2 GHz may raise it by a few tens of percent; scaled
+in proportion from the figures below (not run), a 30% rise would cost about
+0.05 dB of NF at ss_hot, where 0.10 dB of the limit is left. ``make route-loads``
+runs the band bench at ss_hot and the tuning bench at tt on the design and on
+a copy with every route shorted. On the final design the routes cost 0.04 dB
+of S21 and 0.15 dB of NF at ss_hot (11.95 against 11.99 dB, and 5.40 against
+5.25 dB), and move code 7's top edge there from 2.75 to 2.72 GHz; at tt they
+lower the C_m error from 12.70 to 12.46% (code 7). The tuning and
 model benches take the bank's two-port between the L_c and L_g nodes, so
 C_bank holds the rf_in and mid routes, and the core's noise parameters at L_g's
 output, so the core holds the gate route.

@@ -9,7 +9,11 @@ The plan was reviewed before any circuit work by reviewers with no part in it,
 who worked concrete cases by hand and with small numerical models. The findings
 and what covers each one in this project are listed in the following table.
 Runs are ``signoff run signoff/sahna.toml`` unless another is named, and every
-figure quoted is from the amplifier with lna_core and bank_in extracted.
+figure quoted is from the amplifier with lna_core and bank_in extracted. The
+figures of sections 1 to 4 are those of the design when each fix was made,
+with the constant-Q coil models of that time; section 5 gives the fixes on
+the spiral coil models, and the design notes and the datasheet give the
+present figures.
 
 .. list-table::
    :header-rows: 1

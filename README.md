@@ -110,7 +110,7 @@ make install && make layout && make sim
 make install && make test
 ```
 
-`make signoff` runs every bench at every corner and the mismatch run on signoff/sahna.toml, as CI does after the tests, and CI also runs signoff/lna_core.toml and signoff/bank_in.toml, which check each drawn block's DRC, LVS and extraction. `make pictures` redraws the layout pictures, and `make plots` redraws the datasheet plots from build/signoff/sahna, the folder that `make signoff` leaves (RUN and MODEL name another run folder and another model bench folder). The following targets run outside CI: `make tuning` and `make corners` run the tuning and band benches at every corner, `make crossings` runs the band, stability, power, tuning, bank_in and compression benches at the crossings of the ranges as well (tests/cases/crossings.toml), `make mim-scaled` runs the band bench at the slow corners with every input-bank MIM 4.6% larger on the schematic, `make route-loads` runs the band bench at ss_hot and the tuning bench at tt on the design and with every route shorted, `make coil-tolerance` runs the band bench at ss_hot and ff_cold with every coil's capacitance, at its ends and across it, scaled by 0.5 to 2, and prints the largest factor that keeps every band row, `make coil-loads` runs the band bench at ss_hot and tt on the design and with the constant-Q coils of the earlier model (no capacitance, no corner or temperature), `make switch-noise` compares the noise of an on input-bank switch with that of a resistor at every corner, `make coupling` finds at ff_cold the largest coupling of each coil pair that keeps Rollett K above 1, and `make full-noise-check` compares, on the schematic at tt and ff_cold, the switch-noise restoration of the band_full_noise bench with the same noise placed at each switch. `make touchstone` writes one Touchstone 2.0 file a code at tt into build/touchstone/ (sahna_code0.s2p to sahna_code7.s2p), holding the S-parameters of the extracted amplifier on 50 ohm at rf_in and 200 ohm at rf_out with the 300 fF mixer load inside, and the noise parameters fitted from a source-pull at rf_in.
+`make signoff` runs every bench at every corner and the mismatch run on signoff/sahna.toml, as CI does after the tests, and CI also runs signoff/lna_core.toml and signoff/bank_in.toml, which check each drawn block's DRC, LVS and extraction. `make pictures` redraws the layout pictures, and `make plots` redraws the datasheet plots from build/signoff/sahna, the folder that `make signoff` leaves (RUN and MODEL name another run folder and another model bench folder). The following targets run outside CI: `make tuning` and `make corners` run the tuning and band benches at every corner, `make crossings` runs the band, band_full_noise, stability, power, tuning, bank_in and compression benches at the crossings of the ranges as well (tests/cases/crossings.toml), `make mim-scaled` runs the band bench at the slow corners with every input-bank MIM 4.6% larger on the schematic, `make route-loads` runs the band bench at ss_hot and the tuning bench at tt on the design and with every route shorted, `make coil-tolerance` runs the band bench at ss_hot and ff_cold with every coil's capacitance, at its ends and across it, scaled by 0.5 to 2, and prints the largest factor that keeps every band row, `make coil-loads` runs the band bench at ss_hot and tt on the design and with the constant-Q coils of the earlier model (no capacitance, no corner or temperature), `make switch-noise` compares the noise of an on input-bank switch with that of a resistor at every corner, `make coupling` finds at ff_cold the largest coupling of each coil pair that keeps Rollett K above 1, and `make full-noise-check` compares, on the schematic at tt and ff_cold, the switch-noise restoration of the band_full_noise bench with the same noise placed at each switch. `make touchstone` writes one Touchstone 2.0 file a code at tt into build/touchstone/ (sahna_code0.s2p to sahna_code7.s2p), holding the S-parameters of the extracted amplifier on 50 ohm at rf_in and 200 ohm at rf_out with the 300 fF mixer load inside, and the noise parameters fitted from a source-pull at rf_in.
 
 ## 5. Files
 
