@@ -22,13 +22,18 @@ xcf     mid     rf_in        sky130_fd_pr__cap_mim_m3_1 w=18.59 l=18.59
 * ------------------------------------------------------------------------------
 * Unit 0, one cell a side
 * ------------------------------------------------------------------------------
+* cells of 15% less capacitance than attempt 20's: with the fixed plate
+* they hold the C_m error inside 15% at ss_hot, and the 1:2:4 units step
+* the eight centres across the band (design notes, sections 5 and 7)
 xca0a   mid     na0          sky130_fd_pr__cap_mim_m3_1 w=12.88 l=12.88
 xcb0a   rf_in   nb0          sky130_fd_pr__cap_mim_m3_1 w=22.49 l=22.49
 * 25 um: with units 1 and 2 it holds the bank's Q at 10 or more at every
 * code's centre at tt
 xsw0    na0     g0     nb0    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=25 nf=5
 +       ad=3.63 as=3.63 pd=3.63 ps=3.63
-* 93 kohm bias feeds: their noise reaches mid through the off unit
+* 93 kohm bias feeds, over 300 times the units' reactance in the
+* band, so they barely load the bank; their noise reaches mid through the
+* off unit
 xra0    b0      na0    vss    sky130_fd_pr__res_high_po  w=0.35 l=100
 xrb0    b0      nb0    vss    sky130_fd_pr__res_high_po  w=0.35 l=100
 
@@ -39,7 +44,7 @@ xca1a   mid     na1          sky130_fd_pr__cap_mim_m3_1 w=12.88 l=12.88
 xca1b   mid     na1          sky130_fd_pr__cap_mim_m3_1 w=12.88 l=12.88
 xcb1a   rf_in   nb1          sky130_fd_pr__cap_mim_m3_1 w=22.49 l=22.49
 xcb1b   rf_in   nb1          sky130_fd_pr__cap_mim_m3_1 w=22.49 l=22.49
-* 45 um
+* 45 um, near twice unit 0's for twice its capacitance at the same Q
 xsw1    na1     g1     nb1    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=45 nf=9
 +       ad=6.53 as=6.53 pd=6.53 ps=6.53
 xra1    b1      na1    vss    sky130_fd_pr__res_high_po  w=0.35 l=100

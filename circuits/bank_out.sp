@@ -63,7 +63,9 @@ xn2     g2      b2     vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 ad=0.29 a
 * ------------------------------------------------------------------------------
 * Estimated bottom plates and wire loads
 * ------------------------------------------------------------------------------
-* bottom plate: 1.5% of the MIM, from the kit's metal3 area and fringe
+* bottom plate: about 2% of the MIM, from the kit's metal3 area and fringe
+* (1.8% for a lone 10 um cell, more for the 8.17 um cell, whose perimeter
+* carries a larger share)
 cbp0    n0      vss    3f
 cbp1    n1      vss    6f
 cbp2    n2      vss    12f

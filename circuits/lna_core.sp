@@ -7,7 +7,8 @@
 * ------------------------------------------------------------------------------
 * Common-source device M1
 * ------------------------------------------------------------------------------
-* 224 fingers of 2.5 um at 6.5 mA: X_opt near 83 ohm and R_opt near 42 ohm at 2.2 GHz
+* 224 fingers of 2.5 um at 6.4 mA: with the gate-source MIM below, X_opt near
+* 61 ohm and R_opt near 31 ohm at the low codes' centres at tt (tuning bench)
 * Short fingers keep the poly gate resistance at 2.0 ohm, since the kit's
 * generator contacts each finger at one end only (see the top level).
 xm1     drain1  gate   src    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=560 nf=224
@@ -30,7 +31,7 @@ xccasc  casc    vss           sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * ------------------------------------------------------------------------------
 * Gate-source MIM
 * ------------------------------------------------------------------------------
-* 14 x 14 um, 0.41 pF: it brings X_opt down to what a gate coil short enough
+* 14 x 14 um, 0.40 pF: it brings X_opt down to what a gate coil short enough
 * to resonate far above the band can cancel. Bottom plate on src, the low
 * impedance side.
 xcex    gate    src           sky130_fd_pr__cap_mim_m3_1 w=14 l=14
