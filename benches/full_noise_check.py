@@ -83,6 +83,20 @@ def model_bank(text, switches):
 # Runs
 # ------------------------------------------------------------------------------
 
+# On the schematic bank at ff_cold (-40 C, 1.98 V), at the codes with off units,
+# whose nodes sit at vdd behind 93 kohm, ngspice's dynamic and true gmin
+# stepping both fail before its source stepping converges. With gminsteps set
+# it takes the spice3 gmin stepping, which converged at code 7 to the same
+# operating point (every off node at 1.98 V), and logs no failure.
+STEPPING = ".option gminsteps=20"
+
+
+def stepped(deck):
+    """The deck with the stepping option after its title line."""
+    title, _, rest = deck.partition("\n")
+    return f"{title}\n{STEPPING}\n{rest}"
+
+
 def main():
     header, netlist, nf_limit = environment()
     folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="full_noise_check_"))
@@ -94,7 +108,7 @@ def main():
         at_switch = switch_restored_bank(cells, switches, AT_SWITCH)
         on_model = model_copy(header) + model_bank(cells, switches)
         deck = folder / "measure.sp"
-        deck.write_text(measure_deck(header, netlist, switches, ports))
+        deck.write_text(stepped(measure_deck(header, netlist, switches, ports)))
         run_deck(deck)
         restoration = read_restoration(folder, len(switches))
     except (OSError, SpiceError, FullNoiseError) as error:
@@ -116,7 +130,7 @@ def main():
         for name, (circuit, settings) in variants.items():
             common = COMMON.format(header=header, netlist=netlist, root=ROOT, circuit=circuit)
             deck = folder / f"{name}.sp"
-            deck.write_text(band_deck(common, settings, f"Sahna full-noise check: {name}", table=name))
+            deck.write_text(stepped(band_deck(common, settings, f"Sahna full-noise check: {name}", table=name)))
             run_deck(deck)
             sweeps[name] = read_sweeps(folder, CODES, table=name)
         reference = analyse_band(sweeps["switch"], nf_limit)

@@ -591,10 +591,14 @@ noise placed at each switch instead (``make full-noise-check``): NF at the
 sub-band centres agreed within 0.0024 dB at ff_cold and 0.0021 dB at tt, the
 port placement restoring 0.98 to 1.00 of the noise, and a copy of the kit's
 model with rnoib = 0 on the three switches gave NF within 0.013 dB of it. On
-the final design the check ran at tt, where code 0's NF is 2.7427 dB with the
-port restoration against 2.7439 dB with a pair at each switch, and stopped at
-ff_cold, where ngspice reported a failed operating point (dynamic gmin
-stepping) in its switch-measuring deck on the schematic bank. The worst NF with the
+the final design (``make full-noise-check``, schematic, tt and ff_cold) the
+port restoration gives NF at the sub-band centres within 0.0012 dB of a pair
+at each switch at tt and within 0.0011 dB at ff_cold (code 0: 2.7427 against
+2.7439 dB at tt, 1.7039 against 1.7050 dB at ff_cold), restoring 0.97 to 1.00
+of the added noise at tt, and the model copy with rnoib = 0 lies within 0.0052 dB
+of it. The restored noise raises NF at the centres by up to 0.053 dB at tt
+and 0.063 dB at ff_cold. The check's decks take the spice3 gmin stepping
+(Sahna design failures, section 29). The worst NF with the
 noise restored is listed in the following table beside the band bench's
 (band_full_noise and band benches).
 

@@ -309,3 +309,16 @@ sign. At 9.92 nH and q of 18 (17.2 is the most its capacitance allows) the
 winding resistance came out at -0.217 ohm, and ngspice ran on with the asked
 Q. The root is now written without cancellation, and a square root of 1 - aX
 stops the simulator where q is out of reach.
+
+29. The full-noise check stopped at ff_cold
+===========================================
+
+On the final design ``make full-noise-check`` stopped at ff_cold: its deck
+that measures the switches and the bank on the schematic logged "Dynamic gmin
+stepping failed", and the project's ngspice runner stops on any failure line.
+Run alone, the operating point failed both gmin steppings at codes 1, 3 and 7,
+whose off nodes sit at vdd behind 93 kohm, and converged directly at code 0,
+where every unit is on; ngspice went on to converge by source stepping, with
+every off node at 1.98 V. The check's decks now set ``gminsteps``, so
+ngspice takes the spice3 gmin stepping, which converges at code 7 to the same
+operating point, and the check runs at both corners.
