@@ -10,7 +10,7 @@ BANDLOG := build/signoff/sahna.sim.band/spec/band/tt/post.log
 RUN     ?= build/signoff/sahna
 
 .PHONY: all install layout pictures plots sim test signoff tuning corners crossings mim-scaled route-loads \
-        coil-tolerance coil-loads switch-noise coupling full-noise-check touchstone clean
+        coil-tolerance coil-loads switch-noise coupling full-noise-check touchstone mirror clean
 
 all: test signoff
 
@@ -63,6 +63,11 @@ corners:
 crossings:
 	status=0; for bench in band band_full_noise stability power tuning bank_in compression; do \
 	    signoff sim tests/cases/crossings.toml $$bench --samples 0 || status=1; done; exit $$status
+
+# core current over the reference and the bias loop's margin, the configuration's
+# corners and the supply and temperature range ends at tt
+mirror:
+	signoff sim tests/cases/range_ends.toml mirror
 
 # input-bank MIMs 4.6% larger on the schematic: code 7 must still reach 2.75 GHz
 mim-scaled:

@@ -23,7 +23,7 @@
 #     rf_in that excess returns through the low source impedance.
 #   - The switches' noise sources are uncorrelated.
 #   - share_i and R_i = Re(Z) come from each switch alone, rebuilt from its
-#     fingers in the simulated netlist, gate at vdd and both nets at 0 V.
+#     fingers in the simulated netlist, gate on vgh and both nets at 0 V.
 #     Both are flat over the band, so the gate's inverter is left out.
 #   - The referred resistance is taken at its largest over 1.7 to 2.7 GHz;
 #     it moves by a few percent over that band.
@@ -34,7 +34,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from sahna.fullnoise import (BANK, FLOOR_OHM, FullNoiseError, band_deck, bank_switches, measure_deck,
+from sahna.fullnoise import (BANK, LEVELS, FLOOR_OHM, FullNoiseError, band_deck, bank_switches, measure_deck,
                              port_restored_top, read_restoration, read_sweeps, subcircuit)
 from sahna.procedure import CODES, COMMON, ROOT, TOP
 from sahna.report import environment_number, print_figures, simulation_files
@@ -60,6 +60,7 @@ def main():
         cells = Path(netlist).read_text()
         switches = bank_switches(cells)
         ports, _ = subcircuit(cells, BANK)
+        level_ports, _ = subcircuit(cells, LEVELS)
         top = port_restored_top(TOP.read_text())
     except (OSError, FullNoiseError, ValueError) as error:
         fail(str(error))
@@ -69,7 +70,7 @@ def main():
     # switch shares and bank admittance
     try:
         deck = folder / "measure.sp"
-        deck.write_text(measure_deck(header, netlist, switches, ports))
+        deck.write_text(measure_deck(header, netlist, switches, ports, level_ports))
         run_deck(deck)
         restoration = read_restoration(folder, len(switches))
     except (SpiceError, FullNoiseError) as error:

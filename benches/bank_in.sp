@@ -4,18 +4,23 @@
 * ==============================================================================
 
 .include ../circuits/bank_in.sp
+.include ../circuits/bias.sp
 
 .param code = 0
 vb0     b0      0      {vdd*(code - 2*floor(code/2))}
 vb1     b1      0      {vdd*(floor(code/2) - 2*floor(code/4))}
 vb2     b2      0      {vdd*floor(code/4)}
 vdd     vdd     0      {vdd}
+iref    vdd     iref   dc 100u
+
+* the bias block's levels drive the bank, as in the amplifier
+xlevels iref    vbias  b0 b1 b2 c0 c1 c2 m0 m1 m2 vgh vdd 0  bias
 
 * rf_in at 0 V as the shunt coil holds it, mid at the M1 gate level through L_g
 vin     rf_in   0      dc 0   ac 1 portnum 1 z0 50
 vmid    mid     0      dc 0.75 ac 0 portnum 2 z0 50
 
-xdut    rf_in   mid    b0 b1 b2 vdd 0 bank_in
+xdut    rf_in   mid    c0 c1 c2 m0 m1 m2 vgh 0 bank_in
 
 .control
 foreach k 0 7

@@ -20,7 +20,7 @@ import tempfile
 from pathlib import Path
 
 
-from sahna.fullnoise import (BANK, SWITCH_MODEL, FullNoiseError, band_deck, bank_switches,
+from sahna.fullnoise import (BANK, LEVELS, SWITCH_MODEL, FullNoiseError, band_deck, bank_switches,
                              measure_deck, port_restored_top, read_restoration, read_sweeps,
                              subcircuit, switch_restored_bank, top_with_bank)
 from sahna.procedure import CODES, COMMON, ROOT, TOP
@@ -104,11 +104,12 @@ def main():
         cells = Path(netlist).read_text()
         switches = bank_switches(cells)
         ports, _ = subcircuit(cells, BANK)
+        level_ports, _ = subcircuit(cells, LEVELS)
         top = TOP.read_text()
         at_switch = switch_restored_bank(cells, switches, AT_SWITCH)
         on_model = model_copy(header) + model_bank(cells, switches)
         deck = folder / "measure.sp"
-        deck.write_text(stepped(measure_deck(header, netlist, switches, ports)))
+        deck.write_text(stepped(measure_deck(header, netlist, switches, ports, level_ports)))
         run_deck(deck)
         restoration = read_restoration(folder, len(switches))
     except (OSError, SpiceError, FullNoiseError) as error:

@@ -6,10 +6,13 @@
 * run, so the ratio does not depend on the corner's temperature. A passive
 * resistance makes exactly 4kT Re(Z).
 
-* on switch: gate at vdd, both nodes at 0 V, as in the bank
-vgate   gate    0      {vdd}
-xsw     node    gate   0      0    sky130_fd_pr__nfet_01v8  l=0.15 w=27 nf=6
-+       ad=3.92 as=3.92 pd=3.92 ps=3.92
+* on switch: gate on the bias block's vgh, both nodes at 0 V, as in the bank
+.include ../circuits/bias.sp
+vdd     vdd     0      {vdd}
+ibias   vdd     iref   dc 100u
+xlevels iref    vbias  0 0 0 c0 c1 c2 m0 m1 m2 gate vdd 0  bias
+xsw     node    gate   0      0    sky130_fd_pr__nfet_01v8  l=0.15 w=80 nf=16
++       ad=11.60 as=11.60 pd=11.60 ps=11.60
 isw     0       node   dc 0 ac 1
 
 * reference resistor, noisy at the same temperature

@@ -2,9 +2,14 @@
 * bank_out.sp  Switched load-tank capacitor and output coupling
 * ==============================================================================
 * Unit i is in when bit i is low, as in the input bank. MIM cell: 8.17 x
-* 8.17 um, 0.138 pF, scaled with the 4.5 nH load coil.
+* 8.17 um, 0.138 pF, scaled with the 4.5 nH load coil. The inverters take the
+* bias block's vgh-level copies of the bits (cN), and the switch nodes are fed
+* from the bits themselves. Fed from the copies, an off unit's feed loaded the
+* copy through its own switch, and the copy fell to a second operating point.
+* Fed from the input bank's levels, the tank's swing reached the input bank's
+* off nodes through the shared level.
 
-.subckt bank_out tank rf_out b0 b1 b2 vdd vss
+.subckt bank_out tank rf_out c0 c1 c2 b0 b1 b2 vgh vdd vss
 
 * ------------------------------------------------------------------------------
 * Output coupling, 2.6 pF
@@ -52,13 +57,14 @@ xr2     b2      n2     vss    sky130_fd_pr__res_high_po  w=0.35 l=21
 * ------------------------------------------------------------------------------
 * Bit inverters
 * ------------------------------------------------------------------------------
-* smallest inverters: the code is static, so the switch gates need no speed
-xp0     g0      b0     vdd    vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn0     g0      b0     vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp1     g1      b1     vdd    vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1     g1      b1     vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2     g2      b2     vdd    vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2     g2      b2     vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* smallest inverters: the code is static, so the switch gates need no speed.
+* They run from vgh, 0.94 vdd, on the vgh-level bits, as the input bank's do.
+xp0     g0      c0     vgh    vgh  sky130_fd_pr__pfet_01v8  l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn0     g0      c0     vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1     g1      c1     vgh    vgh  sky130_fd_pr__pfet_01v8  l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1     g1      c1     vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2     g2      c2     vgh    vgh  sky130_fd_pr__pfet_01v8  l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2     g2      c2     vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Estimated bottom plates and wire loads

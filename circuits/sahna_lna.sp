@@ -13,7 +13,7 @@
 xlc     rf_in   vss     vss         coil      l=4.9n   q=12
 * routes of the floor plan in the datasheet, metal5 over metal4
 xrin    rf_in   bank_rf vss         route     len=60
-xbin    bank_rf bank_mid b0 b1 b2 vdd vss  bank_in
+xbin    bank_rf bank_mid c0 c1 c2 m0 m1 m2 vgh vss  bank_in
 xrmid   bank_mid mid    vss         route     len=60
 * gate coil, resonant at 6.4 GHz as a spiral: D of 33 to 73 ohm at the
 * centres. A longer one costs NF at ss_hot and moves code 7's C_m error down.
@@ -36,7 +36,7 @@ xcore   gcore   src  tank vdd vss      lna_core
 * src route 30 um wide: its resistance adds to the degeneration's loss
 xrsrc   src     ls     vss          route     len=40 width=30
 xls     ls      vss     vss         coil      l=0.387n q=12
-xbias   iref    gcore vdd vss          bias
+xbias   iref    gcore b0 b1 b2 c0 c1 c2 m0 m1 m2 vgh vdd vss  bias
 
 * ------------------------------------------------------------------------------
 * Load tank and output
@@ -45,6 +45,6 @@ xbias   iref    gcore vdd vss          bias
 * keeps S21 above 10 dB at ss_hot, where its Q falls to 6.5.
 xrtank  tank    ld     vss          route     len=80
 xld     vdd     ld      vss         coil      l=4.5n   q=10
-xbout   ld      rf_out b0 b1 b2 vdd vss bank_out
+xbout   ld      rf_out c0 c1 c2 b0 b1 b2 vgh vdd vss bank_out
 
 .ends sahna_lna

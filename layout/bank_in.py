@@ -34,7 +34,7 @@ TAB_WIDTH      = 2.0    # metal3 from a bottom plate to its switch
 FIXED_TAB      = 3.0    # metal3 from the fixed plate down to the rf_in array
 SWITCH_DROP    = 2.6    # tab start to switch top
 BAR_HEIGHT     = 0.6    # metal2 drain and source straps
-RAIL_WIDTH     = 0.6    # vss and vdd, metal1
+RAIL_WIDTH     = 0.6    # vss and vgh, metal1
 TRACK_PITCH    = 1.0    # gate tracks, metal1
 RESISTOR_PITCH = 1.27   # rpm of neighbouring resistors abut
 STRIP_GAP      = 1.5    # resistor strip to the rf_in array
@@ -465,7 +465,7 @@ label(MET3, "rf_in", drop_left + FIXED_TAB / 2, pad_y)
 # ------------------------------------------------------------------------------
 # The nfet is turned over so that its gate pad faces the pfet's. Sources then
 # run straight to the rails and the drains leave through metal2.
-vdd_bottom = None
+rail_high = None
 for unit in sorted(UNITS):
     upper_end, lower_end = bit_ends[("a", unit)], bit_ends[("b", unit)]
     bit_x = upper_end.center().x
@@ -475,26 +475,28 @@ for unit in sorted(UNITS):
     p = pfet.at(0, False, pfet.outline, (origin_x + pfet.outline.left, p_bottom)).insert()
     n_strips, n_pads, n_guard = n.mos()
     p_strips, p_pads, p_guard = p.mos()
-    vdd_bottom = p.outline().top + 0.5
+    rail_high = p.outline().top + 0.5
 
-    # both bit ends, then the riser to the gate link
+    # both level ends joined on their own port, the bit on the gate link
     for end in (upper_end, lower_end):
         x, y = end.center().x, end.center().y
         via(VIA1, x - 0.25, y - 0.2, x + 0.25, y + 0.2)
-    low_y = lower_end.center().y
+    low_y, up_y = lower_end.center().y, upper_end.center().y
     paint(MET2, lower_end.center().x - 0.25, low_y - 0.2, bit_x + 0.2, low_y + 0.2)
+    paint(MET2, bit_x - 0.2, low_y - 0.2, bit_x + 0.2, up_y + 0.2)
+    label(MET2, f"m{unit}", bit_x, up_y)
     paint(MET1, n_pads[0].left, n_pads[0].bottom, n_pads[0].right, p_pads[0].top)
     stub = (n.outline().top + p.outline().bottom) / 2
     paint(MET1, bit_x - 0.2, stub - 0.2, n_pads[0].right, stub + 0.2)
     via(VIA1, bit_x - 0.23, stub - 0.2, bit_x + 0.23, stub + 0.2)
-    paint(MET2, bit_x - 0.2, low_y - 0.2, bit_x + 0.2, stub + 0.2)
-    label(MET2, f"b{unit}", bit_x, stub - 1.0)
+    paint(MET2, bit_x - 0.2, stub - 0.2, bit_x + 0.2, stub + 0.2)
+    label(MET2, f"b{unit}", bit_x, stub)
 
     # sources and guards to the rails
     paint(MET1, n_strips[0].left, rail_bottom, n_strips[0].right, n_strips[0].top)
     paint(MET1, n_guard.left, rail_bottom, n_guard.right, n_guard.top)
-    paint(MET1, p_strips[0].left, p_strips[0].bottom, p_strips[0].right, vdd_bottom + RAIL_WIDTH)
-    paint(MET1, p_guard.left, p_guard.bottom, p_guard.right, vdd_bottom + RAIL_WIDTH)
+    paint(MET1, p_strips[0].left, p_strips[0].bottom, p_strips[0].right, rail_high + RAIL_WIDTH)
+    paint(MET1, p_guard.left, p_guard.bottom, p_guard.right, rail_high + RAIL_WIDTH)
 
     # drains to the gate track
     drain_x = n_strips[1].center().x
@@ -508,9 +510,9 @@ left_guard = min(guard.left for guard in guards)
 right_end = max(end.right for end in bit_ends.values()) + 3.0
 bit_left = min(bit_ends[("a", unit)].center().x for unit in UNITS)
 paint(MET1, left_guard, rail_bottom, right_end, rail_top)
-paint(MET1, bit_left, vdd_bottom, right_end, vdd_bottom + RAIL_WIDTH)
+paint(MET1, bit_left, rail_high, right_end, rail_high + RAIL_WIDTH)
 label(MET1, "vss", right_end - 0.5, rail_y)
-label(MET1, "vdd", right_end - 0.5, vdd_bottom + RAIL_WIDTH / 2)
+label(MET1, "vgh", right_end - 0.5, rail_high + RAIL_WIDTH / 2)
 
 # ------------------------------------------------------------------------------
 # Output

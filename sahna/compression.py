@@ -1,5 +1,5 @@
 # ==============================================================================
-# compression.py  Input P1dB and off-switch margin of a power sweep
+# compression.py  Input P1dB, off-switch margin and device voltages
 # ==============================================================================
 
 import math
@@ -137,6 +137,101 @@ def lowest_node_voltage(pin_dbm, node_minima, up_to_dbm):
         if value < lowest:
             lowest, lowest_node = value, node
     return lowest, lowest_node
+
+
+# ------------------------------------------------------------------------------
+# Device terminal voltages
+# ------------------------------------------------------------------------------
+
+def _waveforms(terminals):
+    """Terminal waveforms as rows of equal length, where a constant terminal may be a number."""
+    arrays = [np.atleast_1d(np.asarray(terminal, dtype=float)) for terminal in terminals]
+    if any(array.ndim != 1 or array.size == 0 for array in arrays):
+        raise ValueError("a terminal waveform is empty or not one-dimensional")
+    try:
+        rows = np.broadcast_arrays(*arrays)
+    except ValueError:
+        raise ValueError("terminal waveforms differ in length") from None
+    stacked = np.vstack(rows)
+    if not np.all(np.isfinite(stacked)):
+        raise ValueError("a terminal waveform holds a value that is not finite")
+    return stacked
+
+
+def terminal_span(drain, gate, source, body):
+    """Largest voltage between any two of the four terminals over the waveform.
+
+    At each instant the largest of the six pair voltages is the highest
+    terminal less the lowest.
+    """
+    stacked = _waveforms((drain, gate, source, body))
+    return float(np.max(stacked.max(axis=0) - stacked.min(axis=0)))
+
+
+def junction_forward_bias(kind, drain, source, body):
+    """Largest forward bias (V) of the drain and source junctions, negative when reversed.
+
+    An nfet's junctions conduct when the body rises above drain or source, a
+    pfet's when drain or source rises above the body.
+    """
+    drain, source, body = _waveforms((drain, source, body))
+    if kind == "n":
+        forward = np.maximum(body - drain, body - source)
+    elif kind == "p":
+        forward = np.maximum(drain - body, source - body)
+    else:
+        raise ValueError(f"device kind {kind!r} is neither n nor p")
+    return float(forward.max())
+
+
+def highest_up_to(pin_dbm, device_peaks, up_to_dbm):
+    """Highest peak over the levels up to up_to_dbm, and its device.
+
+    Between two levels the peak is interpolated at up_to_dbm, as the node
+    minima are in lowest_node_voltage.
+    """
+    levels = _levels(pin_dbm)
+    peaks = _nodes("device peaks", device_peaks, levels)
+    if not math.isfinite(up_to_dbm) or not levels[0] <= up_to_dbm <= levels[-1]:
+        raise ValueError(f"{up_to_dbm} dBm is outside the sweep")
+
+    highest, highest_device = -math.inf, None
+    for device, peak in peaks.items():
+        kept = peak[levels <= up_to_dbm]
+        value = max(float(kept.max()), float(np.interp(up_to_dbm, levels, peak)))
+        if value > highest:
+            highest, highest_device = value, device
+    return highest, highest_device
+
+
+def survive_level(pin_dbm, device_peaks, limit_v):
+    """Highest level at which every device is within limit_v there and at every lower level.
+
+    Each device's peak is interpolated between the last level within the limit
+    and the first beyond it, and the lowest crossing is taken. Returns (level,
+    below_sweep, beyond_sweep): a device already beyond the limit at the first
+    level gives that level and below_sweep, and no device beyond it at the
+    last level gives that level and beyond_sweep. A peak equal to the limit is
+    within it.
+    """
+    levels = _levels(pin_dbm)
+    peaks = _nodes("device peaks", device_peaks, levels)
+    if not math.isfinite(limit_v) or limit_v <= 0.0:
+        raise ValueError(f"voltage limit {limit_v} is not a positive number")
+
+    lowest = math.inf
+    for peak in peaks.values():
+        beyond = np.flatnonzero(peak > limit_v)
+        if beyond.size == 0:
+            continue
+        index = int(beyond[0])
+        if index == 0:
+            return float(levels[0]), True, False
+        fraction = (limit_v - peak[index - 1]) / (peak[index] - peak[index - 1])
+        lowest = min(lowest, float(levels[index - 1] + fraction * (levels[index] - levels[index - 1])))
+    if lowest == math.inf:
+        return float(levels[-1]), False, True
+    return lowest, False, False
 
 
 # ------------------------------------------------------------------------------

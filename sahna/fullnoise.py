@@ -13,6 +13,8 @@ from sahna.subband import COLUMNS, SWEEP_START_MHZ, SWEEP_STEP_MHZ, SWEEP_STOP_M
 from sahna.tables import TableError, read_table
 
 BANK          = "bank_in"
+LEVELS        = "bias"
+BANK_SUPPLIES = ("vgh", "vss")
 SWITCH_MODEL  = "sky130_fd_pr__nfet_01v8"
 REFERENCE_OHM = 25.0
 FLOOR_OHM     = 1e-3
@@ -120,10 +122,10 @@ def bank_switches(text):
     bits = sorted((port for port in ports if re.fullmatch(r"b\d+", port)), key=lambda bit: int(bit[1:]))
     if not bits or bits != [f"b{unit}" for unit in range(len(bits))]:
         raise FullNoiseError(f"{BANK} has bits {bits}, not b0 to bN")
-    for needed in ("rf_in", "mid", "vdd", "vss"):
+    for needed in ("rf_in", "mid", *BANK_SUPPLIES):
         if needed not in ports:
             raise FullNoiseError(f"{BANK} has no port {needed}")
-    supplies = {"vdd", "vss"}
+    supplies = set(BANK_SUPPLIES)
     transistors = _transistors(body)
 
     switches = []
@@ -212,25 +214,29 @@ def _bit_sources(units):
             for unit in range(units)]
 
 
-def measure_deck(header, netlist, switches, ports):
+def measure_deck(header, netlist, switches, ports, level_ports):
     """Switches alone against a resistor, and the bank's Y at every code.
 
-    Each switch is rebuilt from its own fingers with its gate at vdd and both
-    nets at 0 V, as an on unit sits in the bank.
+    Each switch is rebuilt from its own fingers with its gate on vgh and both
+    nets at 0 V, as an on unit sits in the bank. The bias block sets the
+    bank's levels from the bits, as in the amplifier.
     """
     units = len(switches)
     sweep = f"lin {POINTS} {START} {STOP}"
-    nets = {"rf_in": "bank_rf", "mid": "bank_mid", "vdd": "vdd", "vss": "0"}
-    bank_ports = " ".join(nets.get(port, port) for port in ports)
+    # the bank's bit inputs are the bias block's vgh-level copies cN
+    nets = {"rf_in": "bank_rf", "mid": "bank_mid", "vss": "0"}
+    bank_ports = " ".join(nets.get(port, re.sub(r"^b(\d+)$", r"c\1", port)) for port in ports)
+    level_nets = " ".join("0" if port == "vss" else port for port in level_ports)
     lines = ["* Sahna full noise: input switches alone and the bank between two ports",
              f'.include "{header}"', f'.include "{netlist}"', ".param code = 0",
              *_bit_sources(units),
              "vdd     vdd     0      {vdd}",
-             "vgate   sgate   0      {vdd}"]
+             "ibias   vdd     iref   dc 100u",
+             f"xlevels {level_nets} {LEVELS}"]
     for switch in switches:
         node = {switch.nets[0]: f"s{switch.unit}", switch.nets[1]: "0"}
         for index, finger in enumerate(switch.fingers):
-            lines.append(f"x{switch.unit}f{index} {node[finger.drain]} sgate {node[finger.source]} 0 "
+            lines.append(f"x{switch.unit}f{index} {node[finger.drain]} vgh {node[finger.source]} 0 "
                          f"{SWITCH_MODEL} {finger.parameters}")
         lines.append(f"itest{switch.unit}  0       s{switch.unit}     dc 0 ac 1")
     lines += [f"rref    sref    0      {REFERENCE_OHM}",

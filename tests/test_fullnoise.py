@@ -214,16 +214,16 @@ def test_bank_switches_of_the_schematic():
 
 
 EXTRACTED = """
-.subckt bank_in rf_in mid b0 b1 vdd vss
+.subckt bank_in rf_in mid b0 b1 m0 m1 vgh vss
 X0 na0 g0 nb0 vss sky130_fd_pr__nfet_01v8 ad=0.66 pd=4.33 as=1.24 ps=8.62 w=4 l=0.15
 X1 nb0 g0 na0 vss sky130_fd_pr__nfet_01v8 ad=1.24 pd=8.62
 + as=0.66 ps=4.33 w=4 l=0.15
 X2 g0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-X3 g0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+X3 g0 b0 vgh vgh sky130_fd_pr__pfet_01v8 w=2 l=0.15
 X4 n1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-X5 n1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+X5 n1 b1 vgh vgh sky130_fd_pr__pfet_01v8 w=2 l=0.15
 X6 na1 n1 nb1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=3
-X7 b0 na0 vss sky130_fd_pr__res_high_po w=0.35 l=100
+X7 m0 na0 vss sky130_fd_pr__res_high_po w=0.35 l=100
 C0 na0 vss 2f
 .ends
 """
@@ -240,7 +240,8 @@ def test_bank_switches_finger_by_finger():
     ("C0 na0", "X8 na1 n1 nx1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15\nC0 na0", "one pair"),
     ("X6 na1 n1 nb1 vss sky130_fd_pr__nfet_01v8", "X6 na1 n1 nb1 vss sky130_fd_pr__nfet_01v8_lvt", "not a"),
     ("X4 n1 b1 vss", "X4 n2 b1 vss", "inverter"),
-    ("mid b0 b1 vdd", "mid b0 b2 vdd", "bits"),
+    ("mid b0 b1 m0", "mid b0 b2 m0", "bits"),
+    ("m1 vgh vss", "m1 vdd vss", "no port vgh"),
     (".ends", "", "no .ends"),
 ])
 def test_bank_switches_garbled_raises(old, new, message):
@@ -273,7 +274,7 @@ def test_port_restored_top(side, port):
 @pytest.mark.parametrize("text, side", [
     (TOP_TEXT, "gate"),
     (TOP_TEXT.replace("bank_in", "bank_out", 1), "rf_in"),
-    (TOP_TEXT + "\nxbin2   a b b0 b1 b2 vdd vss  bank_in\n", "rf_in"),
+    (TOP_TEXT + "\nxbin2   a b b0 b1 b2 m0 m1 m2 vgh vss  bank_in\n", "rf_in"),
 ])
 def test_port_restored_top_garbled_raises(text, side):
     with pytest.raises(FullNoiseError):
@@ -283,7 +284,7 @@ def test_port_restored_top_garbled_raises(text, side):
 def test_switch_restored_bank():
     switches = fullnoise.bank_switches(EXTRACTED)
     text = fullnoise.switch_restored_bank(EXTRACTED, switches, "bank_check")
-    assert text.startswith(".subckt bank_check rf_in mid b0 b1 vdd vss")
+    assert text.startswith(".subckt bank_check rf_in mid b0 b1 m0 m1 vgh vss")
     assert instance_nets(text, "X0")[:3] == ["na0", "g0", "nfull0"]
     assert instance_nets(text, "X1")[:3] == ["nfull0", "g0", "na0"]
     assert instance_nets(text, "rsw0cancel") == ["npair0", "nb0", "{-rsw0}", "noisy=0"]
@@ -305,12 +306,15 @@ def test_switch_restored_bank_lost_finger_raises():
 def test_measure_deck_writes_every_table_read():
     switches = fullnoise.bank_switches(BANK_TEXT)
     ports, _ = fullnoise.subcircuit(BANK_TEXT, "bank_in")
-    deck = fullnoise.measure_deck("header.spice", "cells.spice", switches, ports)
+    levels = ["iref", "vbias", "b0", "b1", "b2", "c0", "c1", "c2", "m0", "m1", "m2", "vgh", "vdd", "vss"]
+    deck = fullnoise.measure_deck("header.spice", "cells.spice", switches, ports, levels)
     written = set(re.findall(r"(?m)^wrdata (\S+)", deck))
     expected = {"switch_z.txt", "reference_noise.txt", "pair_noise.txt"}
     expected |= {f"switch_noise{unit}.txt" for unit in range(3)} | {f"bank_c{code}.txt" for code in range(8)}
     assert written == expected
-    assert re.search(r"(?m)^xbank\s+bank_rf bank_mid b0 b1 b2 vdd 0 bank_in$", deck)
+    assert re.search(r"(?m)^xbank\s+bank_rf bank_mid c0 c1 c2 m0 m1 m2 vgh 0 bank_in$", deck)
+    assert re.search(r"(?m)^xlevels\s+iref vbias b0 b1 b2 c0 c1 c2 m0 m1 m2 vgh vdd 0 bias$", deck)
+    assert re.search(r"(?m)^x0f0\s+s0 vgh 0 0 ", deck)
     assert " ".join(two_port_columns("y")) in deck
     assert "noisy=0" in deck
 

@@ -151,14 +151,21 @@ def test_changed_core_mim_is_drawn(tmp_path):
 def test_changed_bank_is_drawn(tmp_path):
     copy = edited_copy(tmp_path, "bank_in", [
         (r"^(xca\w+\s.*)w=[\d.]+ l=[\d.]+", r"\1w=14.6 l=14.6"),
-        (r"^(xsw2\s.*)w=\d+ nf=\d+", r"\1w=60 nf=12"),
+        (r"^(xsw2\s.*)w=[\d.]+ nf=\d+", r"\1w=60 nf=12"),
     ])
     layout = draw(tmp_path, "bank_in", copy)
     assert capm_sizes(layout).count((14.6, 14.6)) == 7
     assert capm_sizes(layout) == schematic_mims(copy, "bank_in")
-    # switches 0 and 1 as in the schematic, switch 2 edited to 12 fingers
-    fingers = [int(re.search(r"^xsw%d\s.*nf=(\d+)" % unit, copy.read_text(), re.M)[1]) for unit in (0, 1)]
-    assert gate_lengths(layout).count(5.0) == sum(fingers) + 12
+    # switches 0 and 1 as in the schematic, switch 2 edited to 12 fingers of 5 um
+    lengths = gate_lengths(layout)
+    kept = {}
+    for unit in (0, 1):
+        width, count = re.search(r"^xsw%d\s.*w=([\d.]+) nf=(\d+)" % unit, copy.read_text(), re.M).groups()
+        finger = round(float(width) / int(count), 3)
+        kept[finger] = kept.get(finger, 0) + int(count)
+    assert 5.0 not in kept
+    assert all(lengths.count(finger) == count for finger, count in kept.items())
+    assert lengths.count(5.0) == 12
 
 
 @pytest.mark.parametrize("block, pattern, replacement", [
