@@ -75,10 +75,10 @@ gate resistance   2.32 ohm, noisy             poly fingers contacted at one end,
                                               necks, and the drawn gate feed
 M2                56 x 5 um / 0.15 um         half of M1, less drain load on the tank
 cascode gate MIM  30 x 30 um, 1.8 pF          40 ohm at 2.2 GHz, the largest single unit
-mirror device     4 x 2.275 um / 0.15 um      ratio 61.5 to M1
+replica M3, M4    8.75 um and 4.375 um        M1 and M2 over 64, M4's gate on vdd
 R_bias            20 kohm res_high_po         0.008 of F - 1 at the code 4 centre
 L_s               0.40 nH, Q 12               real part of the input near R'
-supply current    6.65 mA at tt               reference current of 100 uA included
+supply current    6.42 mA at tt               reference current of 100 uA included
 ================  ==========================  ==============================================
 
 A wider M1 was tried first. With 448 fingers and an 8.5 um gate-source MIM at
@@ -101,12 +101,10 @@ only. The project row gate_resistance holds its share of F - 1 above 0.005
 (0.075 at the code 4 centre at tt, breakdown bench).
 
 The cascode gate's 1.8 pF MIM returns to the substrate ring through its own
-metal3 sheet and via row. The mirror's MIM only grounds the far end of the
-20 kohm gate feed, against the diode's 1/g_m. The mirror device sits at its
-gate voltage while M1's drain sits 0.2 to 0.3 V higher, so the supply current
-at 1.8 V and 27 C runs from 5.84 mA with ss transistors to 7.42 mA with ff
-transistors (power bench). A bias that follows the reference over process is
-an open item.
+metal3 sheet and via row. The bias is a replica of the cascode (section 18),
+so the core current follows the reference over process, supply and
+temperature, and the gate line's MIMs ground the far end of the 20 kohm gate
+feed at RF.
 
 3. Noise parameters and the C_m curve
 =====================================
@@ -151,14 +149,14 @@ listed in the following table (band bench, lowest NF over each sub-band).
 ====  ======  ======  ======  =======
 code  low     centre  high    NF min
 ====  ======  ======  ======  =======
-0     1.43    2.010   2.59    2.63
-1     1.47    2.035   2.60    2.65
+0     1.43    2.010   2.59    2.62
+1     1.47    2.040   2.61    2.64
 2     1.52    2.080   2.64    2.66
 3     1.58    2.125   2.67    2.70
 4     1.66    2.205   2.75    2.72
-5     1.77    2.285   2.80    2.76
+5     1.77    2.285   2.80    2.77
 6     1.92    2.405   2.89    2.78
-7     2.14    2.575   3.01    2.76
+7     2.14    2.575   3.01    2.77
 ====  ======  ======  ======  =======
 
 Frequencies are in GHz and NF in dB. Every sub-band is limited by S11 at tt.
@@ -167,28 +165,31 @@ The same ladder at every corner is listed in the following table (band bench).
 ================  ===================  ====================  =============  ==========  ========
 corner            code 0 lowest point  code 7 highest point  least overlap  least step  S21 min
 ================  ===================  ====================  =============  ==========  ========
-tt                1.43 GHz             3.01 GHz              750 MHz        25 MHz      14.85 dB
-ss_hot            1.43 GHz             2.72 GHz              560 MHz        25 MHz      11.95 dB
-ss_cold           1.39 GHz             2.89 GHz              700 MHz        30 MHz      15.10 dB
-ff_cold           1.52 GHz             3.08 GHz              720 MHz        25 MHz      16.50 dB
-ff_slow_passives  1.34 GHz             2.94 GHz              820 MHz        20 MHz      14.44 dB
+tt                1.43 GHz             3.01 GHz              750 MHz        30 MHz      14.81 dB
+ss_hot            1.40 GHz             2.75 GHz              630 MHz        25 MHz      12.41 dB
+ss_cold           1.39 GHz             2.93 GHz              770 MHz        20 MHz      15.37 dB
+ff_cold           1.54 GHz             3.06 GHz              680 MHz        20 MHz      16.31 dB
+ff_slow_passives  1.35 GHz             2.92 GHz              780 MHz        25 MHz      14.17 dB
 ================  ===================  ====================  =============  ==========  ========
 
 At ss_hot the sub-bands are limited by NF at both edges, and code 7 reaches
-2.72 GHz with NF of 5.40 dB at 2.7 GHz. The top of the band at ss_hot and the
-C_m error of code 7 at ss_hot pull the fixed plate in opposite directions
-(section 7), so the ladder keeps only 20 MHz there.
+2.75 GHz with NF of 5.24 dB at worst. The replica bias gives ss_hot 6.17 mA
+against 5.40 mA with the diode mirror, which raised code 7's highest point
+there from 2.72 GHz. The top of the band at ss_hot and the C_m error of code 7
+at ss_hot pull the fixed plate in opposite directions (section 7).
 
 5. Banks
 ========
 
 Each input unit is a MIM on each side of an nfet_01v8 switch, top plates
 outward, and both switch nodes are biased from the bit through 93 kohm of
-res_high_po, so an off switch has 0 V on its gate and vdd on both nodes. The
+res_high_po from the bias block's levels, so an off switch has 0 V on its
+gate and 0.75 vdd on both nodes (section 17). The
 mid-side cell is 12.88 um (0.340 pF) and the rf_in-side cell 22.49 um
 (1.025 pF), 0.255 pF in series. Units 0, 1 and 2 use one, two and four cells
 a side, the fixed part is one 18.59 um plate (0.70 pF), and the switches are
-25, 45 and 80 um wide in fingers of 5 um. The layout scripts read every size
+26.75, 48.15 and 85.6 um wide in fingers of 5.35 um, 7% wider than the 25, 45
+and 80 um of attempt 30, since their gates now sit at 0.94 vdd. The layout scripts read every size
 from the schematic. The switches are 2.5 to 3 times the earlier design's,
 because at ss_hot their noise set the worst NF (Sahna design failures,
 section 24), and their present size holds the bank's Q at 10 or more at every
@@ -344,7 +345,7 @@ block      size                    area       contents
 lna_core   38.5 x 84.0 um          3234 um2   M1 in 8 rows of 28 fingers, M2 in 4 rows of 14, one
                                               substrate ring, cascode MIM and feed above it,
                                               gate-source MIM below the gate port
-bank_in    see the picture         19266 um2  mid-side cell array with the fixed plate, switch
+bank_in    see the picture         19330 um2  mid-side cell array with the fixed plate, switch
                                               row, rf_in-side cell array, six resistors, inverters
 =========  ======================  =========  ==================================================
 
@@ -358,35 +359,35 @@ shield, so every MIM simulates about 4.4 to 4.7% high on the extraction.
 9. Power, stability, linearity and compression
 ==============================================
 
-Supply power is 11.69 mW at tt and 13.35 mW with ff_cold transistors, both at
+Supply power is 11.56 mW at tt and 11.82 mW with ff_cold transistors, both at
 1.8 V and 27 C with the reference current included (power bench). The least
-Rollett K from 0.1 to 10 GHz over all codes is 2.34 at ff_cold (code 0,
-2.00 GHz), and the largest delta is 0.900 (stability bench). With the coils
-coupled the least K is 1.08 (section 14). IIP3 at 2.2 GHz is +3.17 dBm at tt,
-from a two-tone transient at -30 dBm a tone with code 4 (twotone bench).
+Rollett K from 0.1 to 10 GHz over all codes is 2.48 at ff_cold, and the
+largest delta is 0.905 at ss_hot (stability bench). With the coils coupled the
+least K is 1.08 (section 14). IIP3 at 2.2 GHz is +3.03 dBm at tt, from a
+two-tone transient at -30 dBm a tone with code 4 (twotone bench).
 
 Every off switch of the input bank must stay off up to the amplifier's input
 1 dB compression point. The compression bench drives code 7 with one 2.2 GHz
-tone from -20 to +8 dBm of available power in 2 dB steps, each level 40 ns
-long, and then runs +8 dBm for 500 ns so that the off nodes settle through
-their 93 kohm feeds. The project row switch_off_margin holds the margin of the
-nodes above the P1dB at 0 dB or more at every corner. When no node has moved
-by 0.1 V at +8 dBm, the margin is counted from +8 dBm, which is below the true
-one. The figures are listed in the following table.
+tone from -20 to +8 dBm of available power, each level 70 ns long with the
+last 10 ns kept, and then runs +8 dBm for 500 ns so that the off nodes settle
+through their 93 kohm feeds. The same sweep at code 0 gives the device
+voltages of section 17. The project row switch_off_margin holds the margin of
+the nodes above the P1dB at 0 dB or more at every corner. When no node has
+moved by 0.1 V at +8 dBm, the margin is counted from +8 dBm, which is below
+the true one. The figures are listed in the following table.
 
 ================  ========  ==================  ==========
 corner            P1dB      largest node move   margin
 ================  ========  ==================  ==========
-tt                -5.92     1.9 mV              13.92
-ss_hot            -4.84     2.0 mV              12.84
-ss_cold           -6.18     1.9 mV              14.18
-ff_cold           -7.88     1.3 mV              15.88
-ff_slow_passives  -7.41     4.4 mV              15.41
+tt                -5.86     5.9 mV              13.86
+ss_hot            -5.58     4.4 mV              13.58
+ss_cold           -7.43     3.1 mV              15.43
+ff_cold           -7.25     1.4 mV              15.25
+ff_slow_passives  -6.48     3.7 mV              14.48
 ================  ========  ==================  ==========
 
-Levels are in dBm and margins in dB. The largest move is na2's, at +8 dBm.
-The higher gain of the 4.5 nH load coil lowers the P1dB by 4 to 5 dB against
-the earlier design.
+Levels are in dBm and margins in dB. The off nodes now sit at 0.75 vdd
+(section 17).
 
 10. Crossings of the ranges
 ===========================
@@ -649,3 +650,117 @@ carries a small negative series resistance while the two-port stays passive,
 so code 7 has no series loss to resolve. The earlier design's bank had a Q of
 6.2 to 7.2 at the centres of codes 0 to 3 (Sahna datasheet of the previous
 release, section 7).
+
+17. Device voltages
+===================
+
+The kit's nfet_01v8 and pfet_01v8 models cover V_GS and V_DS up to 1.95 V, and
+the supply reaches 1.98 V. Each bank switch used to take its nodes from its
+bit, so an off switch held vdd on both nodes against 0 V on its gate, and an
+on switch held vdd on its gate against nodes that swing about 0 V. At ff_cold
+and -8 dBm the input switches reached 2.06 V (code 0) and 2.17 V (code 7) in a
+probe of the compression bench.
+
+The bias block now sets the bank levels from one res_high_po ladder across the
+supply (about 4.4 uA). vgh, 0.94 vdd, supplies the switch inverters of both
+banks, so an on gate rides its channel's swing below 1.98 V. mid, 0.75 vdd, is
+the level of an off input unit's nodes, so their peak stays below 1.98 V and
+their trough far above the gate. Each bit, which arrives at vdd, is inverted
+once on vgh, then again on vgh (cN, the banks' inverter inputs) and on mid
+(mN, the input bank's node feeds). The output bank's node feeds stay on the
+bits (Sahna design failures, sections 32 and 33).
+
+The compression bench drives codes 0 and 7 with one 2.2 GHz tone from -20 to
++8 dBm and prints, for each block, the largest voltage between two terminals
+of any transistor and the largest junction forward bias, up to each code's
+input P1dB, and the highest input level at which every transistor of the block
+is still within 1.98 V. The figures of ``signoff run signoff/sahna.toml``
+(lna_core and bank_in extracted) are listed in the following table.
+
+================  =======  =======  =======  =======  ========  =======  ========  ========
+corner            P1dB     P1dB     bank_in  core     bank_out  bias     bank_in   bank_in
+                  code 7   code 0   V max    V max    V max     V max    forward   survives
+================  =======  =======  =======  =======  ========  =======  ========  ========
+tt                -5.86    -6.83    1.782    3.613    3.429     1.800    0.128     +2.67
+ss_hot            -5.58    -3.96    1.646    3.061    2.950     1.620    0.175     +5.45
+ss_cold           -7.43    -5.77    1.627    3.331    3.172     1.620    0.144     +4.81
+ff_cold           -7.25    -9.96    1.924    3.775    3.562     1.980    0.090     -4.48
+ff_slow_passives  -6.48    -5.00    1.976    3.690    3.557     1.980    0.163     -4.69
+================  =======  =======  =======  =======  ========  =======  ========  ========
+
+Levels are in dBm and voltages in V. The figures are from the run of the
+configuration on a clean clone (``.ci/run``) with the present 70 ns levels.
+The input bank's worst device is unit 2's switch at every corner, and its
+rows are met, with only 4 mV to spare at ff_slow_passives, where code 0
+compresses at -5.0 dBm and so takes the largest swing. The bias block's
+1.98 V at the fast corners is the first inverter of each bit, which holds the
+bit between its gate and its grounded source. Junction forward bias stays at
+or below 0.26 V in every block (the output bank's inverters, whose drains dip
+below ground in code 7).
+
+The core and the output bank miss 1.98 V from the first level of the sweep.
+M2's drain is the tank, which swings about vdd by up to 1.8 V at the input
+P1dB, and each off output switch has its node on the tank through its MIM.
+Two attempts were run on copies of the compression deck at ff_cold, codes 7,
+-20 and -8 dBm, with the core on its schematic:
+
+=============================================  ==========================================
+attempt                                        result at -8 dBm
+=============================================  ==========================================
+M2's body on its own source (isolated p-well)  M2 2.39 V drain to source, against 3.74 V
+output bank's feeds on the input bank's mN     output switch 3.02 V, against 3.52 V, and
+                                               the tank's swing reached the input bank's
+                                               off nodes (failures, section 33)
+=============================================  ==========================================
+
+The tank's swing at the P1dB is set by the supply headroom of an inductive
+load, so any device with a terminal on the tank and another on vss or vdd
+sees about vdd plus that swing. Meeting 1.98 V there needs the swing split
+over stacked devices in isolated p-wells, which is not drawn. Both rows stay
+in signoff/pending with their figures.
+
+18. Replica bias
+================
+
+The mirror is a replica of the cascode. M3 is M1 over 64 (three 2.5 um fingers
+and one 1.25 um finger, separate devices as in the core's extraction) and M4
+is M2 over 64 with its gate on vdd, as casc is, so M3's drain follows M1's
+drain within 60 mV. The reference enters M4's drain, and the gate line hangs
+267 kohm of res_high_po below it. A sink of four l = 8 um devices with their
+gates on vdd pulls 0.8 to 3 uA through that resistor, so the drop grows with
+the supply: it leaves room for the reference source at ss_cold and keeps M4
+saturated at ff_cold. A 30 x 30 um MIM on the reference node sets the loop's
+dominant pole, a 20 x 20 um MIM across the shift resistor raises its unity
+gain from 8 to 75 MHz at tt, and a 10 x 10 um MIM grounds the far end of the
+20 kohm gate feed at RF. A clamp diode from the reference node to vdd holds the
+node during the supply ramp and is off in operation.
+
+The mirror bench prints the core current (the load coil's winding current),
+its ratio to the reference, the headroom left for the reference source and
+the loop's phase margin by Tian's method, broken at M3's gates. The figures
+at the five corners and at the range's ends at tt process (``make mirror``)
+are listed in the following table.
+
+================  =============  ========  ======  =======  ========  =======  ========
+condition         supply, temp   core mA   ratio   error %  headroom  margin   power mW
+================  =============  ========  ======  =======  ========  =======  ========
+tt                1.8 V, 27 C    6.294     62.94   1.66     0.595 V   97.4     11.53
+ss_hot            1.62 V, 125 C  6.175     61.75   3.52     0.587 V   97.2     10.18
+ss_cold           1.62 V, -40 C  6.327     63.27   1.14     0.355 V   95.8     10.43
+ff_cold           1.98 V, -40 C  6.288     62.88   1.76     0.538 V   97.6     12.67
+ff_slow_passives  1.98 V, 27 C   6.268     62.68   2.06     0.585 V   96.6     12.63
+tt, low supply    1.62 V, 27 C   6.296     62.96   1.62     0.494 V   97.2     10.38
+tt, high supply   1.98 V, 27 C   6.296     62.96   1.62     0.703 V   97.6     12.68
+tt, cold          1.8 V, -40 C   6.319     63.19   1.26     0.421 V   96.7     11.57
+tt, hot           1.8 V, 125 C   6.282     62.82   1.85     0.745 V   98.5     11.51
+================  =============  ========  ======  =======  ========  =======  ========
+
+Headroom is the voltage left between vdd and the reference pin, and margin the
+loop's phase margin in degrees. The power column is computed as the supply
+times the core current plus 0.1 mA of reference and about 10 uA of ladder and
+sink, and is not a run of its own. The ratio stays within 3.5% of 64.
+
+The power bench gives 11.56 mW at tt and 11.82 mW with ff_cold transistors at
+1.8 V and 27 C, against 11.69 and 13.35 mW with the diode mirror. The extra
+current at ss_hot raised S21 there from 11.95 to 12.41 dB and lowered NF from
+5.40 to 5.24 dB (band bench).

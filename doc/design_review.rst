@@ -269,3 +269,42 @@ blocks extracted.
      - The tuning bench took max(abs(error)) itself instead of the tested worst pick, and with abs removed a code at -20% passed every test.
      - The bench prints the figure from sahna.tuning.worst_error, and its main path is tested with stubbed decks and unequal errors in both orders. The equation now takes each coil model's measured impedance at the frequency, and the figure with the drawn values is printed beside it.
      - tests/test_tuning_bench.py; tuning bench at every corner
+
+6. Review of device voltages and bias
+=====================================
+
+The drawn amplifier was read for the voltages across each device under a
+large input and for the core current against its reference, with copies of
+the compression and power benches at ff_cold and the slow corners. The
+findings are listed in the following table. Figures after the fix are from
+``signoff run signoff/sahna.toml`` with both blocks extracted, unless another
+run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 7 28 25 18
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - 38
+     - The off switches of the input bank are overstressed
+     - high
+     - Both nodes of an off switch sat at vdd with 0 V on its gate, and an on switch held vdd on its gate against nodes that swing about 0 V. At ff_cold and -8 dBm the input switches reached 2.17 V (code 7) and 2.06 V (code 0), against the 1.98 V top of the supply and the 1.95 V that the kit's models cover.
+     - The bias block sets vgh (0.94 vdd) for the switch inverters of both banks, mid (0.75 vdd) for an off input unit's nodes, and vgh-level copies of the bits for the banks' inverters. The switches are 7% wider for the bank's Q. The input bank's largest terminal voltage is 1.976 V at ff_slow_passives and 1.92 V at ff_cold, and its largest forward bias 0.17 V, up to each code's input P1dB.
+     - rows device_voltage_bank_in and junction_bank_in (compression bench, codes 0 and 7, every corner); planted fault off_node_from_vdd
+   * - 39
+     - The core current follows process and supply far more than planned
+     - medium
+     - The minimum-length diode sat at 0.77 V while M1's drain sat higher, so the ratio to the reference ran from about 50 to 81 against the designed 61.5 (8.30 mA at ff, -40 C and 1.98 V).
+     - A replica of the cascode (M3 and M4 at M1 and M2 over 64) with a resistor level shift from the reference node. The ratio stays within 3.5% of 64 at the five corners and the range's ends, the loop has over 95 degrees of phase margin, and the reference keeps 0.35 V at ss_cold.
+     - rows mirror_ratio, reference_headroom and bias_loop_margin (mirror bench, every corner); ``make mirror`` at the range's ends
+   * - 40
+     - The tank's devices exceed 1.98 V at the input P1dB
+     - high
+     - M2's drain and each off output switch's node follow the tank, which swings about vdd by up to 1.8 V at the P1dB: 3.77 V on M2 and 3.56 V on an output switch at ff_cold.
+     - Not fixed. M2's body on its own source still left 2.39 V, and output feeds at 0.75 vdd left 3.02 V and coupled the tank into the input bank (Sahna design notes, section 17). The rows stay open with their figures.
+     - rows device_voltage_core and device_voltage_bank_out, in signoff/pending

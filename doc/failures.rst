@@ -322,3 +322,68 @@ where every unit is on; ngspice went on to converge by source stepping, with
 every off node at 1.98 V. The check's decks now set ``gminsteps``, so
 ngspice takes the spice3 gmin stepping, which converges at code 7 to the same
 operating point, and the check runs at both corners.
+
+30. The input bank's Q with the on gates below vdd
+===================================================
+
+With the switch inverters on vgh, 0.94 vdd, the input bank's least Q at the
+sub-band centres fell from 10.51 to 9.97 at tt (noise_match bench), because
+each on switch lost about 0.1 V of gate drive. The switches were widened by
+7%, to 5.35 um fingers (26.75, 48.15 and 85.6 um), which gave 10.63. Code 7's
+highest point at ss_hot moved from 2.72 to 2.71 GHz and its C_m error from
+14.04 to 14.09% (band and tuning benches).
+
+31. Bits at vdd against gates that ride the swing
+=================================================
+
+With the levels in place, the compression bench still read 2.00 V on the
+input bank's unit 2 inverter at ff_cold. Its gate held the bit at 1.98 V while
+its drain, the off switch's gate, rippled 20 mV below ground with the swing on
+the switch nodes. The bias block now makes a vgh-level copy of each bit (cN),
+and both banks' inverters take the copies, so their gates stay 0.12 V below
+vdd.
+
+32. The output bank's feed loaded its own bit copy
+==================================================
+
+The output bank's node feeds were first moved to the bit copies cN as well.
+The operating point then settled with vgh at 1.0 V and every cN near 0.34 V:
+a copy that sags turns the output switches half on, and each on switch pulls
+its copy down through its 20 kohm feed. The feeds went back to the bits, which
+the chip's logic drives.
+
+33. The output bank on the input bank's levels
+==============================================
+
+Fed from the input bank's mN levels instead, the output bank's off nodes
+swung 2.3 V about 1.49 V at +8 dBm, rectified through their junctions, and
+pulled mN and the ladder's mid level down. The input bank's off nodes then
+moved 39 mV in the hold run and the hold run's gain differed by 0.17 dB from
+the short run, so the compression bench failed at ff_cold. A shared level
+also carries the tank's swing back to the input. The output bank keeps its
+own feeds from the bits.
+
+34. Bias topologies that did not hold the ratio
+===============================================
+
+Before the replica with a resistor level shift, four other forms were run on
+the power and mirror benches. A pfet diode sensing the replica current drops
+1.1 to 1.3 V, so M4's drain fell too low and the ratio erred by 15 to 43%. An
+nfet_01v8_lvt follower from the reference node to the gate line left about
+0.05 V for the reference source at ss_cold. A fixed resistor shift with a
+diode pull-down followed the resistor corners the wrong way, +8 to +12.5% at
+ff. A sink gated from M3's drain formed a positive loop and drove the reference
+node above vdd at ff_cold. A single l = 20 um sink device conducts 0.36 mA in
+the kit's ss model at 125 C, so the sink is four l = 8 um devices in series.
+The replica's M3 is drawn as separate fingers, because the kit scales a
+corner's threshold shift with the device's width, and an nf = 4 device ran 4 to
+7% away from M1's extracted single fingers.
+
+35. The bit's first inverter at the supply
+==========================================
+
+The level inverters' first stage holds the bit, 1.98 V at the fast corners,
+between its gate and its grounded source. At ff_cold the compression bench
+read 1.9801 V on it, because the second stage's gates carried 0.1 mV of the
+swing on mN and cN back to the inverse line. The first stage was widened from
+1 to 4 um to hold that line.
