@@ -44,7 +44,12 @@ xdut    rf_in   rf_out vdd 0 iref b0 b1 b2 sahna_lna
 +     v(xdut.xbin.nb0) v(xdut.xbin.nb1) v(xdut.xbin.nb2)
 +     v(xdut.xbin.g0) v(xdut.xbin.g1) v(xdut.xbin.g2)
 +     v(xdut.xbout.n0) v(xdut.xbout.n1) v(xdut.xbout.n2)
++     v(xdut.xbout.n0a) v(xdut.xbout.n1a) v(xdut.xbout.n2a) v(xdut.xbout.n0b) v(xdut.xbout.n1b) v(xdut.xbout.n2b)
 +     v(xdut.xbout.g0) v(xdut.xbout.g1) v(xdut.xbout.g2)
++     v(xdut.xbout.g0a) v(xdut.xbout.g0b) v(xdut.xbout.g0c) v(xdut.xbout.g1a) v(xdut.xbout.g1b) v(xdut.xbout.g1c)
++     v(xdut.xbout.g2a) v(xdut.xbout.g2b) v(xdut.xbout.g2c)
++     v(xdut.xbout.w0a) v(xdut.xbout.w0b) v(xdut.xbout.w0c) v(xdut.xbout.w1a) v(xdut.xbout.w1b) v(xdut.xbout.w1c)
++     v(xdut.xbout.w2a) v(xdut.xbout.w2b) v(xdut.xbout.w2c)
 +     v(xdut.vgh) v(xdut.m0) v(xdut.m1) v(xdut.m2) v(xdut.c0) v(xdut.c1) v(xdut.c2)
 +     v(xdut.xbias.x) v(xdut.xbias.gm) v(xdut.xbias.g) v(xdut.xbias.s1) v(xdut.xbias.s2) v(xdut.xbias.s3)
 +     v(xdut.xbias.mid) v(xdut.xbias.inverse0) v(xdut.xbias.inverse1) v(xdut.xbias.inverse2)
@@ -60,7 +65,15 @@ set nodes = ( $nodes v(xdut.xbin.na0) v(xdut.xbin.na1) v(xdut.xbin.na2) )
 set nodes = ( $nodes v(xdut.xbin.nb0) v(xdut.xbin.nb1) v(xdut.xbin.nb2) )
 set nodes = ( $nodes v(xdut.xbin.g0) v(xdut.xbin.g1) v(xdut.xbin.g2) )
 set nodes = ( $nodes v(xdut.xbout.n0) v(xdut.xbout.n1) v(xdut.xbout.n2) )
+set nodes = ( $nodes v(xdut.xbout.n0a) v(xdut.xbout.n1a) v(xdut.xbout.n2a) )
+set nodes = ( $nodes v(xdut.xbout.n0b) v(xdut.xbout.n1b) v(xdut.xbout.n2b) )
 set nodes = ( $nodes v(xdut.xbout.g0) v(xdut.xbout.g1) v(xdut.xbout.g2) )
+set nodes = ( $nodes v(xdut.xbout.g0a) v(xdut.xbout.g0b) v(xdut.xbout.g0c) )
+set nodes = ( $nodes v(xdut.xbout.g1a) v(xdut.xbout.g1b) v(xdut.xbout.g1c) )
+set nodes = ( $nodes v(xdut.xbout.g2a) v(xdut.xbout.g2b) v(xdut.xbout.g2c) )
+set nodes = ( $nodes v(xdut.xbout.w0a) v(xdut.xbout.w0b) v(xdut.xbout.w0c) )
+set nodes = ( $nodes v(xdut.xbout.w1a) v(xdut.xbout.w1b) v(xdut.xbout.w1c) )
+set nodes = ( $nodes v(xdut.xbout.w2a) v(xdut.xbout.w2b) v(xdut.xbout.w2c) )
 set nodes = ( $nodes v(xdut.vgh) v(xdut.m0) v(xdut.m1) v(xdut.m2) v(xdut.c0) v(xdut.c1) v(xdut.c2) )
 set nodes = ( $nodes v(xdut.xbias.x) v(xdut.xbias.gm) v(xdut.xbias.g) v(xdut.xbias.s1) v(xdut.xbias.s2) v(xdut.xbias.s3) )
 set nodes = ( $nodes v(xdut.xbias.mid) v(xdut.xbias.inverse0) v(xdut.xbias.inverse1) v(xdut.xbias.inverse2) )

@@ -107,13 +107,27 @@ tt, hot           1.8 V, 125 C   6.282     62.82   1.85     0.745 V   98.5     1
 Headroom is the voltage left between vdd and the reference pin, and margin the
 loop's phase margin in degrees. The power column is computed as the supply
 times the core current plus 0.1 mA of reference and about 10 uA of ladder and
-sink, and is not a run of its own. The ratio stays within 3.5% of 64.
+sink, and is not a run of its own. It leaves out the output bank's off
+stacks, which draw up to 25 uA (0.05 mW) at code 7 and 1.98 V. The ratio stays within 3.5% of 64.
 
-The input levels that every input-bank transistor survives within 1.98 V, at
-2.2 GHz and codes 0 and 7, are +2.7 dBm at tt, +5.5 dBm at ss_hot, +4.8 dBm at
-ss_cold, -4.5 dBm at ff_cold and -4.7 dBm at ff_slow_passives (compression
-bench). M2 and the output bank
-exceed 1.98 V from -20 dBm at ff_cold and tt (section 11). The corners are tt
+The input levels that every transistor of a bank survives within 1.98 V, at
+2.2 GHz and codes 0 and 7, are listed in the following table (compression
+bench of ``signoff run signoff/sahna.toml --only spec``, lna_core and bank_in
+extracted). M2 exceeds 1.98 V from -20 dBm at every corner but ss_hot, where
+it does from -17.7 dBm (section 11), so the IP as a whole has no input level
+that it survives without stress.
+
+================  =========  ==========
+corner            bank_in    bank_out
+================  =========  ==========
+tt                +2.7 dBm   +0.6 dBm
+ss_hot            +5.5 dBm   above +8
+ss_cold           +4.8 dBm   above +8
+ff_cold           -4.4 dBm   -5.7 dBm
+ff_slow_passives  -4.7 dBm   -4.9 dBm
+================  =========  ==========
+
+The corners are tt
 (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold
 (1.98 V, -40 C) and ff_slow_passives (fast transistors with high-resistance,
 high-capacitance passives, 1.98 V, 27 C). The mismatch run has ten fixed-seed
@@ -127,10 +141,7 @@ sign-off tool sets. Without it the same deck gives S21 about 1 dB lower.
 ==============
 
 Every figure in the following table was made by ``signoff run
-signoff/sahna.toml``, except the rows on the switches' full noise, which are
-from the band_full_noise bench run alone after a deck fix, and the compression
-figures, from the same configuration's run on a clean clone with 70 ns
-levels. The rows are on the amplifier with lna_core and bank_in extracted by
+signoff/sahna.toml --only spec`` on the final design. The rows are on the amplifier with lna_core and bank_in extracted by
 Magic (capacitance only), the coil models attached, the routes of section 8,
 and bank_out and bias simulated from their schematics with estimated wire
 loads. The value is the worst over the corners or samples named in the row,
@@ -144,33 +155,33 @@ band span in no sub-band, tt                0 MHz      0 MHz        tt          
 band span in no sub-band                    0 MHz      0 MHz        every corner      extracted  band
 band span in no sub-band, mismatch          0 MHz      0 MHz        every sample      extracted  band
 least overlap of adjacent sub-bands         630 MHz    20 MHz min   ss_hot            extracted  band
-least overlap, mismatch                     720 MHz    20 MHz min   sample 5          extracted  band
+least overlap, mismatch                     750 MHz    20 MHz min   sample 5          extracted  band
 least rise of the centre from code to code  20 MHz     5 MHz min    ss_cold           extracted  band
-least rise of the centre, mismatch          25 MHz     5 MHz min    sample 4          extracted  band
+least rise of the centre, mismatch          25 MHz     5 MHz min    sample 3          extracted  band
 least S21 at a sub-band centre              12.41 dB   10 dB min    ss_hot            extracted  band
-least S21 at a centre, mismatch             14.46 dB   10 dB min    sample 5          extracted  band
+least S21 at a centre, mismatch             14.38 dB   10 dB min    sample 5          extracted  band
 worst NF across the sub-bands               5.24 dB    5.5 dB       ss_hot            extracted  band
-worst NF across the sub-bands, tt           3.09 dB    4.5 dB       tt                extracted  band
+worst NF across the sub-bands, tt           3.08 dB    4.5 dB       tt                extracted  band
 worst NF, mismatch                          3.18 dB    4.5 dB       sample 5          extracted  band
 worst NF, switches' full noise              5.24 dB    5.5 dB       ss_hot            extracted  band_full_noise
-worst NF, switches' full noise, tt          3.09 dB    4.5 dB       tt                extracted  band_full_noise
-worst S11 across the sub-bands              -8.77 dB   -6 dB        ff_slow_passives  extracted  band
-worst S11, mismatch                         -11.00 dB  -6 dB        sample 5          extracted  band
-worst S11, tt (stretch)                     -11.24 dB  -10 dB       tt                extracted  band
+worst NF, switches' full noise, tt          3.08 dB    4.5 dB       tt                extracted  band_full_noise
+worst S11 across the sub-bands              -8.97 dB   -6 dB        ff_slow_passives  extracted  band
+worst S11, mismatch                         -11.29 dB  -6 dB        sample 5          extracted  band
+worst S11, tt (stretch)                     -11.50 dB  -10 dB       tt                extracted  band
 C_bank against the C_m equation             13.8 %     15 %         ss_hot            extracted  tuning
 C_bank against the C_m equation, mismatch   12.8 %     15 %         sample 5          extracted  tuning
 least Rollett K, 0.1 to 10 GHz              2.48       above 1      ff_cold           extracted  stability
-least Rollett K, mismatch                   4.33       above 1      sample 2          extracted  stability
+least Rollett K, mismatch                   4.15       above 1      sample 10         extracted  stability
 least Rollett K, coils coupled              1.08       above 1      ff_cold           extracted  stability
-largest delta, 0.1 to 10 GHz                0.905      below 1      ss_hot            extracted  stability
-largest delta, mismatch                     0.898      below 1      sample 2          extracted  stability
-largest delta, coils coupled                0.905      below 1      ss_hot            extracted  stability
-supply power at 1.8 V and 27 C              11.82 mW   15 mW        ff transistors    extracted  power
-supply power at 1.8 V and 27 C, mismatch    12.09 mW   15 mW        sample 10         extracted  power
-IIP3 at 2.2 GHz, code 4 (stretch)           +3.03 dBm  -12 dBm min  tt                extracted  twotone
+largest delta, 0.1 to 10 GHz                0.903      below 1      ss_hot            extracted  stability
+largest delta, mismatch                     0.897      below 1      sample 2          extracted  stability
+largest delta, coils coupled                0.903      below 1      ss_hot            extracted  stability
+supply power at 1.8 V and 27 C              11.85 mW   15 mW        ff transistors    extracted  power
+supply power at 1.8 V and 27 C, mismatch    12.11 mW   15 mW        sample 10         extracted  power
+IIP3 at 2.2 GHz, code 4 (stretch)           +2.47 dBm  -12 dBm min  tt                extracted  twotone
 model NF against the transistors            0.066 dB   0.5 dB       ff_cold           model      model
 noise parameters of a synthetic two-port    0.0015 %   5 %          no corner         synthetic  fitter
-off input-bank nodes above the input P1dB   13.58 dB   0 dB min     ss_hot            extracted  compression
+off input-bank nodes above the input P1dB   14.33 dB   0 dB min     ss_hot            extracted  compression
 share of F - 1 from M1's gate resistance    0.075      0.005 min    tt                extracted  breakdown
 NF above the amplifier's NFmin at a centre  0.068 dB   0.5 dB       tt                extracted  noise_match
 input bank's Q at a sub-band centre         10.6       10 min       tt                extracted  noise_match
@@ -179,12 +190,12 @@ room left for the reference source          0.35 V     0.3 V min    ss_cold     
 phase margin of the bias loop               95.8 deg   60 deg min   ss_cold           extracted  mirror
 input-bank terminal voltage to the P1dB     1.976 V    1.98 V       ff_slow_passives  extracted  compression
 input-bank junction forward bias            0.17 V     0.3 V        ss_hot            extracted  compression
-core terminal voltage to the P1dB (unmet)   3.77 V     1.98 V       ff_cold           extracted  compression
-core junction forward bias                  0.14 V     0.3 V        ss_cold           extracted  compression
-output-bank terminal voltage (unmet)        3.56 V     1.98 V       ff_cold           schematic  compression
-output-bank junction forward bias           0.25 V     0.3 V        tt                schematic  compression
+core terminal voltage to the P1dB (unmet)   3.64 V     1.98 V       ff_cold           extracted  compression
+core junction forward bias                  0.14 V     0.3 V        ff_slow_passives  extracted  compression
+output-bank terminal voltage to the P1dB    1.885 V    1.98 V       ff_cold           schematic  compression
+output-bank junction forward bias           0.057 V    0.3 V        ss_cold           schematic  compression
 bias-block terminal voltage to the P1dB     1.98 V     1.98 V       ff_cold           schematic  compression
-bias-block junction forward bias            0.014 V    0.3 V        ss_cold           schematic  compression
+bias-block junction forward bias            0.007 V    0.3 V        ss_hot            schematic  compression
 ==========================================  =========  ===========  ================  =========  ===============
 
 The specification's IIP3 row asks for a schematic run. The figure above is
@@ -211,14 +222,14 @@ are from the amplifier runs of the model bench in the same run.
 ====  ============  ==========  =============  =============  ===========  ===========
 code  lowest point  centre      highest point  NF at centre   S21 centre   S11 centre
 ====  ============  ==========  =============  =============  ===========  ===========
-0     1.43 GHz      2.010 GHz   2.59 GHz       2.65 dB        14.81 dB     -13.22 dB
-1     1.47 GHz      2.040 GHz   2.61 GHz       2.67 dB        15.17 dB     -13.31 dB
-2     1.52 GHz      2.080 GHz   2.64 GHz       2.70 dB        15.41 dB     -13.47 dB
-3     1.58 GHz      2.125 GHz   2.67 GHz       2.73 dB        15.52 dB     -13.88 dB
-4     1.66 GHz      2.205 GHz   2.75 GHz       2.77 dB        15.50 dB     -13.72 dB
-5     1.77 GHz      2.285 GHz   2.80 GHz       2.81 dB        15.38 dB     -14.48 dB
-6     1.92 GHz      2.405 GHz   2.89 GHz       2.84 dB        15.23 dB     -15.28 dB
-7     2.14 GHz      2.575 GHz   3.01 GHz       2.85 dB        15.03 dB     -16.28 dB
+0     1.43 GHz      2.010 GHz   2.59 GHz       2.65 dB        14.82 dB     -13.24 dB
+1     1.47 GHz      2.040 GHz   2.61 GHz       2.67 dB        15.13 dB     -13.38 dB
+2     1.52 GHz      2.085 GHz   2.65 GHz       2.70 dB        15.31 dB     -13.43 dB
+3     1.58 GHz      2.125 GHz   2.67 GHz       2.73 dB        15.49 dB     -14.02 dB
+4     1.66 GHz      2.205 GHz   2.75 GHz       2.77 dB        15.47 dB     -13.91 dB
+5     1.77 GHz      2.290 GHz   2.81 GHz       2.82 dB        15.38 dB     -14.51 dB
+6     1.92 GHz      2.410 GHz   2.90 GHz       2.84 dB        15.29 dB     -15.35 dB
+7     2.13 GHz      2.575 GHz   3.02 GHz       2.85 dB        15.13 dB     -16.69 dB
 ====  ============  ==========  =============  =============  ===========  ===========
 
 6. Typical curves
@@ -400,16 +411,16 @@ its comment lines that ngspice ran with HSPICE compatibility
 11. Open items
 ==============
 
-Every row of the specification holds in the run of section 4. Two project rows
-are not met and two parts of the design plan are not built, as listed in the
+Every row of the specification holds in the run of section 4. One project row
+is not met and four parts of the design plan are not built, as listed in the
 following table. CI prints them from signoff/pending.
 
 ======================  ==================================================================
 item                    state
 ======================  ==================================================================
-core voltages           M2 reaches 3.77 V drain to body at ff_cold up to the input P1dB,
-                        because its drain is the tank (design notes, section 17)
-output bank voltages    an off output switch reaches 3.56 V at ff_cold, for the same reason
+core voltages           M2 reaches 3.64 V drain to body at ff_cold up to the input P1dB,
+                        because its drain is the tank; three attempts recorded (design
+                        notes, section 17)
 bias loop probe         the bias block holds the mirror bench's 0 V loop probe
 power-down              no en pin yet
 package                 stability is judged with ideal vdd and vss

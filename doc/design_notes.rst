@@ -151,12 +151,12 @@ code  low     centre  high    NF min
 ====  ======  ======  ======  =======
 0     1.43    2.010   2.59    2.62
 1     1.47    2.040   2.61    2.64
-2     1.52    2.080   2.64    2.66
+2     1.52    2.085   2.65    2.66
 3     1.58    2.125   2.67    2.70
 4     1.66    2.205   2.75    2.72
-5     1.77    2.285   2.80    2.77
-6     1.92    2.405   2.89    2.78
-7     2.14    2.575   3.01    2.77
+5     1.77    2.290   2.81    2.76
+6     1.92    2.410   2.90    2.78
+7     2.13    2.575   3.02    2.77
 ====  ======  ======  ======  =======
 
 Frequencies are in GHz and NF in dB. Every sub-band is limited by S11 at tt.
@@ -165,11 +165,11 @@ The same ladder at every corner is listed in the following table (band bench).
 ================  ===================  ====================  =============  ==========  ========
 corner            code 0 lowest point  code 7 highest point  least overlap  least step  S21 min
 ================  ===================  ====================  =============  ==========  ========
-tt                1.43 GHz             3.01 GHz              750 MHz        30 MHz      14.81 dB
+tt                1.43 GHz             3.02 GHz              770 MHz        30 MHz      14.82 dB
 ss_hot            1.40 GHz             2.75 GHz              630 MHz        25 MHz      12.41 dB
-ss_cold           1.39 GHz             2.93 GHz              770 MHz        20 MHz      15.37 dB
-ff_cold           1.54 GHz             3.06 GHz              680 MHz        20 MHz      16.31 dB
-ff_slow_passives  1.35 GHz             2.92 GHz              780 MHz        25 MHz      14.17 dB
+ss_cold           1.39 GHz             2.94 GHz              780 MHz        20 MHz      15.37 dB
+ff_cold           1.54 GHz             3.08 GHz              720 MHz        25 MHz      16.24 dB
+ff_slow_passives  1.35 GHz             2.94 GHz              810 MHz        25 MHz      14.17 dB
 ================  ===================  ====================  =============  ==========  ========
 
 At ss_hot the sub-bands are limited by NF at both edges, and code 7 reaches
@@ -205,8 +205,10 @@ ss_hot            6.4    6.6    7.0    7.3    9.4    11.1   18.9
 ff_cold           18.7   19.0   20.1   20.9   28.6   34.2   66.6
 ================  =====  =====  =====  =====  =====  =====  =====
 
-The output bank has units of 0.14, 0.28 and 0.55 pF with switches of 40, 80
-and 160 um, scaled with the 4.5 nH load coil, and couples the tank to the
+The output bank has units of 0.14, 0.28 and 0.55 pF, scaled with the 4.5 nH
+load coil. Each is switched by a stack of three devices of 120, 240 and
+480 um, which is 19, 9.5 and 4.8 ohm on, as single switches of 40, 80 and
+160 um were (section 17). The bank couples the tank to the
 load through 2.6 pF of MIM and 3 ohm of poly in series. About 0.7 kohm of
 poly across the tank damps it at ff_cold (section 14).
 
@@ -632,18 +634,18 @@ following table (noise_match bench).
 ====  ==========  ========  ========  ======
 code  centre      NF        NFmin     bank Q
 ====  ==========  ========  ========  ======
-0     2.010 GHz   2.67 dB   2.60 dB   10.5
-1     2.035 GHz   2.68 dB   2.61 dB   10.7
-2     2.080 GHz   2.70 dB   2.64 dB   11.3
-3     2.125 GHz   2.73 dB   2.67 dB   11.7
-4     2.205 GHz   2.77 dB   2.73 dB   15.3
-5     2.285 GHz   2.81 dB   2.77 dB   18.1
-6     2.405 GHz   2.83 dB   2.80 dB   32.1
-7     2.575 GHz   2.83 dB   2.81 dB   no loss
+0     2.010 GHz   2.65 dB   2.58 dB   10.6
+1     2.040 GHz   2.67 dB   2.60 dB   10.9
+2     2.085 GHz   2.70 dB   2.64 dB   11.4
+3     2.125 GHz   2.73 dB   2.67 dB   11.9
+4     2.205 GHz   2.77 dB   2.73 dB   15.6
+5     2.290 GHz   2.82 dB   2.77 dB   18.1
+6     2.410 GHz   2.84 dB   2.81 dB   32.3
+7     2.575 GHz   2.85 dB   2.82 dB   no loss
 ====  ==========  ========  ========  ======
 
-NF lies within 0.071 dB of NFmin at every centre, against 0.5 dB for the
-project row noise_match, and the bank's Q is 10.5 or more, against 10 for the
+NF lies within 0.068 dB of NFmin at every centre, against 0.5 dB for the
+project row noise_match, and the bank's Q is 10.6 or more, against 10 for the
 project row bank_q, the source paper's condition (Yelten and Gard, on tunable
 matching networks in LNAs, section III). With every unit off, the bank's pi
 carries a small negative series resistance while the two-port stays passive,
@@ -667,57 +669,81 @@ banks, so an on gate rides its channel's swing below 1.98 V. mid, 0.75 vdd, is
 the level of an off input unit's nodes, so their peak stays below 1.98 V and
 their trough far above the gate. Each bit, which arrives at vdd, is inverted
 once on vgh, then again on vgh (cN, the banks' inverter inputs) and on mid
-(mN, the input bank's node feeds). The output bank's node feeds stay on the
-bits (Sahna design failures, sections 32 and 33).
+(mN, the input bank's node feeds).
+
+An off output unit's node follows the tank through its MIM, about 1.8 V each
+way at the input P1dB. Each output switch is therefore a stack of three
+nfet_01v8 in series, each three times the width of a lone switch (120, 240
+and 480 um), so the stack keeps the 19, 9.5 and 4.8 ohm of the single
+switches. Each device sits in an isolated p-well whose deep n-well is on vdd.
+Gates and wells are fed through 20 kohm and follow the channel at RF, 40 kohm
+across each device sets equal DC levels, and a 120 kohm feed from the bit
+puts the off stack's top at half the bit, about 1 V. An off stack draws about
+8 uA at 1.98 V. The wells' junctions to the deep n-well are estimated at
+0.3 fF/um2 and unbalance the stack: in a probe at ff_cold, code 7 and
+-8 dBm on the schematic, the top device's span rose from 1.31 to 1.72 V with
+them.
 
 The compression bench drives codes 0 and 7 with one 2.2 GHz tone from -20 to
 +8 dBm and prints, for each block, the largest voltage between two terminals
 of any transistor and the largest junction forward bias, up to each code's
 input P1dB, and the highest input level at which every transistor of the block
-is still within 1.98 V. The figures of ``signoff run signoff/sahna.toml``
-(lna_core and bank_in extracted) are listed in the following table.
+is still within 1.98 V. The figures of ``signoff run signoff/sahna.toml
+--only spec`` on the final design (lna_core and bank_in extracted) are listed
+in the following table.
 
-================  =======  =======  =======  =======  ========  =======  ========  ========
-corner            P1dB     P1dB     bank_in  core     bank_out  bias     bank_in   bank_in
-                  code 7   code 0   V max    V max    V max     V max    forward   survives
-================  =======  =======  =======  =======  ========  =======  ========  ========
-tt                -5.86    -6.83    1.782    3.613    3.429     1.800    0.128     +2.67
-ss_hot            -5.58    -3.96    1.646    3.061    2.950     1.620    0.175     +5.45
-ss_cold           -7.43    -5.77    1.627    3.331    3.172     1.620    0.144     +4.81
-ff_cold           -7.25    -9.96    1.924    3.775    3.562     1.980    0.090     -4.48
-ff_slow_passives  -6.48    -5.00    1.976    3.690    3.557     1.980    0.163     -4.69
-================  =======  =======  =======  =======  ========  =======  ========  ========
+================  =======  =======  =======  =======  ========  =======  ========  ========  ========
+corner            P1dB     P1dB     bank_in  core     bank_out  bias     forward   bank_in   bank_out
+                  code 7   code 0   V max    V max    V max     V max    any       survives  survives
+================  =======  =======  =======  =======  ========  =======  ========  ========  ========
+tt                -6.94    -6.84    1.782    3.446    1.725     1.800    0.128     +2.69     +0.58
+ss_hot            -6.33    -3.95    1.646    2.974    1.563     1.620    0.175     +5.47     above +8
+ss_cold           -8.30    -5.76    1.627    3.222    1.555     1.620    0.144     +4.84     above +8
+ff_cold           -8.17    -9.96    1.924    3.643    1.885     1.980    0.091     -4.41     -5.70
+ff_slow_passives  -7.51    -4.98    1.976    3.530    1.883     1.980    0.164     -4.66     -4.95
+================  =======  =======  =======  =======  ========  =======  ========  ========  ========
 
-Levels are in dBm and voltages in V. The figures are from the run of the
-configuration on a clean clone (``.ci/run``) with the present 70 ns levels.
-The input bank's worst device is unit 2's switch at every corner, and its
-rows are met, with only 4 mV to spare at ff_slow_passives, where code 0
-compresses at -5.0 dBm and so takes the largest swing. The bias block's
-1.98 V at the fast corners is the first inverter of each bit, which holds the
-bit between its gate and its grounded source. Junction forward bias stays at
-or below 0.26 V in every block (the output bank's inverters, whose drains dip
-below ground in code 7).
+Levels are in dBm and voltages in V. The input bank's worst device is unit
+2's switch at every corner, with only 4 mV to spare at ff_slow_passives, where
+code 0 compresses at -5.0 dBm and so takes the largest swing. The output
+bank's worst device is unit 2's inverter pfet, whose output carries a little
+of the stack's gate swing, and every stack device stays lower. The bias
+block's 1.98 V at the fast corners is the first inverter of each bit, which
+holds the bit between its gate and its grounded source. Junction forward bias
+stays at or below 0.18 V in every block. The stack lowered code 7's P1dB by
+about 1 dB against the single output switches (-8.17 against -7.25 dBm at
+ff_cold, -6.94 against -5.86 dBm at tt).
 
-The core and the output bank miss 1.98 V from the first level of the sweep.
-M2's drain is the tank, which swings about vdd by up to 1.8 V at the input
-P1dB, and each off output switch has its node on the tank through its MIM.
-Two attempts were run on copies of the compression deck at ff_cold, codes 7,
--20 and -8 dBm, with the core on its schematic:
+The core misses 1.98 V from the first level of the sweep. M2's drain is the
+tank, which sits at vdd and swings about it by up to 1.8 V at the input P1dB,
+while M2's body is on vss. The tank's swing at the P1dB is set by the supply
+headroom of an inductive load, so any device with a terminal on the tank and
+another on vss or vdd sees about vdd plus that swing. Three attempts were run
+on copies of the compression deck at ff_cold, code 7, with the core on its
+schematic, and the band bench measured their cost at the code 4 centre, as
+listed in the following table.
 
-=============================================  ==========================================
-attempt                                        result at -8 dBm
-=============================================  ==========================================
-M2's body on its own source (isolated p-well)  M2 2.39 V drain to source, against 3.74 V
-output bank's feeds on the input bank's mN     output switch 3.02 V, against 3.52 V, and
-                                               the tank's swing reached the input bank's
-                                               off nodes (failures, section 33)
-=============================================  ==========================================
+==============================================  ========================  ======================================
+attempt                                         largest span, -8 dBm      cost, code 4 centre, ss_hot
+==============================================  ========================  ======================================
+M2's body on its own source (isolated p-well)   2.39 V, against 3.74 V    not run
+two stacked cascodes, isolated p-wells, upper   1.21 V (M2b), M1 1.10 V   NF +0.16 dB, S21 -0.78 dB, input
+gate on a 7 x 7 um MIM, cascode gate 0.85 vdd                             P1dB 1.6 to 3.7 dB lower
+thick-oxide cascode, nfet_g5v0d10v5, 560 um,    3.38 V                    NF +0.17 dB, S21 -1.74 dB
+L = 0.5 um
+==============================================  ========================  ======================================
 
-The tank's swing at the P1dB is set by the supply headroom of an inductive
-load, so any device with a terminal on the tank and another on vss or vdd
-sees about vdd plus that swing. Meeting 1.98 V there needs the swing split
-over stacked devices in isolated p-wells, which is not drawn. Both rows stay
-in signoff/pending with their figures.
+The stack meets the row with 0.8 V to spare, but the NF row has only 0.10 dB
+left at ss_hot, and most of its cost comes from the lower cascode gate, which
+two devices in series need (0.75 vdd alone cost 0.14 dB). The thick-oxide
+device holds the tank's swing within its own rating (10.5 V drain, 5 V gate
+in the kit's device list) but not within the 1.98 V of the row, and costs
+S21. The row stays in signoff/pending as out of reach in this topology, with
+its best figure of 3.64 V at ff_cold. The output bank's attempts before the
+stack were its node feeds on the input bank's mN levels (3.02 V at -8 dBm,
+and the tank's swing reached the input bank's off nodes) and thick-oxide
+switches (2.87 V at -8 dBm, up to 2 dB of S21 at ff_cold). Sahna design
+failures, sections 33, 36 and 37, give the details.
 
 18. Replica bias
 ================

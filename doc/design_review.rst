@@ -306,5 +306,5 @@ run is named.
      - The tank's devices exceed 1.98 V at the input P1dB
      - high
      - M2's drain and each off output switch's node follow the tank, which swings about vdd by up to 1.8 V at the P1dB: 3.77 V on M2 and 3.56 V on an output switch at ff_cold.
-     - Not fixed. M2's body on its own source still left 2.39 V, and output feeds at 0.75 vdd left 3.02 V and coupled the tank into the input bank (Sahna design notes, section 17). The rows stay open with their figures.
-     - rows device_voltage_core and device_voltage_bank_out, in signoff/pending
+     - Output bank fixed: each switch is a stack of three nfet_01v8 in isolated p-wells with gate, well and DC feeds, 1.885 V at ff_cold up to the input P1dB. The core is not fixed. M2's body on its own source left 2.39 V, two stacked cascodes cost 0.16 dB of NF at ss_hot where 0.10 dB is left, and a thick-oxide cascode read 3.38 V (Sahna design notes, section 17). The core row stays open with its figure of 3.64 V.
+     - rows device_voltage_bank_out and junction_bank_out (compression bench, every corner); row device_voltage_core, in signoff/pending

@@ -387,3 +387,34 @@ between its gate and its grounded source. At ff_cold the compression bench
 read 1.9801 V on it, because the second stage's gates carried 0.1 mV of the
 swing on mN and cN back to the inverse line. The first stage was widened from
 1 to 4 um to hold that line.
+
+36. A stacked cascode that costs noise
+======================================
+
+M2 was split into two nfet_01v8 in series, each in an isolated p-well with
+its body on its source, the upper gate held by a 7 x 7 um MIM so that it
+follows a share of the tank. Every core device then stayed within 1.2 V at
+-8 dBm, ff_cold, on the schematic. Two devices need the cascode gate at
+0.85 vdd instead of vdd, and that lower gate costs M1 drain headroom: NF at
+the code 4 centre rose 0.16 dB at ss_hot, more than the 0.10 dB left there,
+and the input P1dB fell 1.6 to 3.7 dB. The single cascode stays.
+
+37. Thick-oxide devices on the tank
+===================================
+
+nfet_g5v0d10v5 (L = 0.5 um) as the cascode or as the output switches holds
+the tank's swing within its own rating, but not within the 1.98 V that the
+device-voltage rows hold every device to: the cascode read 3.38 V and the
+output switches 2.87 V at -8 dBm, ff_cold. Its on-resistance is 6.6 to 8.5
+times that of nfet_01v8 per width, and as the cascode it cost 1.7 dB of S21
+at ss_hot, as the switches up to 2 dB at ff_cold.
+
+38. Well junctions as kit diodes in a transient
+===============================================
+
+The output bank's isolated p-wells were first given the kit's pw2dn junction
+diodes to a deep n-well on vdd. With the deep n-well fed through 105 kohm the
+transient stopped with a timestep too small on a well node, and on vdd alone
+one 70 ns level ran for over ten minutes against one minute without them.
+The wells carry fixed capacitors at the junction's value for about 1 V of
+reverse bias instead, as the other estimated loads are.

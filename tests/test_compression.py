@@ -377,6 +377,8 @@ def sweep_nodes(post, level, code, tank_slope, wave):
     for index in range(3):
         nodes[f"v(xdut.xbin.g{index})"] = 1.81 + 0.03 * wave
         nodes[f"v(xdut.xbout.n{index})"] = 1.8 + (0.25 if index == 2 else 0.2) * wave
+        for inner in ("n{}a", "n{}b", "w{}a", "w{}b", "w{}c"):
+            nodes[f"v(xdut.xbout.{inner.format(index)})"] = 0.0
     return nodes
 
 
@@ -444,9 +446,10 @@ def test_post_known_sweep(tmp_path, monkeypatch, capsys):
     assert float(figures["core_survive_dbm"]) == pytest.approx(-11.0, abs=1e-3)
     assert (figures["core_survive_below_sweep"], figures["core_survive_beyond_sweep"]) == ("0", "0")
 
-    # output bank: n2 swings 0.25 V about 1.8 V, beyond 1.98 V from the first level
+    # output bank: n2 swings 0.25 V about 1.8 V over the top device of its
+    # stack, whose inner nodes sit at 0 V, beyond 1.98 V from the first level
     assert float(figures["bank_out_v_max"]) == pytest.approx(2.05, abs=1e-3)
-    assert figures["bank_out_v_device"] == row_of("xbout.xsw2")
+    assert figures["bank_out_v_device"] == row_of("xbout.xsw2a")
     assert float(figures["bank_out_forward_max_v"]) == pytest.approx(0.0, abs=1e-6)
     assert float(figures["bank_out_survive_dbm"]) == pytest.approx(-20.0)
     assert (figures["bank_out_survive_below_sweep"], figures["bank_out_survive_beyond_sweep"]) == ("1", "0")

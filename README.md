@@ -18,7 +18,7 @@ The blocks are hand-written SPICE subcircuits, one a file, in circuits/. lna_cor
 |---|---|---|
 | lna_core | circuits/lna_core.sp, layout/lna_core.* | M1 (224 fingers of 2.5 um) with a 0.40 pF gate-source MIM, cascode M2 (56 of 5 um), metal4 gate spine, cascode gate feed and 1.8 pF decoupling MIM; drawn |
 | bank_in | circuits/bank_in.sp, layout/bank_in.* | 0.70 pF fixed MIM and three binary units of 0.255, 0.51 and 1.02 pF, each a MIM on both sides of an nfet_01v8 switch of 26.75, 48.15 or 85.6 um, bias resistors and bit inverters on vgh; drawn |
-| bank_out | circuits/bank_out.sp | three binary MIM units of 0.14, 0.28 and 0.55 pF switched to vss, 2.6 pF of output coupling MIM with 3 ohm of poly in series, and 0.7 kohm of poly across the tank |
+| bank_out | circuits/bank_out.sp | three binary MIM units of 0.14, 0.28 and 0.55 pF switched to vss, each through a stack of three nfet_01v8 in isolated p-wells, 2.6 pF of output coupling MIM with 3 ohm of poly in series, and 0.7 kohm of poly across the tank |
 | bias | circuits/bias.sp | replica of M1 and M2 at 1/64 on the reference, level shift to the gate line, loop and RF-ground MIMs, start-up clamp, 20 kohm res_high_po gate feed; bank levels: a ladder for vgh (0.94 vdd) and 0.75 vdd, and vgh-level copies of the bits |
 | coil | circuits/coil.sp | metal5 spiral: L with its winding resistance, which follows the corner's sheet resistance and temperature and gives the coil's Q at 2.2 GHz and 27 C, the capacitance across it and from each end to the substrate, scaled per nH from the kit's sky130_fd_pr__ind_05_220 |
 | route | circuits/route.sp | strip of metal5 over metal4 from a block to a coil: the kit's metal resistors, its inductance and its capacitance |
@@ -45,7 +45,7 @@ The top-level pins are listed in the following table.
 
 ## 3. Results
 
-The results are listed in the following table. Every figure was made by `signoff run signoff/sahna.toml`, whose bench is named beside it, except the two rows marked as the band_full_noise bench alone, which was rerun after a fix to its measurement deck, on the amplifier with lna_core and bank_in extracted by Magic (capacitance only), the coil models and the routes attached, and bank_out and bias simulated from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_slow_passives (fast transistors with slow passives at 1.98 V and 27 C), and the mismatch run has ten fixed-seed samples at tt. The design, its budgets and the attempts that led to it are in the design notes.
+The results are listed in the following table. Every figure was made by `signoff run signoff/sahna.toml --only spec` on the final design, whose bench is named beside it, on the amplifier with lna_core and bank_in extracted by Magic (capacitance only), the coil models and the routes attached, and bank_out and bias simulated from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_slow_passives (fast transistors with slow passives at 1.98 V and 27 C), and the mismatch run has ten fixed-seed samples at tt. The design, its budgets and the attempts that led to it are in the design notes.
 
 | figure | value (worst) | limit | from | run |
 |---|---|---|---|---|
@@ -54,21 +54,21 @@ The results are listed in the following table. Every figure was made by `signoff
 | least overlap of adjacent sub-bands | 630 MHz at ss_hot | 20 MHz or more | extracted | signoff run, band bench |
 | least rise of the centre from code to code | 20 MHz at ss_cold | 5 MHz or more | extracted | signoff run, band bench |
 | least S21 at a centre | 12.41 dB at ss_hot | 10 dB or more | extracted | signoff run, band bench |
-| worst NF of the serving code, tt | 3.09 dB | 4.5 dB | extracted | signoff run, band bench |
+| worst NF of the serving code, tt | 3.08 dB | 4.5 dB | extracted | signoff run, band bench |
 | worst NF of the serving code | 5.24 dB at ss_hot | 5.5 dB | extracted | signoff run, band bench |
 | worst NF, mismatch | 3.18 dB in sample 5 | 4.5 dB | extracted | signoff run, band bench |
-| worst NF with the switches' full noise, tt | 3.09 dB | 4.5 dB | extracted | band_full_noise bench alone |
-| worst NF with the switches' full noise | 5.24 dB at ss_hot | 5.5 dB | extracted | band_full_noise bench alone |
-| worst S11 of the serving code | -8.77 dB at ff_slow_passives | -6 dB | extracted | signoff run, band bench |
-| worst S11, tt (stretch) | -11.24 dB | -10 dB | extracted | signoff run, band bench |
+| worst NF with the switches' full noise, tt | 3.08 dB | 4.5 dB | extracted | signoff run, band_full_noise bench |
+| worst NF with the switches' full noise | 5.24 dB at ss_hot | 5.5 dB | extracted | signoff run, band_full_noise bench |
+| worst S11 of the serving code | -8.97 dB at ff_slow_passives | -6 dB | extracted | signoff run, band bench |
+| worst S11, tt (stretch) | -11.50 dB | -10 dB | extracted | signoff run, band bench |
 | C_bank against the C_m equation | 13.8 % at ss_hot | 15 % | extracted | signoff run, tuning bench |
 | C_bank against the C_m equation, mismatch | 12.8 % in sample 5 | 15 % | extracted | signoff run, tuning bench |
 | least Rollett K, 0.1 to 10 GHz | 2.48 at ff_cold | above 1 | extracted | signoff run, stability bench |
 | least Rollett K, coils coupled at k of +0.02 and -0.02 | 1.08 at ff_cold | above 1 | extracted | signoff run, stability bench |
-| largest delta, 0.1 to 10 GHz, coupled or not | 0.905 at ss_hot | below 1 | extracted | signoff run, stability bench |
-| supply power at 1.8 V and 27 C | 11.82 mW with ff_cold transistors | 15 mW | extracted | signoff run, power bench |
-| IIP3 at 2.2 GHz, tt (stretch) | +3.03 dBm | -12 dBm or more | extracted | signoff run, twotone bench |
-| off input-bank nodes above the input P1dB, code 7 | 13.58 dB or more at ss_hot | 0 dB or more | extracted | signoff run, compression bench |
+| largest delta, 0.1 to 10 GHz, coupled or not | 0.903 at ss_hot | below 1 | extracted | signoff run, stability bench |
+| supply power at 1.8 V and 27 C | 11.85 mW with ff_cold transistors | 15 mW | extracted | signoff run, power bench |
+| IIP3 at 2.2 GHz, tt (stretch) | +2.47 dBm | -12 dBm or more | extracted | signoff run, twotone bench |
+| off input-bank nodes above the input P1dB, code 7 | 14.33 dB or more at ss_hot | 0 dB or more | extracted | signoff run, compression bench |
 | fitter error on a synthetic two-port | 0.0015 % | 5 % | synthetic two-port | signoff run, fitter bench |
 | share of F - 1 from M1's gate resistance | 0.075 at tt | 0.005 or more | extracted | signoff run, breakdown bench |
 | model NF against the transistors at the sub-band centres | 0.066 dB at ff_cold | 0.5 dB | model against extracted | signoff run, model bench |
@@ -77,10 +77,10 @@ The results are listed in the following table. Every figure was made by `signoff
 | core current against 64 times the reference | 3.5 % at ss_hot | 10 % | extracted | signoff run, mirror bench |
 | voltage left for the reference source | 0.35 V at ss_cold | 0.3 V or more | extracted | signoff run, mirror bench |
 | phase margin of the bias loop | 95.8 degrees at ss_cold | 60 degrees or more | extracted | signoff run, mirror bench |
-| input-bank terminal voltage to the input P1dB, codes 0 and 7 | 1.976 V at ff_slow_passives | 1.98 V | extracted | signoff run on a clean clone, compression bench |
-| core terminal voltage to the input P1dB (not met) | 3.77 V at ff_cold | 1.98 V | extracted | signoff run, compression bench |
-| output-bank terminal voltage to the input P1dB (not met) | 3.56 V at ff_cold | 1.98 V | schematic | signoff run on a clean clone, compression bench |
-| largest junction forward bias, any block | 0.25 V in the output bank at tt | 0.3 V | extracted and schematic | signoff run, compression bench |
+| input-bank terminal voltage to the input P1dB, codes 0 and 7 | 1.976 V at ff_slow_passives | 1.98 V | extracted | signoff run, compression bench |
+| core terminal voltage to the input P1dB (not met) | 3.64 V at ff_cold | 1.98 V | extracted | signoff run, compression bench |
+| output-bank terminal voltage to the input P1dB, codes 0 and 7 | 1.885 V at ff_cold | 1.98 V | schematic | signoff run, compression bench |
+| largest junction forward bias, any block | 0.17 V in the input bank at ss_hot | 0.3 V | extracted and schematic | signoff run, compression bench |
 
 The sub-bands at tt, from the band bench of the same run (extracted), are listed in the following table.
 
@@ -88,12 +88,12 @@ The sub-bands at tt, from the band bench of the same run (extracted), are listed
 |---|---|---|---|---|
 | 0 | 1.43 GHz | 2.010 GHz | 2.59 GHz | 2.62 dB |
 | 1 | 1.47 GHz | 2.040 GHz | 2.61 GHz | 2.64 dB |
-| 2 | 1.52 GHz | 2.080 GHz | 2.64 GHz | 2.66 dB |
+| 2 | 1.52 GHz | 2.085 GHz | 2.65 GHz | 2.66 dB |
 | 3 | 1.58 GHz | 2.125 GHz | 2.67 GHz | 2.70 dB |
 | 4 | 1.66 GHz | 2.205 GHz | 2.75 GHz | 2.72 dB |
-| 5 | 1.77 GHz | 2.285 GHz | 2.80 GHz | 2.77 dB |
-| 6 | 1.92 GHz | 2.405 GHz | 2.89 GHz | 2.78 dB |
-| 7 | 2.14 GHz | 2.575 GHz | 3.01 GHz | 2.77 dB |
+| 5 | 1.77 GHz | 2.290 GHz | 2.81 GHz | 2.76 dB |
+| 6 | 1.92 GHz | 2.410 GHz | 2.90 GHz | 2.78 dB |
+| 7 | 2.13 GHz | 2.575 GHz | 3.02 GHz | 2.77 dB |
 
 The curves of the datasheet are drawn by doc/plot_datasheet.py from the tables of one signoff run, and are listed in the following table.
 
