@@ -51,6 +51,13 @@ def environment():
     return header, netlist, environment_number("SIGNOFF_NF_LIMIT_DB", fail)
 
 
+def amplifier_deck(header, netlist, top, applied_ohm):
+    """Band deck of the amplifier with each code's resistance in the pair at the bank's port."""
+    settings = [{"rfull": ohm} for ohm in applied_ohm]
+    common = COMMON.format(header=header, netlist=netlist, root=ROOT, circuit=port_restored_top(top))
+    return band_deck(common, settings, "Sahna full noise: band sweep with the switch noise restored")
+
+
 def main():
     header, netlist, nf_limit = environment()
     folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="band_full_noise_"))
@@ -61,7 +68,7 @@ def main():
         switches = bank_switches(cells)
         ports, _ = subcircuit(cells, BANK)
         level_ports, _ = subcircuit(cells, LEVELS)
-        top = port_restored_top(TOP.read_text())
+        top = TOP.read_text()
     except (OSError, FullNoiseError, ValueError) as error:
         fail(str(error))
     if 2 ** len(switches) != len(CODES):
@@ -77,11 +84,9 @@ def main():
         fail(str(error))
 
     # amplifier with the noise restored
-    settings = [{"rfull": ohm} for ohm in restoration.applied_ohm]
-    common = COMMON.format(header=header, netlist=netlist, root=ROOT, circuit=top)
     try:
         deck = folder / "amplifier.sp"
-        deck.write_text(band_deck(common, settings, "Sahna full noise: band sweep with the switch noise restored"))
+        deck.write_text(amplifier_deck(header, netlist, top, restoration.applied_ohm))
         run_deck(deck)
         report = analyse_band(read_sweeps(folder, CODES), nf_limit)
     except (SpiceError, FullNoiseError, ValueError) as error:

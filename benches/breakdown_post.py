@@ -12,6 +12,18 @@ SOURCE_OHM = 50.0
 LISTED = 12
 
 
+def parse(line):
+    """Name and value of a 'name = number' line, None for anything else."""
+    match = re.fullmatch(r"(\S+) = (\S+)\s*", line)
+    if not match:
+        return None
+    try:
+        value = float(match[2])
+    except ValueError:
+        return None
+    return (match[1], value) if math.isfinite(value) else None
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -21,7 +33,15 @@ def main():
     except OSError as error:
         sys.exit(f"breakdown_post: {error}")
 
-    values = {name: float(value) for name, value in re.findall(r"(?m)^(\S+) = ([-+0-9.eE]+)\s*$", text)}
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        figure = parse(line)
+        if figure is None:
+            sys.exit(f"breakdown_post: line {number} of breakdown.txt is not a finite figure: {line.strip()}")
+        values[figure[0]] = figure[1]
+
     if "onoise_spectrum" not in values or not values.get("inoise_spectrum"):
         sys.exit("breakdown_post: no noise spectrum in breakdown.txt")
     gain = values["onoise_spectrum"] / values["inoise_spectrum"]
@@ -48,8 +68,14 @@ def main():
     print(f"nf_db = {10 * math.log10(1 + total):.4f}")
     print(f"f_minus_1 = {total:.4f}")
     print(f"listed_f_minus_1 = {sum(shares.values()):.4f}")
-    for device, share in sorted(shares.items(), key=lambda item: -item[1])[:LISTED]:
+    listed = sorted(shares.items(), key=lambda item: -item[1])[:LISTED]
+    for device, share in listed:
         print(f"share_{device} = {share:.4f}")
+
+    # The gate resistance row reads this share at any rank, and 0 means M1's
+    # gate resistor is missing from the netlist.
+    if "rgate" not in dict(listed):
+        print(f"share_rgate = {shares.get('rgate', 0.0):.4f}")
     for group, share in sorted(groups.items(), key=lambda item: -item[1]):
         print(f"group_{group} = {share:.4f}")
 

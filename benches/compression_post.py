@@ -251,8 +251,6 @@ def main(devices=DEVICES):
         lowest, lowest_node = lowest_node_voltage(LEVELS, minima, p1db)
     except ValueError as error:
         sys.exit(f"compression_post: {error}")
-    print(f"node_moved_dbm = {LEVELS[-1]:.4f}")
-    print("node_held_to_end = 1")
     print(f"node_min_v = {lowest:.4f}")
     print(f"node_min_node = {NODES.index(lowest_node)}")
     print(f"margin_db = {margin:.4f}")

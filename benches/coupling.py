@@ -67,10 +67,41 @@ def limits(folder):
                     path = folder / table(code, pair, sign, step)
                     sweeps[code] = read_sweep(path)
                     check_changed(reference[code], sweeps[code], path.name)
-                summaries[round(STEP * step, 6)] = summarise(sweeps)
+                summaries[abs(coefficient(sign, step))] = summarise(sweeps)
             limit, failing = coupling_limit(summaries)
             results[pair, sign] = (limit, summaries.get(failing), summaries)
     return results
+
+
+def pair_limits(results):
+    """Limit of each pair, the smaller of its two signs' limits."""
+    return {pair: min(results[pair, sign][0] for sign in SIGNS) for pair in PAIRS}
+
+
+def step_lines(pair, sign, summaries):
+    """K and Delta figures of every step, each named by the step of its coefficient."""
+    lines = []
+    for magnitude in sorted(summaries):
+        step = round(magnitude / STEP)
+        if abs(coefficient(sign, step)) != magnitude:
+            raise ValueError(f"{pair} {sign}: coefficient {magnitude} is not a whole step of {STEP}")
+        lines += [(f"{pair}_{sign}{step}_k_min",     summaries[magnitude].k_min),
+                  (f"{pair}_{sign}{step}_delta_max", summaries[magnitude].delta_max)]
+    return lines
+
+
+def figure_lines(results):
+    """Limits first, then every step."""
+    lines = [("bound", STEP * STEPS)]
+    lines += [(f"{pair}_limit", limit) for pair, limit in pair_limits(results).items()]
+    for (pair, sign), (limit, failing, _) in results.items():
+        lines += [(f"{pair}_{sign}_limit",    limit),
+                  (f"{pair}_{sign}_fail_k",   failing.k_min if failing else float("nan")),
+                  (f"{pair}_{sign}_fail_code", failing.k_min_code if failing else float("nan")),
+                  (f"{pair}_{sign}_fail_ghz", failing.k_min_hz / 1e9 if failing else float("nan"))]
+    for (pair, sign), (_, _, summaries) in results.items():
+        lines += step_lines(pair, sign, summaries)
+    return lines
 
 
 def main():
@@ -82,23 +113,9 @@ def main():
     except (OSError, SpiceError) as error:
         sys.exit(f"coupling: {error}")
     try:
-        results = limits(folder)
+        lines = figure_lines(limits(folder))
     except (TableError, ValueError) as error:
         sys.exit(f"coupling: {error}")
-
-    # limits first, then every step
-    lines = [("bound", STEP * STEPS)]
-    for pair in PAIRS:
-        lines.append((f"{pair}_limit", min(results[pair, sign][0] for sign in SIGNS)))
-    for (pair, sign), (limit, failing, _) in results.items():
-        lines += [(f"{pair}_{sign}_limit",    limit),
-                  (f"{pair}_{sign}_fail_k",   failing.k_min if failing else float("nan")),
-                  (f"{pair}_{sign}_fail_code", failing.k_min_code if failing else float("nan")),
-                  (f"{pair}_{sign}_fail_ghz", failing.k_min_hz / 1e9 if failing else float("nan"))]
-    for (pair, sign), (_, _, summaries) in results.items():
-        for step, magnitude in enumerate(sorted(summaries), start=1):
-            lines += [(f"{pair}_{sign}{step}_k_min",     summaries[magnitude].k_min),
-                      (f"{pair}_{sign}{step}_delta_max", summaries[magnitude].delta_max)]
     print_figures(lines)
 
 

@@ -31,6 +31,7 @@ from sahna.subband import analyse_band, interpolate
 AT_SWITCH = "bank_in_at_switch"
 ON_MODEL  = "bank_in_rnoib0"
 COPY      = SWITCH_MODEL + "_rnoib0"
+VARIANTS  = ("port", "port_mid", "model")
 
 
 def fail(message):
@@ -97,6 +98,13 @@ def stepped(deck):
     return f"{title}\n{STEPPING}\n{rest}"
 
 
+def error_lines(error):
+    """Range of the NF rise from the switch noise, and each variant's error of largest magnitude, signed."""
+    lines = [("nf_rise_max_db", max(error["plain"])), ("nf_rise_min_db", min(error["plain"]))]
+    lines += [(f"{name}_error_max_db", max(error[name], key=abs)) for name in VARIANTS]
+    return lines
+
+
 def main():
     header, netlist, nf_limit = environment()
     folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="full_noise_check_"))
@@ -150,16 +158,13 @@ def main():
         lines.append((f"{prefix}_centre_ghz", band.centre_ghz))
         lines += [(f"{prefix}_nf_{name}_db", value) for name, value in nf.items()]
         added = 10 ** (nf["switch"] / 10) - 10 ** (nf["plain"] / 10)
-        for name in ("port", "port_mid", "model"):
+        for name in VARIANTS:
             error[name].append(nf[name] - nf["switch"])
             if added > 0:
                 lines.append((f"{prefix}_added_{name}_ratio",
                               (10 ** (nf[name] / 10) - 10 ** (nf["plain"] / 10)) / added))
         error["plain"].append(nf["switch"] - nf["plain"])
-    lines += [("nf_rise_max_db", max(error["plain"])), ("nf_rise_min_db", min(error["plain"]))]
-    for name in ("port", "port_mid", "model"):
-        worst = max(error[name], key=abs)
-        lines.append((f"{name}_error_max_db", worst))
+    lines += error_lines(error)
     lines += [(f"{name}_nf_max_db", analyse_band(sweep, nf_limit).nf_max_db) for name, sweep in sweeps.items()]
     print_figures(lines)
 

@@ -29,8 +29,17 @@ def scale_mims(text, factor):
     def grow(match):
         side = (float(match[2]) + MIM_DW) * math.sqrt(factor) - MIM_DW
         return f"{match[1]}={side:.3f}"
-    lines = [re.sub(r"\b([wl])=([0-9.]+)", grow, line) if "cap_mim_m3_1" in line else line
-             for line in text.splitlines(keepends=True)]
+
+    lines, mims = [], 0
+    for line in text.splitlines(keepends=True):
+        if "cap_mim_m3_1" in line:
+            line, count = re.subn(r"\b([wl])=([0-9.]+)", grow, line)
+            if count != 2:
+                raise ValueError(f"MIM without a plain w and l: '{line.strip()}'")
+            mims += 1
+        lines.append(line)
+    if mims == 0:
+        raise ValueError("no MIM to scale")
     return "".join(lines)
 
 
@@ -130,6 +139,12 @@ def main():
     if bench not in FIGURES:
         sys.exit(f"what_if: no figures listed for bench {bench}")
     path, change, schematic = VARIANTS[variant]
+
+    # the change is tried before the design's runs, so a file it cannot edit stops them
+    try:
+        change((ROOT / path).read_text())
+    except (OSError, ValueError) as error:
+        sys.exit(f"what_if: {variant}: {error}")
 
     # the design first, on the same netlist kind, then the changed copy
     try:

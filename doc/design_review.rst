@@ -308,3 +308,64 @@ run is named.
      - M2's drain and each off output switch's node follow the tank, which swings about vdd by up to 1.8 V at the P1dB: 3.77 V on M2 and 3.56 V on an output switch at ff_cold.
      - Output bank fixed: each switch is a stack of three nfet_01v8 in isolated p-wells with gate, well and DC feeds, 1.885 V at ff_cold up to the input P1dB. The core is not fixed. M2's body on its own source left 2.39 V, two stacked cascodes cost 0.16 dB of NF at ss_hot where 0.10 dB is left, and a thick-oxide cascode read 3.38 V (Sahna design notes, section 17). The core row stays open with its figure of 3.64 V.
      - rows device_voltage_bank_out and junction_bank_out (compression bench, every corner); row device_voltage_core, in signoff/pending
+
+7. Review of the measurement code
+=================================
+
+The measurement code was mutated on a copy, one slip at a time, and each slip
+that no test caught is a finding. Each fix came with a test that was run
+against its slip and failed, and every project test passes on the fixed code.
+The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 7 28 25 18
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - 41
+     - The tuning analysis extrapolates f* off its grid
+     - high
+     - With code 7's source-pull tables cut at 2.40 GHz (f* 2.476 GHz) the C_m error read 13.30% instead of 11.13%, with exit 0, and a failed match-frequency search became nan.
+     - f* must lie on a rising source-pull grid, and both match-frequency searches raise instead of returning nan, which stops the tuning bench with its reason.
+     - tests/test_procedure.py, tables cut above, below and out of order
+   * - 42
+     - The error-split tests check only identities
+     - medium
+     - Adding L_c's admittance to the bank instead of removing it moved code 0's network part and every test passed. The capacitance tests compared farads with pytest's default absolute tolerance of 1e-12, so they passed within 1 pF, and one hand value was wrong by 7 aF.
+     - C_full is tested against a closed-form lossless pi, both alone and through the whole analysis, and every capacitance test compares with no absolute tolerance.
+     - tests/test_tuning.py, tests/test_procedure.py
+   * - 43
+     - The breakdown post drops lines it cannot read
+     - high
+     - With rgate's line set to nan the post exited 0 and printed no share_rgate, so the gate_resistance row rested on an absent figure.
+     - Any line that is not a finite figure fails the post, and share_rgate is printed at any rank.
+     - tests/test_breakdown.py
+   * - 44
+     - Nothing pins the 290 K NF expression
+     - medium
+     - 4kTR changed to 2kTR in the Python expression, or 290 to 300 in the band deck's line, passed every test.
+     - A deck of a 50 ohm port and 50 ohm in series at 16.85 C must give 3.0103 dB through both expressions. The circuit temperature is set, because in ngspice 45 a resistor's own temp= left its noise at 317 K.
+     - tests/test_noise_figure.py
+   * - 45
+     - The full-noise bench's deck generation is untested
+     - high
+     - Skipping the port restoration, reversing the per-code resistances, a 25 ohm reference in the NF expression, code numbers shifted by one, the reset before each noise run dropped or the bits taken MSB first all passed every test.
+     - The amplifier deck is built by one function, and its tests check the restoration pair at the bank's port, its value per code with unequal values, the 50 ohm NF expression, a reset before each code and the bit order of both decks.
+     - tests/test_fullnoise.py
+   * - 46
+     - Picks in the outside-CI benches are unpinned
+     - medium
+     - full_noise_check took max instead of max by magnitude, and coupling took max over the two signs and could label its tables one step off, with every test passing.
+     - The picks are tested functions, checked with unequal values in both orders, and each coupling table is named from its coefficient.
+     - tests/test_fullnoise.py, tests/test_coupling.py
+   * - 47
+     - Guards that pass on bad data
+     - medium
+     - A nan core current passed the same-sample guard of the tuning and model benches, what_if changed nothing silently when no MIM line matched, and the compression post printed node_moved_dbm and node_held_to_end as constants.
+     - Core currents must be finite and positive, what_if fails before its runs when it has nothing to change, and the two constant lines are gone, since the post already fails when a node moves.
+     - tests/test_tuning_bench.py, tests/test_model_bench.py, tests/test_what_if.py

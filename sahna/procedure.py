@@ -206,6 +206,12 @@ def core_currents(log):
     found = {int(code): float(value) for code, value in re.findall(r"(?m)^core_ma_(\d) = (\S+)", log)}
     if sorted(found) != list(CODES):
         raise ValueError("a core current is missing from the log")
+
+    # A nan slips past the benches' spread test between two decks, and a zero or
+    # negative current gives a spread that means nothing, so both are refused.
+    for code, value in found.items():
+        if not (math.isfinite(value) and value > 0.0):
+            raise ValueError(f"core current of code {code} is {value} mA")
     return found
 
 
@@ -256,6 +262,16 @@ def read_coils(folder):
     gate_frequency, y_gate = read_two_port(folder / GATE_COIL_TABLE, "y")
     _same_grid(GATE_COIL_TABLE, gate_frequency, frequency)
     return frequency, y_shunt, y_gate
+
+
+def _inside_grid(name, at, frequency):
+    """Raise unless at lies on the rising grid frequency, ends included."""
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.ndim != 1 or frequency.size < 2 or np.any(np.diff(frequency) <= 0.0):
+        raise ValueError("the source-pull frequencies do not rise")
+    if not frequency[0] <= at <= frequency[-1]:
+        raise ValueError(f"{name} = {at:.6g} Hz lies outside the source-pull grid "
+                         f"from {frequency[0]:.6g} to {frequency[-1]:.6g} Hz")
 
 
 def interpolate_complex(at, frequency, values):
@@ -311,7 +327,8 @@ def analyse(folder, code, l_c, l_g):
     _same_grid(SHUNT_COIL_TABLE, coil_frequency, frequency)
     z_gate_coil = coil_branches(y_gate)[0]
 
-    # everything at f*
+    # everything at f*, which np.interp would clamp to the grid's end values
+    _inside_grid("f*", f_star, frequency)
     x_opt_star = float(np.interp(f_star, frequency, x_opt))
     r_opt_star = float(np.interp(f_star, frequency, r_opt))
     c_bank_star = float(np.interp(f_star, frequency, c_bank))
@@ -327,16 +344,10 @@ def analyse(folder, code, l_c, l_g):
 
     w = 2 * math.pi * frequency
     x_source = measured_shunt_section(y_shunt)[1] + z_gate_coil.imag - 1 / (w * c_bank)
-    try:
-        f_match = reactance_match_frequency(frequency, x_source, x_opt)
-    except ValueError:
-        f_match = math.nan
+    f_match = reactance_match_frequency(frequency, x_source, x_opt)
 
     # whole network: the bank's shunt loads and losses, and L_g's mid-end branch
-    try:
-        f_match_full = full_match_frequency(frequency, *bank, y_shunt, y_gate, x_opt)
-    except ValueError:
-        f_match_full = math.nan
+    f_match_full = full_match_frequency(frequency, *bank, y_shunt, y_gate, x_opt)
     c_full = full_network_capacitance(f_star, *bank_star, y_shunt_star, y_gate_star, x_opt_star)
     error_network, error_offset = error_split_pct(c_bank_star, c_full, c_equation)
 

@@ -4,6 +4,7 @@
 
 import importlib.util
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -58,3 +59,52 @@ def test_no_spectrum_fails(tmp_path, monkeypatch, capsys):
     (tmp_path / "breakdown.txt").write_text("onoise_r.xdut.rgate = 1e-9\n")
     with pytest.raises(SystemExit, match="no noise spectrum"):
         run_post(tmp_path, monkeypatch, capsys)
+
+
+@pytest.mark.parametrize("word", ["nan", "-nan", "inf", "-inf"])
+def test_non_finite_line_fails(tmp_path, monkeypatch, capsys, word):
+    write_breakdown(tmp_path, {"onoise_r.xdut.xlg.rser": 0.3, "onoise_r.xdut.rgate": 0.05}, 0.85)
+    text = (tmp_path / "breakdown.txt").read_text()
+    garbled = re.sub(r"(?m)^(onoise_r\.xdut\.rgate) = \S+$", rf"\1 = {word}", text)
+    (tmp_path / "breakdown.txt").write_text(garbled)
+    with pytest.raises(SystemExit, match="onoise_r.xdut.rgate"):
+        run_post(tmp_path, monkeypatch, capsys)
+
+
+@pytest.mark.parametrize("line", [
+    "onoise_r.xdut.rgate = 4.1e-10 V^2/Hz",
+    "onoise_r.xdut.rgate 4.1e-10",
+    "Error: no such vector onoise_r.xdut.xrgate",
+])
+def test_unparsed_line_fails(tmp_path, monkeypatch, capsys, line):
+    write_breakdown(tmp_path, {"onoise_r.xdut.xlg.rser": 0.3}, 0.85)
+    with (tmp_path / "breakdown.txt").open("a") as file:
+        file.write(line + "\n")
+    with pytest.raises(SystemExit, match="line 4"):
+        run_post(tmp_path, monkeypatch, capsys)
+
+
+def ranked_parts(rgate, others):
+    parts = {f"onoise_r.xdut.xbank.r{index}": value for index, value in enumerate(others)}
+    return {**parts, "onoise_r.xdut.rgate": rgate}
+
+
+@pytest.mark.parametrize("rgate, others", [
+    (0.004, [0.02 + 0.001 * index for index in range(14)]),
+    (0.09, [0.02 + 0.001 * index for index in range(14)]),
+    (0.09, [0.004 + 0.001 * index for index in range(3)]),
+])
+def test_rgate_share_printed_at_any_rank(tmp_path, monkeypatch, capsys, rgate, others):
+    write_breakdown(tmp_path, ranked_parts(rgate, others), 0.85)
+    figures = run_post(tmp_path, monkeypatch, capsys)
+    assert float(figures["share_rgate"]) == pytest.approx(rgate, abs=1e-4)
+    listed = sorted(others + [rgate], reverse=True)[:12]
+    shares = [float(value) for name, value in figures.items() if name.startswith("share_") and name != "share_rgate"]
+    assert sorted(shares, reverse=True) == pytest.approx([share for share in listed if share != rgate], abs=1e-4)
+
+
+def test_rgate_share_zero_without_the_resistor(tmp_path, monkeypatch, capsys):
+    write_breakdown(tmp_path, {"onoise_r.xdut.xlg.rser": 0.3, "onoise_r.xdut.xrgate.r1": 0.02}, 0.85)
+    figures = run_post(tmp_path, monkeypatch, capsys)
+    assert float(figures["share_rgate"]) == 0.0
+    assert float(figures["share_xrgate_r1"]) == pytest.approx(0.02, abs=1e-4)

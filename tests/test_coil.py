@@ -48,9 +48,9 @@ KNOWN = {
 def test_elements_of_the_kit_spiral():
     # ind_05_220: 223.7 fF through 5.358 kohm per end, 205 fF through 9.064 ohm across
     e = coil.elements(9.92e-9)
-    assert e.c_end == pytest.approx(223.7e-15, rel=1e-4)
+    assert e.c_end == pytest.approx(223.7e-15, rel=1e-4, abs=0)
     assert e.r_end == pytest.approx(5358.0, rel=1e-12)
-    assert e.c_across == pytest.approx(205.0e-15, rel=1e-3)
+    assert e.c_across == pytest.approx(205.0e-15, rel=1e-3, abs=0)
     assert e.r_across == pytest.approx(9.064, rel=1e-12)
 
 
@@ -58,9 +58,9 @@ def test_elements_per_nh():
     # capacitance as L, resistance as 1/L: at 5.5 nH, 22.55 x 5.5 = 124.03 fF through
     # 5358 x 9.92/5.5 = 9663.9 ohm, and 20.67 x 5.5 = 113.69 fF through 16.348 ohm
     e = coil.elements(5.5e-9)
-    assert e.c_end == pytest.approx(124.025e-15, rel=1e-9)
+    assert e.c_end == pytest.approx(124.025e-15, rel=1e-9, abs=0)
     assert e.r_end == pytest.approx(5358.0 * 9.92 / 5.5, rel=1e-12)
-    assert e.c_across == pytest.approx(113.685e-15, rel=1e-9)
+    assert e.c_across == pytest.approx(113.685e-15, rel=1e-9, abs=0)
     assert e.r_across == pytest.approx(9.064 * 9.92 / 5.5, rel=1e-12)
 
 

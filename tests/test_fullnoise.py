@@ -2,6 +2,7 @@
 # test_fullnoise.py  Restoration of the input switches' thermal noise
 # ==============================================================================
 
+import importlib.util
 import math
 import os
 import re
@@ -18,11 +19,24 @@ from sahna.procedure import TOP, two_port_columns
 from table_files import write_table
 
 ROOT      = Path(__file__).resolve().parents[1]
+BENCH     = ROOT / "benches" / "band_full_noise.py"
+CHECK     = ROOT / "benches" / "full_noise_check.py"
 BANK_TEXT = (ROOT / "circuits" / "bank_in.sp").read_text()
 TOP_TEXT  = TOP.read_text()
 BOLTZMANN = 1.380649e-23
 FREQUENCY = np.linspace(fullnoise.START, fullnoise.STOP, fullnoise.POINTS)
 OMEGA     = 2 * math.pi * FREQUENCY
+
+
+def bench_module(path):
+    spec = importlib.util.spec_from_file_location(path.stem, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+band_full_noise  = bench_module(BENCH)
+full_noise_check = bench_module(CHECK)
 
 
 # ------------------------------------------------------------------------------
@@ -303,28 +317,142 @@ def test_switch_restored_bank_lost_finger_raises():
 # Decks
 # ------------------------------------------------------------------------------
 
-def test_measure_deck_writes_every_table_read():
+def code_runs(deck):
+    """Control lines of a deck after each alterparam of the code, in deck order."""
+    control = deck.split("\n.control\n")[1].split("\n.endc")[0].splitlines()
+    runs = []
+    for line in control:
+        match = re.fullmatch(r"alterparam code = (\S+)", line)
+        if match:
+            runs.append((int(match[1]), []))
+        elif runs:
+            runs[-1][1].append(line)
+    return runs
+
+
+def bit_levels(deck, code):
+    """Bit nets of a deck and their levels at one code, with vdd at 1."""
+    sources = re.findall(r"(?m)^vb\d+\s+(\S+)\s+0\s+\{(.*)\}$", deck)
+    return {net: eval(expression, {"floor": math.floor, "vdd": 1.0, "code": code})
+            for net, expression in sources}
+
+
+def nf_reference_ohm(line):
+    assert line.startswith("let nf_db = 10*log10(1 + inoise_spectrum^2/(4*"), line
+    boltzmann, kelvin, ohm = (float(word) for word in line.split("(4*")[1].rstrip(")").split("*"))
+    assert (boltzmann, kelvin) == (BOLTZMANN, 290.0)
+    return ohm
+
+
+def value_of(line):
+    return float(line.split("=")[1])
+
+
+def measure_deck():
     switches = fullnoise.bank_switches(BANK_TEXT)
     ports, _ = fullnoise.subcircuit(BANK_TEXT, "bank_in")
     levels = ["iref", "vbias", "b0", "b1", "b2", "c0", "c1", "c2", "m0", "m1", "m2", "vgh", "vdd", "vss"]
-    deck = fullnoise.measure_deck("header.spice", "cells.spice", switches, ports, levels)
+    return switches, fullnoise.measure_deck("header.spice", "cells.spice", switches, ports, levels)
+
+
+def test_measure_deck_writes_every_table_read():
+    _, deck = measure_deck()
     written = set(re.findall(r"(?m)^wrdata (\S+)", deck))
     expected = {"switch_z.txt", "reference_noise.txt", "pair_noise.txt"}
     expected |= {f"switch_noise{unit}.txt" for unit in range(3)} | {f"bank_c{code}.txt" for code in range(8)}
     assert written == expected
     assert re.search(r"(?m)^xbank\s+bank_rf bank_mid c0 c1 c2 m0 m1 m2 vgh 0 bank_in$", deck)
     assert re.search(r"(?m)^xlevels\s+iref vbias b0 b1 b2 c0 c1 c2 m0 m1 m2 vgh vdd 0 bias$", deck)
-    assert re.search(r"(?m)^x0f0\s+s0 vgh 0 0 ", deck)
     assert " ".join(two_port_columns("y")) in deck
-    assert "noisy=0" in deck
+
+
+def test_measure_deck_bits_lsb_first():
+    _, deck = measure_deck()
+    for code in range(8):
+        assert bit_levels(deck, code) == {f"b{unit}": float(code >> unit & 1) for unit in range(3)}
+
+
+def test_measure_deck_switches_and_references():
+    switches, deck = measure_deck()
+    for switch in switches:
+        unit, finger = switch.unit, switch.fingers[0]
+        assert instance_nets(deck, f"x{unit}f0") == [f"s{unit}", "vgh", "0", "0", fullnoise.SWITCH_MODEL,
+                                                     *finger.parameters.split()]
+        assert instance_nets(deck, f"itest{unit}") == ["0", f"s{unit}", "dc", "0", "ac", "1"]
+    assert [switch.width_um for switch in switches] == pytest.approx(schematic_widths())
+    assert instance_nets(deck, "rref") == ["sref", "0", "25.0"]
+    assert instance_nets(deck, "rpair") == ["spair", "spm", "25.0"]
+    assert instance_nets(deck, "rminus") == ["spm", "spr", "-25.0", "noisy=0"]
+    assert instance_nets(deck, "rpref") == ["spr", "0", "25.0"]
+    assert instance_nets(deck, "vport1")[-2:] == instance_nets(deck, "vport2")[-2:] == ["z0", "50"]
+
+
+def test_measure_deck_noise_runs_write_their_own_tables():
+    _, deck = measure_deck()
+    lines = deck.splitlines()
+    runs = [(line.split()[1], line.split()[2], lines[index + 2]) for index, line in enumerate(lines)
+            if line.startswith("noise ")]
+    expected = [(f"v(s{unit})", f"itest{unit}", f"wrdata switch_noise{unit}.txt onoise_spectrum")
+                for unit in range(3)]
+    expected += [("v(sref)", "iref", "wrdata reference_noise.txt onoise_spectrum"),
+                 ("v(spair)", "ipair", "wrdata pair_noise.txt onoise_spectrum")]
+    assert runs == expected
+
+
+def test_measure_deck_resets_each_code_in_order():
+    _, deck = measure_deck()
+    runs = code_runs(deck)
+    assert [code for code, _ in runs] == list(range(8))
+    for code, lines in runs:
+        assert lines[:2] == ["reset", "sp lin 11 1700000000.0 2700000000.0"]
+        assert f"wrdata bank_c{code}.txt {' '.join(two_port_columns('y'))}" in lines
+
+
+# restored resistance of each code, unequal and in no order
+APPLIED = (3.1, 0.7, 2.2, 1.4, 0.0, 5.5, 0.9, 0.25)
+
+
+def test_amplifier_deck_pair_at_the_bank_port():
+    deck = band_full_noise.amplifier_deck("header.spice", "cells.spice", TOP_TEXT, APPLIED)
+    original = instance_nets(TOP_TEXT, "xbin")
+    assert original[0] == "bank_rf"
+    assert instance_nets(deck, "xbin") == ["bank_rf_full", *original[1:]]
+    assert instance_nets(deck, "rfull") == ["bank_rf_full", "bank_rf_pair", "{rfull}"]
+    assert instance_nets(deck, "rcancel") == ["bank_rf_pair", "bank_rf", "{-rfull}", "noisy=0"]
+    assert re.search(r"(?m)^\.param rfull = 0\.001$", deck)
+
+
+def test_amplifier_deck_each_code_with_its_resistance():
+    deck = band_full_noise.amplifier_deck("header.spice", "cells.spice", TOP_TEXT, APPLIED)
+    runs = code_runs(deck)
+    assert [code for code, _ in runs] == list(range(8))
+    for code, lines in runs:
+        assert lines[0].startswith("alterparam rfull = ")
+        assert value_of(lines[0]) == pytest.approx(max(fullnoise.FLOOR_OHM, APPLIED[code]), rel=1e-12)
+        assert lines[1] == "reset" and lines[2].startswith("noise v(rf_out) vin ")
+        assert nf_reference_ohm(lines[4]) == 50.0
+        assert f"wrdata band_c{code}.txt nf_db s11_db s21_db" in lines
+    assert instance_nets(deck, "vin")[-2:] == ["z0", "50"]
+
+
+def test_amplifier_deck_bits_lsb_first():
+    deck = band_full_noise.amplifier_deck("header.spice", "cells.spice", TOP_TEXT, APPLIED)
+    for code in range(8):
+        assert bit_levels(deck, code) == {f"b{unit}": float(code >> unit & 1) for unit in range(3)}
 
 
 def test_band_deck_sets_each_code():
-    deck = fullnoise.band_deck("* common", [{"rfull": 1.5}, {"rfull": 0.0}], "title", table="port")
-    assert ".param rfull = 0.001" in deck
-    assert deck.count("alterparam rfull") == 2
-    assert "alterparam rfull = 1.5" in deck and "alterparam rfull = 0.001" in deck
-    assert re.findall(r"(?m)^wrdata (\S+)", deck) == ["port_c0.txt", "port_c1.txt"]
+    settings = [{"rfull": 1.5}, {"rfull": 0.0}, {"rfull": 0.25, "rsw1": 2.0}]
+    deck = fullnoise.band_deck("* common", settings, "title", table="port")
+    assert re.search(r"(?m)^\.param rfull = 0\.001 rsw1 = 0\.001$", deck)
+    runs = code_runs(deck)
+    assert [code for code, _ in runs] == [0, 1, 2]
+    assert [value_of(lines[0]) for _, lines in runs] == [1.5, 0.001, 0.25]
+    assert runs[2][1][1] == "alterparam rsw1 = 2"
+    for code, lines in runs:
+        assert lines[len(settings[code])] == "reset"
+        assert nf_reference_ohm(lines[len(settings[code]) + 3]) == 50.0
+        assert lines[-2:] == [f"wrdata port_c{code}.txt nf_db s11_db s21_db", "destroy all"]
 
 
 # ------------------------------------------------------------------------------
@@ -353,3 +481,25 @@ def test_bench_without_its_netlist_fails(tmp_path):
                           env=environment, capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
     assert "cells.spice" in done.stderr
+
+
+# ------------------------------------------------------------------------------
+# Check bench
+# ------------------------------------------------------------------------------
+
+# NF errors of each sub-band centre, the largest magnitude of each variant at a
+# different place and with a sign that max alone would miss
+ERRORS = {
+    "plain":    [0.12, 0.31, 0.05],
+    "port":     [0.02, -0.04, 0.01],
+    "port_mid": [-0.03, 0.06, -0.05],
+    "model":    [0.08, 0.02, -0.11],
+}
+
+
+@pytest.mark.parametrize("order", [list, lambda values: values[::-1]], ids=["given", "reversed"])
+def test_check_error_lines(order):
+    lines = full_noise_check.error_lines({name: order(values) for name, values in ERRORS.items()})
+    assert [name for name, _ in lines] == ["nf_rise_max_db", "nf_rise_min_db", "port_error_max_db",
+                                           "port_mid_error_max_db", "model_error_max_db"]
+    assert [value for _, value in lines] == [0.31, 0.05, -0.04, 0.06, -0.11]

@@ -179,7 +179,7 @@ def test_bank_from_admittance_known_answer():
     y_in, y_mid = 1j * w * 0.3e-12, 1e-4 + 1j * w * 0.1e-12
     y = np.array([[[y_in + series_y, -series_y], [-series_y, y_mid + series_y]]])
     bank = Bank.from_admittance(f, y)
-    assert bank.c_bank[0] == pytest.approx(1.5e-12, rel=1e-12)
+    assert bank.c_bank[0] == pytest.approx(1.5e-12, rel=1e-12, abs=0)
     assert bank.q[0] == pytest.approx(12.0572, rel=1e-4)
     assert bank.y_mid[0] == pytest.approx(y_mid, rel=1e-12)
     np.testing.assert_allclose(bank.admittance(), y, rtol=1e-12)

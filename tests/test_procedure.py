@@ -10,6 +10,7 @@ import pytest
 
 from sahna import procedure
 from sahna.tables import TableError
+from pi_network import series_capacitance
 from table_files import write_table
 
 TOP_TEXT = procedure.TOP.read_text()
@@ -34,7 +35,7 @@ TOP_TEXT = procedure.TOP.read_text()
     ("-1.5e-3", -1.5e-3),
 ])
 def test_spice_number(word, value):
-    assert procedure.spice_number(word) == pytest.approx(value, rel=1e-12)
+    assert procedure.spice_number(word) == pytest.approx(value, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("word", ["coil", "4.5x", "10nH", "", "n", "1..2", "meg3"])
@@ -226,6 +227,14 @@ def test_core_currents_empty_log_raises():
         procedure.core_currents("ngspice-45 done\n")
 
 
+@pytest.mark.parametrize("code", [0, 3])
+@pytest.mark.parametrize("word", ["nan", "-nan", "inf", "0.000000e+00", "-5.9e+00"])
+def test_core_currents_not_a_positive_number_raises(code, word):
+    log = re.sub(rf"(?m)^core_ma_{code} = \S+", f"core_ma_{code} = {word}", current_log(range(8)))
+    with pytest.raises(ValueError, match=f"code {code} is"):
+        procedure.core_currents(log)
+
+
 # ------------------------------------------------------------------------------
 # Analysis on synthetic tables
 # ------------------------------------------------------------------------------
@@ -249,17 +258,17 @@ def z_opt(f):
     return (42.0 - 4.0 * offset) + 1j * (95.0 - 20.0 * offset)
 
 
-def shunt_coil(f):
+def shunt_coil(f, winding=2.0):
     # L_c from rf_in: winding with 2 ohm, and 0.15 pF to ground
     w = 2 * math.pi * np.asarray(f)
-    return 1 / (2.0 + 1j * w * L_C) + 1j * w * 0.15e-12
+    return 1 / (winding + 1j * w * L_C) + 1j * w * 0.15e-12
 
 
-def gate_coil(f):
+def gate_coil(f, winding=3.0):
     # L_g as a pi: winding with 3 ohm and 0.1 pF across it, 0.12 pF at the
     # mid end and 0.25 pF at the gate end
     w = 2 * math.pi * np.asarray(f)
-    series = 1 / (3.0 + 1j * w * L_G) + 1j * w * 0.1e-12
+    series = 1 / (winding + 1j * w * L_G) + 1j * w * 0.1e-12
     return series, 1j * w * 0.12e-12, 1j * w * 0.25e-12
 
 
@@ -286,32 +295,33 @@ def y_columns(y11, y12, y21, y22):
     return columns
 
 
-def write_tables(folder, c_bank):
+def write_tables(folder, c_bank, pull=PULL, lossless=False):
     # amplifier NF, a parabola around F_STAR
     nf_db = NF_STAR + 2.0 * ((AMPLIFIER - F_STAR) / 1e9) ** 2
     write_table(folder / f"amp_c{CODE}.txt", {"frequency": AMPLIFIER, "nf_db": nf_db})
 
     # source-pull NF from the four noise parameters
-    w = 2 * math.pi * PULL
-    y_opt = 1.0 / z_opt(PULL)
+    w = 2 * math.pi * pull
+    y_opt = 1.0 / z_opt(pull)
     for index, (resistance, inductance) in enumerate(procedure.SOURCES):
         y_source = 1.0 / (resistance + 1j * (w * inductance - 1.0 / (w * 1e-6)))
         factor = FMIN + RN / y_source.real * np.abs(y_source - y_opt) ** 2
         write_table(folder / f"pull_c{CODE}_s{index}.txt",
-                    {"frequency": PULL, "nf_db": 10.0 * np.log10(factor)})
+                    {"frequency": pull, "nf_db": 10.0 * np.log10(factor)})
 
     # bank alone, a series capacitor with unequal shunt capacitors
     y11 = 1j * w * (c_bank + C_IN)
     y12, y22 = -1j * w * c_bank, 1j * w * (c_bank + C_MID)
-    write_table(folder / f"bank_c{CODE}.txt", {"frequency": PULL, **y_columns(y11, y12, y12, y22)})
+    write_table(folder / f"bank_c{CODE}.txt", {"frequency": pull, **y_columns(y11, y12, y12, y22)})
 
-    # coils alone
-    y_shunt = shunt_coil(PULL)
+    # coils alone, with or without their windings' loss
+    windings = (0.0, 0.0) if lossless else (2.0, 3.0)
+    y_shunt = shunt_coil(pull, windings[0])
     write_table(folder / procedure.SHUNT_COIL_TABLE,
-                {"frequency": PULL, "y_re": y_shunt.real, "y_im": y_shunt.imag})
-    series, mid_end, gate_end = gate_coil(PULL)
+                {"frequency": pull, "y_re": y_shunt.real, "y_im": y_shunt.imag})
+    series, mid_end, gate_end = gate_coil(pull, windings[1])
     write_table(folder / procedure.GATE_COIL_TABLE,
-                {"frequency": PULL, **y_columns(series + mid_end, -series, -series, series + gate_end)})
+                {"frequency": pull, **y_columns(series + mid_end, -series, -series, series + gate_end)})
 
 
 def match_frequency(c_bank):
@@ -391,6 +401,24 @@ def test_analyse_error_split(tmp_path):
         100 * (result["c_bank_pf"] / result["c_full_pf"] - 1), rel=1e-9)
     split = (1 + result["error_network_pct"] / 100) * (1 + result["error_offset_pct"] / 100)
     assert split == pytest.approx(1 + result["error_pct"] / 100, rel=1e-9)
+
+
+def test_analyse_error_split_lossless_closed_form(tmp_path):
+    # lossless coils and bank: C_full and C_eq of the ladder in closed form,
+    # with C_IN at rf_in and C_MID and L_g's 0.12 pF mid end at mid
+    w = 2 * math.pi * F_STAR
+    y_shunt = shunt_coil(F_STAR, winding=0.0)
+    x_series = (1 / gate_coil(F_STAR, winding=0.0)[0]).imag
+    x_opt = z_opt(F_STAR).imag
+    c_full = series_capacitance(F_STAR, 1 / 50 + y_shunt + 1j * w * C_IN, C_MID + 0.12e-12, x_series, x_opt)
+    c_eq = 1 / (w * ((1 / (1 / 50 + y_shunt)).imag + x_series - x_opt))
+
+    write_tables(tmp_path, 0.93 * c_full, lossless=True)
+    result = procedure.analyse(tmp_path, CODE, L_C, L_G)
+    assert result["c_full_pf"] == pytest.approx(c_full * 1e12, rel=1e-4)
+    assert result["c_equation_pf"] == pytest.approx(c_eq * 1e12, rel=1e-4)
+    assert result["error_network_pct"] == pytest.approx(100 * (c_full / c_eq - 1), abs=0.01)
+    assert result["error_offset_pct"] == pytest.approx(-7.0, abs=0.01)
 
 
 def test_analyse_bank_at_c_full_matches_at_f_star(tmp_path):
@@ -479,4 +507,38 @@ def test_analyse_lowest_nf_at_sweep_edge_raises(tmp_path):
     nf_db = 1.1 + (AMPLIFIER - AMPLIFIER[0]) / 1e9
     write_table(tmp_path / f"amp_c{CODE}.txt", {"frequency": AMPLIFIER, "nf_db": nf_db})
     with pytest.raises(ValueError, match="edge"):
+        procedure.analyse(tmp_path, CODE, L_C, L_G)
+
+
+# ------------------------------------------------------------------------------
+# Tables cut short of f* or of a match
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("pull", [PULL[PULL <= 2.0e9], PULL[PULL >= 2.1e9]])
+def test_analyse_f_star_off_the_pull_grid_raises(tmp_path, pull):
+    # every pull-grid table cut the same way, so they agree with each other
+    write_tables(tmp_path, c_equation(F_STAR)[0], pull)
+    with pytest.raises(ValueError, match=r"f\* = 2\.0313e\+09 Hz lies outside the source-pull grid"):
+        procedure.analyse(tmp_path, CODE, L_C, L_G)
+
+
+def test_analyse_pull_grid_out_of_order_raises(tmp_path):
+    pull = PULL.copy()
+    pull[[20, 21]] = pull[[21, 20]]
+    write_tables(tmp_path, c_equation(F_STAR)[0], pull)
+    with pytest.raises(ValueError, match="do not rise"):
+        procedure.analyse(tmp_path, CODE, L_C, L_G)
+
+
+def test_analyse_match_off_the_pull_grid_raises(tmp_path):
+    # at 0.9 C_m the match lies near 2.087 GHz and the full match near 1.886 GHz
+    write_tables(tmp_path, 0.9 * c_equation(F_STAR)[0], PULL[PULL <= 2.06e9])
+    with pytest.raises(ValueError, match="does not cross"):
+        procedure.analyse(tmp_path, CODE, L_C, L_G)
+
+
+def test_analyse_full_match_off_the_pull_grid_raises(tmp_path):
+    # at C_m the match lies at f* and the full match near 1.865 GHz
+    write_tables(tmp_path, c_equation(F_STAR)[0], PULL[PULL >= 1.9e9])
+    with pytest.raises(ValueError, match="does not cross"):
         procedure.analyse(tmp_path, CODE, L_C, L_G)

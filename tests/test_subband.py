@@ -400,7 +400,8 @@ def test_post_figures(tmp_path):
         assert figures[f"code{code}_centre_ghz"] == pytest.approx(CENTRES[code] / 1e3, abs=1e-9)
         assert figures[f"code{code}_width_mhz"] == high - low
         assert figures[f"code{code}_nf_min_db"] == pytest.approx(NF_FLOOR + 0.1 * code, abs=1e-6)
-        assert f"code{code}_nf_centre_db" in figures
+        nf_centre = np.interp(CENTRES[code], GRID_MHZ, nf_curve(code, low, high))
+        assert figures[f"code{code}_nf_centre_db"] == pytest.approx(nf_centre, abs=1e-6)
 
     s11 = parabola(S11_FLOOR, S11_LIMIT, *windows(0, *SUBBANDS[0])[1])
     assert figures["code0_s11_1p65_db"] == pytest.approx(s11[at(1650)], abs=1e-6)

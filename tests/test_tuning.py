@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from sahna import tuning
+from pi_network import series_capacitance
 
 L_C   = 3.6e-9
 L_G   = 7.0e-9
@@ -39,7 +40,7 @@ def test_cm_equation_known_answer():
     # X' = 24.99972, w L_g = 1.382301e10 * 7e-9 = 96.76105, D = 24.99972 + 96.76105 - 67 = 54.76077, C_m = 1/(1.382301e10 * 54.76077) = 1.321076 pF
     c_m, difference = tuning.cm_equation(F0, L_C, L_G, X_OPT)
     assert difference == pytest.approx(54.76077, rel=1e-6)
-    assert c_m == pytest.approx(1.321076e-12, rel=1e-6)
+    assert c_m == pytest.approx(1.321076e-12, rel=1e-6, abs=0)
 
 
 def test_cm_equation_puts_x_opt_at_gate():
@@ -139,10 +140,10 @@ def test_measured_shunt_section_of_an_ideal_coil_is_the_drawn_one():
 
 def test_measured_cm_equation_known_answer():
     # R' + jX' = 25 + j25, X_Lg = 100 (its 3 ohm left out), D = 25 + 100 - 60 = 65,
-    # C_m = 1/(1.382301e10 * 65) = 1.112965 pF
+    # C_m = 1/(1.382301e10 * 65) = 1.112972 pF
     c_m, difference = tuning.measured_cm_equation(F0, -0.02j, 3.0 + 100.0j, 60.0)
     assert difference == pytest.approx(65.0, rel=1e-12)
-    assert c_m == pytest.approx(1.112965e-12, rel=1e-6)
+    assert c_m == pytest.approx(1.112972e-12, rel=1e-6, abs=0)
 
 
 def test_measured_cm_equation_of_ideal_coils_is_the_drawn_one():
@@ -256,9 +257,9 @@ def test_bank_pi_network_unequal_shunts():
 def test_bank_scalar_frequency():
     c_bank, c_in, c_mid = tuning.bank_two_port(F0, *_pi_network(F0, 0.8e-12, 0.05e-12, 0.2e-12))
     assert isinstance(c_bank, float)
-    assert c_bank == pytest.approx(0.8e-12, rel=1e-12)
-    assert c_in == pytest.approx(0.05e-12, rel=1e-9)
-    assert c_mid == pytest.approx(0.2e-12, rel=1e-9)
+    assert c_bank == pytest.approx(0.8e-12, rel=1e-12, abs=0)
+    assert c_in == pytest.approx(0.05e-12, rel=1e-9, abs=0)
+    assert c_mid == pytest.approx(0.2e-12, rel=1e-9, abs=0)
 
 
 def test_bank_non_reciprocal_raises():
@@ -441,7 +442,7 @@ def test_gate_impedance_loads_mid_with_the_mid_end_only():
 def test_full_capacitance_ideal_network_is_the_equation():
     c_equation, _ = tuning.cm_equation(F0, L_C, L_GATE, X_OPT)
     c_full = tuning.full_network_capacitance(F0, *_pi(F0, 1.3e-12), *_coils(F0), X_OPT)
-    assert c_full == pytest.approx(c_equation, rel=1e-9)
+    assert c_full == pytest.approx(c_equation, rel=1e-9, abs=0)
 
 
 def test_full_match_ideal_network_is_the_equation():
@@ -482,7 +483,7 @@ def test_full_capacitance_gate_coil_mid_end_is_a_mid_shunt():
                                               _two_port(1 / _ideal(F0, L_GATE), 1j * omega * 0.03e-12,
                                                         1j * omega * 0.5e-12), X_OPT)
     in_bank = tuning.full_network_capacitance(F0, *_pi(F0, 1.0e-12, c_mid=0.03e-12), *_coils(F0), X_OPT)
-    assert in_coil == pytest.approx(in_bank, rel=1e-9)
+    assert in_coil == pytest.approx(in_bank, rel=1e-9, abs=0)
     assert abs(in_coil / tuning.cm_equation(F0, L_C, L_GATE, X_OPT)[0] - 1) > 0.01
 
 
@@ -493,7 +494,24 @@ def test_full_capacitance_input_shunt_exact():
     x_a = (1 / (1 / 50 + 1 / _ideal(F0, L_C) + 1j * omega * c_in)).imag
     expected = 1 / (omega * (x_a + omega * L_GATE - X_OPT))
     c_full = tuning.full_network_capacitance(F0, *_pi(F0, 1.0e-12, c_in=c_in), *_coils(F0), X_OPT)
-    assert c_full == pytest.approx(expected, rel=1e-9)
+    assert c_full == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("c_in, c_mid, c_coil_mid", [
+    (0.3e-12, 0.05e-12, 0.0),
+    (0.1e-12, 0.15e-12, 0.03e-12),
+])
+def test_full_capacitance_lossless_pi_closed_form(c_in, c_mid, c_coil_mid):
+    # ideal coils and a lossless bank with both shunt loads, L_g's mid end at mid
+    omega = 2 * math.pi * F0
+    y_source = 1 / 50 + 1 / _ideal(F0, L_C) + 1j * omega * c_in
+    expected = series_capacitance(F0, y_source, c_mid + c_coil_mid, omega * L_GATE, X_OPT)
+    y_shunt, _ = _coils(F0)
+    gate_coil = _two_port(1 / _ideal(F0, L_GATE), 1j * omega * c_coil_mid, 1j * omega * 0.4e-12)
+    c_full = tuning.full_network_capacitance(F0, *_pi(F0, 1.0e-12, c_in=c_in, c_mid=c_mid), y_shunt,
+                                             gate_coil, X_OPT)
+    assert c_full == pytest.approx(expected, rel=1e-9, abs=0)
+    assert abs(expected / tuning.cm_equation(F0, L_C, L_GATE, X_OPT)[0] - 1) > 0.005
 
 
 def test_full_capacitance_lossy_coils_is_the_measured_equation():
@@ -503,7 +521,7 @@ def test_full_capacitance_lossy_coils_is_the_measured_equation():
     z_series = 4.0 + 1j * omega * L_GATE
     expected, _ = tuning.measured_cm_equation(F0, y_shunt, z_series, X_OPT)
     c_full = tuning.full_network_capacitance(F0, *_pi(F0, 1.0e-12), y_shunt, _two_port(1 / z_series), X_OPT)
-    assert c_full == pytest.approx(expected, rel=1e-9)
+    assert c_full == pytest.approx(expected, rel=1e-9, abs=0)
     assert abs(c_full / tuning.cm_equation(F0, L_C, L_GATE, X_OPT)[0] - 1) > 1e-3
 
 
@@ -514,7 +532,7 @@ def test_full_capacitance_gives_back_the_bank():
     bank = _pi(F0, c_bank, c_in=0.06e-12, c_mid=0.09e-12, g_series=0.9e-3)
     coils = _coils(F0, lossy=True)
     x_gate = tuning.gate_impedance(F0, *bank, *coils).imag
-    assert tuning.full_network_capacitance(F0, *bank, *coils, x_gate) == pytest.approx(c_bank, rel=1e-9)
+    assert tuning.full_network_capacitance(F0, *bank, *coils, x_gate) == pytest.approx(c_bank, rel=1e-9, abs=0)
 
 
 def test_error_split_multiplies_out():

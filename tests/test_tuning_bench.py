@@ -2,22 +2,14 @@
 # test_tuning_bench.py  Tuning bench on stubbed decks
 # ==============================================================================
 
-import importlib.util
 import math
-from pathlib import Path
 
 import pytest
 
 from sahna.procedure import CODES
+from bench_stubs import current_log, load_bench
 
-SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "tuning.py"
-spec = importlib.util.spec_from_file_location("tuning_bench", SCRIPT)
-bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(bench)
-
-
-def current_log(milliamps=6.4):
-    return "".join(f"core_ma_{code} = {milliamps + 0.01 * code:.10e}\n" for code in CODES)
+bench = load_bench("tuning")
 
 
 @pytest.fixture
@@ -105,6 +97,19 @@ def test_core_currents_of_other_samples_fail(monkeypatch, decks):
     with pytest.raises(SystemExit) as failure:
         bench.main()
     assert "one sample" in str(failure.value.code)
+
+
+@pytest.mark.parametrize("deck", ["amp", "pull"])
+@pytest.mark.parametrize("word", ["nan", "-nan", "inf"])
+def test_core_current_not_finite_fails(monkeypatch, capsys, decks, deck, word):
+    # code 3, because max() skips a nan that follows a number
+    stub_analyse(monkeypatch, {}, {})
+    logs = {"amp": current_log(), "pull": current_log()} | {deck: current_log(words={3: word})}
+    monkeypatch.setattr(bench, "run_decks", lambda *arguments: logs)
+    with pytest.raises(SystemExit) as failure:
+        bench.main()
+    assert str(failure.value.code) == f"tuning: core current of code 3 is {float(word)} mA"
+    assert "cm_error_max_pct" not in capsys.readouterr().out
 
 
 def test_missing_environment_fails(monkeypatch, decks):

@@ -171,7 +171,7 @@ def test_noise_factor_at_optimum_is_fmin():
 
 def test_thermal_noise_scale():
     resistor = twoport.series(np.full(1, 1000.0), 300.0)
-    assert resistor.noise[0, 0, 0].real == pytest.approx(4 * BOLTZMANN * 300.0 * 1000.0, rel=1e-12)
+    assert resistor.noise[0, 0, 0].real == pytest.approx(4 * BOLTZMANN * 300.0 * 1000.0, rel=1e-12, abs=0)
 
 
 # ------------------------------------------------------------------------------

@@ -43,6 +43,30 @@ def test_scale_mims_scales_capacitance_only():
                         rel_tol=1e-3)
 
 
+@pytest.mark.parametrize("text, reason", [
+    ("xsw0    na0     g0      nb0  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=8 nf=2\n", "no MIM"),
+    ("xc0a    mid     na0     sky130_fd_pr__cap_mim_m3_1 w={wmim} l={wmim}\n", "plain w and l"),
+    ("xc0a    mid     na0     sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3\n"
+     "xc0b    mid     na0     sky130_fd_pr__cap_mim_m3_1 w=10.3 l={lmim}\n", "plain w and l"),
+], ids=["no_mim", "parameter_sides", "one_parameter_side"])
+def test_scale_mims_with_nothing_to_scale_fails(text, reason):
+    with pytest.raises(ValueError, match=reason):
+        what_if.scale_mims(text, 1.046)
+
+
+def test_variant_that_changes_nothing_stops_before_the_runs(monkeypatch, tmp_path):
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "bank_in.sp").write_text(".subckt bank_in rf_in mid\n.ends bank_in\n")
+    runs = []
+    monkeypatch.setattr(what_if, "ROOT", tmp_path)
+    monkeypatch.setattr(what_if, "run_copy", lambda name, *arguments: runs.append(name))
+    monkeypatch.setattr(sys, "argv", ["what_if.py", "mim_scaled", "tuning", "tt"])
+    with pytest.raises(SystemExit) as failure:
+        what_if.main()
+    assert str(failure.value.code) == "what_if: mim_scaled: no MIM to scale"
+    assert runs == []
+
+
 def test_short_routes():
     text = ("xlg     mid     gate                coil      l=9.5n   q=12\n"
             "xrmid   bank_mid mid    vss         route     len=60\n"
