@@ -10,7 +10,7 @@ BANDLOG := build/signoff/sahna.sim.band/spec/band/tt/post.log
 RUN     ?= build/signoff/sahna
 
 .PHONY: all install layout pictures plots sim test signoff tuning corners crossings mim-scaled route-loads \
-        coil-tolerance coil-loads switch-noise coupling full-noise-check touchstone mirror clean
+        coil-tolerance coil-loads switch-noise coupling full-noise-check bias-lines touchstone mirror clean
 
 all: test signoff
 
@@ -95,6 +95,11 @@ coupling: layout
 full-noise-check:
 	for corner in tt ff_cold; do \
 	    signoff sim $(CONFIG) full_noise_check --corner $$corner --samples 0 --schematic || exit 1; done
+
+# input bank's bias resistors as RC lines against the kit's lumped model, band at tt and ss_hot
+bias-lines: layout
+	for corner in tt ss_hot; do \
+	    signoff sim $(CONFIG) band_bias_line --corner $$corner --samples 0 || exit 1; done
 
 # top level with its routes shorted, against the design
 route-loads: layout

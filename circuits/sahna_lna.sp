@@ -26,9 +26,9 @@ xrgate  gate    gpin   vss          route     len=80
 * M1's gate, which the kit model lacks (noisy): poly 48 ohm/sq x 16.7 sq / 3
 * over 224 fingers contacted at one end (1.19), 145 ohm per contact over 224
 * (0.65) and 0.73 sq of pad neck per finger (0.16), 2.00 ohm, plus the drawn
-* feed of stitches, spines and rails under the 224 finger loads (0.32, from
-* python3 -m sahna.gate_feed), 2.32 ohm
-rgate   gpin    gcore  2.32
+* feed from the port pad through stitches, spines, rails and each pad's mcon
+* under the 224 finger loads (0.37, from python3 -m sahna.gate_feed), 2.37 ohm
+rgate   gpin    gcore  2.37
 xcore   gcore   src  tank vdd vss      lna_core
 * degeneration, 0.40 nH with the route's 0.013 nH: a larger one flattens
 * S11 above each low code's match, and its upper sub-band edges fall out

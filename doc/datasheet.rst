@@ -36,7 +36,7 @@ are lumped models of SKY130 metal5 spirals that the chip must provide
                                                               |              |
                                                              vss            vdd
 
-R_g (2.32 ohm) is M1's distributed poly gate resistance and its drawn gate
+R_g (2.37 ohm) is M1's distributed poly gate resistance and its drawn gate
 feed, which the kit model does not contain. It is computed from the drawn
 fingers and feed and placed in the top level. The routes between the blocks
 and the coils are modelled in the top level from the floor plan of section 8.
@@ -388,7 +388,7 @@ block      area       contents
 =========  =========  ==============================================================
 lna_core   3234 um2   M1 (224 fingers of 2.5 um), M2 (56 of 5 um), cascode gate feed
                       and its 1.8 pF MIM, metal4 gate spine, 0.40 pF gate-source MIM
-bank_in    19330 um2  fixed plate, three two-MIM units, switches, bias resistors
+bank_in    19513 um2  fixed plate, three two-MIM units, switches, bias resistors
 =========  =========  ==============================================================
 
 The drawn core takes 22500 um2 (0.023 mm2) in all. The pictures below show

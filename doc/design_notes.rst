@@ -71,7 +71,7 @@ device            size                        reason
 M1                224 x 2.5 um / 0.15 um      current density for NFmin at 6.4 mA
 gate-source MIM   14 x 14 um, 0.40 pF         X_opt of 56 ohm at 2.2 GHz, which the 5.5 nH
                                               gate coil can cancel
-gate resistance   2.32 ohm, noisy             poly fingers contacted at one end, contacts,
+gate resistance   2.37 ohm, noisy             poly fingers contacted at one end, contacts,
                                               necks, and the drawn gate feed
 M2                56 x 5 um / 0.15 um         half of M1, less drain load on the tank
 cascode gate MIM  30 x 30 um, 1.8 pF          40 ohm at 2.2 GHz, the largest single unit
@@ -92,9 +92,12 @@ The kit's generator contacts fingers of 0.15 um length at alternate ends, one
 contact each. The poly gate resistance is therefore 48 ohm/sq x 16.7 sq / 3
 over 224 fingers (1.19 ohm), plus 145 ohm per contact over 224 contacts
 (0.65 ohm) and a pad neck of 0.73 squares per finger (0.16 ohm). The gate
-feed adds 0.32 ohm. It is a metal4 spine over the metal1 one, stitched to each
+feed adds 0.37 ohm. It is a metal4 spine over the metal1 one, stitched to each
 of the nine metal1 rails, and sahna/gate_feed.py solves its network with the
-224 finger loads spread along the rails (``python3 -m sahna.gate_feed``). The
+224 finger loads spread along the rails, each behind its pad's mcon, fed from
+the gate pin's pad (``python3 -m sahna.gate_feed``). A resistor mesh of the
+drawn gate net on metal1 to metal4 with every cut, read from the GDS, gave
+0.366 ohm. The
 resistor sits in the top level between the gate route and the core, because
 the kit model has none and the drawn block's schematic may hold kit devices
 only. The project row gate_resistance holds its share of F - 1 above 0.005
@@ -204,6 +207,53 @@ tt                10.5   10.7   11.3   11.7   15.3   18.1   32.1
 ss_hot            6.4    6.6    7.0    7.3    9.4    11.1   18.9
 ff_cold           18.7   19.0   20.1   20.9   28.6   34.2   66.6
 ================  =====  =====  =====  =====  =====  =====  =====
+
+Each switch finger strip carries a column of six via1 under metal2 straps
+1.92 um wide, and each switch node reaches its metal3 tab through a 2 x 2 um
+via2 pad of 25 cuts. The extraction holds capacitance only, so the resistance
+of these straps is in no run. It is listed in the following table, computed
+from the kit's sheet and cut resistances (typical, and the high resistor
+corner of ss_hot at 27 C) with the strips and straps taken as uniformly fed
+lines. The single via1 a strip of the earlier straps is given beside it.
+
+======  ==========  ===================  ===================  ==================
+unit    on, tt      earlier, typ / high  straps, typ / high   share of on, tt
+======  ==========  ===================  ===================  ==================
+0       28.3 ohm    5.8 / 12.0 ohm       1.70 / 2.88 ohm      6.0%
+1       15.7 ohm    4.5 / 8.8 ohm        1.35 / 2.18 ohm      8.6%
+2       8.9 ohm     3.9 / 7.0 ohm        1.19 / 1.81 ohm      13%
+======  ==========  ===================  ===================  ==================
+
+The strap resistance is carried in the noise budget. It makes full thermal
+noise beside the switches' 0.78 of their own, so scaled from the switches'
+0.094 of F - 1 at the code 4 centre it adds about 0.009 of F - 1, or about
+0.02 dB of NF at tt. This is an estimate from the breakdown shares, not a run.
+
+Both switch nodes are fed through 100 um of res_high_po (100.5 kohm at tt in
+the kit's model). The kit puts the body's area capacitance at the two ends,
+about 3.5 fF, but the body also has 55 aF/um of fringe on each edge, so the
+feed is an RC line of 14.6 fF with wRC of 20 at 2.2 GHz. At the switch node it
+then looks like 32 kohm, not 100 kohm, and makes three times the noise
+current. No res_high_po feed avoids this, since the real part of a long
+line's input admittance depends on its width and sheet resistance alone. The
+band_bias_line bench (``make bias-lines``) replaces every feed of the
+simulated bank by a 16-section line with the kit's resistance and the full
+capacitance, and runs the band sweep with and without it. The NF at the code 0
+and code 7 centres is listed in the following table (extracted blocks).
+
+========  ======  =============  ==========  =======
+corner    code    kit's model    line        change
+========  ======  =============  ==========  =======
+tt        0       2.651 dB       2.680 dB    +0.028
+tt        7       2.848 dB       2.908 dB    +0.060
+ss_hot    0       4.424 dB       4.450 dB    +0.026
+ss_hot    7       4.522 dB       4.576 dB    +0.054
+========  ======  =============  ==========  =======
+
+The worst NF over the band rises from 3.087 to 3.142 dB at tt and from 5.247
+to 5.307 dB at ss_hot, so the 5.5 dB row still holds with the lines. Code 7,
+with every unit off, is hit hardest, because there the feeds' noise reaches
+mid through the off units alone.
 
 The output bank has units of 0.14, 0.28 and 0.55 pF, scaled with the 4.5 nH
 load coil. Each is switched by a stack of three devices of 120, 240 and
@@ -347,7 +397,7 @@ block      size                    area       contents
 lna_core   38.5 x 84.0 um          3234 um2   M1 in 8 rows of 28 fingers, M2 in 4 rows of 14, one
                                               substrate ring, cascode MIM and feed above it,
                                               gate-source MIM below the gate port
-bank_in    see the picture         19330 um2  mid-side cell array with the fixed plate, switch
+bank_in    see the picture         19513 um2  mid-side cell array with the fixed plate, switch
                                               row, rf_in-side cell array, six resistors, inverters
 =========  ======================  =========  ==================================================
 
@@ -357,6 +407,19 @@ extraction gives 31 fF from the gate to vss, 55 fF to src (19 fF of it the
 gate-source MIM's metal4 over metal3) and 25 fF to drain1, and 123 fF from
 drain1 to src. Magic's technology file does not treat the capm plate as a
 shield, so every MIM simulates about 4.4 to 4.7% high on the extraction.
+
+The extraction holds no wiring resistance, so the drawing keeps each path's
+resistance and current density small. The kit's technology LEF for its
+standard cells gives average-current limits at 90 C of 2.8 mA/um for metal1
+and metal2 and 6.8 mA/um for metal3 and metal4. Scaled to 125 C by Black's
+law (exponent 2 and 0.9 eV, assumed), the core uses 0.78 mA/um for metal1 and
+metal2 and 1.0 mA/um for metal3 and metal4. At 6.5 mA, above the highest core
+current of the corners, M1's straps carry 0.71 mA/um and M2's 0.68 mA/um of
+metal2. The tank exit covers the strap ends of M2's two middle rows, so each
+bus section carries one row, 0.59 mA/um of metal3, and the exit 0.51 mA/um.
+tests/test_current_density.py reads every strap, bus section and exit from
+the GDS and holds it to these limits. The interior substrate tap column is
+strapped in metal1 with 90 mcons and joins the ring at both ends.
 
 9. Power, stability, linearity and compression
 ==============================================

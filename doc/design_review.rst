@@ -112,7 +112,7 @@ result of each is listed in the following table.
      - M1's gate resistance is absent from every simulation
      - medium
      - Held for the plan. The kit model has rgatemod = 0.
-     - A noisy resistor in series with M1's gate, now 2.32 ohm in the top level from the drawn fingers and gate feed (see findings 14 and 16 below). It is 0.080 of F - 1 near the code 4 centre.
+     - A noisy resistor in series with M1's gate, now 2.37 ohm in the top level from the drawn fingers and gate feed (see findings 14 and 16 below). It is 0.080 of F - 1 near the code 4 centre.
      - lna_core schematic; the project row gate_resistance on the breakdown bench
    * - 3
      - The tt ladder targets leave the top of the band bare at ss_hot
@@ -162,7 +162,7 @@ amplifier with both blocks extracted unless the run says otherwise.
      - The gate resistance of the drawn M1 is several times the first estimate
      - medium
      - The generator contacts fingers shorter than 0.26 um at one end each, so 112 fingers of 5 um give about 4.7 ohm, which adds about 0.27 dB of NF.
-     - M1 has 224 fingers of 2.5 um. Poly, contacts and pad necks give 2.0 ohm, and the drawn feed 0.32 ohm more, 0.080 of F - 1 near the code 4 centre. NF at ss_hot is 4.51 dB.
+     - M1 has 224 fingers of 2.5 um. Poly, contacts and pad necks give 2.0 ohm, and the drawn feed 0.37 ohm more, 0.080 of F - 1 near the code 4 centre. NF at ss_hot is 4.51 dB.
      - breakdown bench at tt and the project row gate_resistance; band bench at ss_hot
    * - 15
      - An off switch with its source on rf_in conducts under a moderate input
@@ -197,7 +197,7 @@ both blocks extracted, unless another run is named.
      - The routes to the coils had capacitance only
      - high
      - 100 um of 3 um metal4 is about 1.6 ohm and 0.09 nH. With 1.57 ohm at mid, gate and src, S21 at ss_hot fell from 10.51 to 9.54 dB and NF rose from 4.87 to 5.40 dB. M1's 1 um metal1 gate spine, fed from one end, added about 1.3 ohm that no netlist held.
-     - The five routes of the datasheet's floor plan are strips of metal5 over metal4 in the top level, with the kit's metal resistors, their inductance and their capacitance. The src route's 0.013 nH is counted in L_s. A metal4 spine stitched to every gate rail leaves 0.32 ohm of feed, added to R_g (2.32 ohm). The routes cost 0.16 dB of S21 and 0.03 dB of NF at ss_hot, and 0.03 points of the C_m error at tt.
+     - The five routes of the datasheet's floor plan are strips of metal5 over metal4 in the top level, with the kit's metal resistors, their inductance and their capacitance. The src route's 0.013 nH is counted in L_s. A metal4 spine stitched to every gate rail leaves 0.37 ohm of feed, added to R_g (2.37 ohm). The routes cost 0.16 dB of S21 and 0.03 dB of NF at ss_hot, and 0.03 points of the C_m error at tt.
      - every row; ``make route-loads``; tests/test_gate_feed.py
    * - 17
      - Coupling between the coils can make the amplifier unstable
@@ -369,3 +369,54 @@ The findings are listed in the following table.
      - A nan core current passed the same-sample guard of the tuning and model benches, what_if changed nothing silently when no MIM line matched, and the compression post printed node_moved_dbm and node_held_to_end as constants.
      - Core currents must be finite and positive, what_if fails before its runs when it has nothing to change, and the two constant lines are gone, since the post already fails when a node moves.
      - tests/test_tuning_bench.py, tests/test_model_bench.py, tests/test_what_if.py
+
+8. Review of the drawn blocks' resistance
+=========================================
+
+The extraction holds capacitance only, so the drawn blocks were read with
+klayout.db on the built GDS for the resistance and current density of their
+wiring. The findings are listed in the following table. Figures after the fix
+are from ``signoff run signoff/lna_core.toml`` and ``signoff run
+signoff/bank_in.toml``, each ending in SIGNOFF PASS, unless another run is
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 7 28 25 18
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - 48
+     - The gate feed's figure left out the pads' contacts
+     - low
+     - The feed network put the route's landing at the lowest stitch and left out each gate pad's mcon (9.3 ohm, over 224 pads), and gave 0.32 ohm.
+     - The network lands on the gate pin's pad and puts each finger load behind its mcon, 0.371 ohm, against 0.366 ohm from a resistor mesh of the drawn gate net with every cut. R_g is 2.37 ohm in the top level.
+     - tests/test_gate_feed.py, against the GDS
+   * - 49
+     - The tank bus exceeds the current-density limits
+     - medium
+     - At 6.5 mA the tank bus and its exit carried 1.18 mA/um of metal3, against 1.0 mA/um; the straps carry 0.68 to 0.71 mA/um of metal2, against 0.78 mA/um.
+     - Limits stated from the kit's technology LEF scaled to 125 C (design notes, section 8). The tank exit covers the strap ends of M2's two middle rows, so each bus section carries one row, 0.59 mA/um, and the exit 0.51 mA/um, with no area added.
+     - tests/test_current_density.py, over the GDS
+   * - 50
+     - The input switches' straps have too few vias
+     - medium
+     - One via1 a finger strip gave 5.8, 4.5 and 3.9 ohm of strap resistance in units 0, 1 and 2 at typical, 20 to 44% of their on-resistance of 28.3, 15.7 and 8.9 ohm, all missing from the extraction.
+     - Six via1 a strip under 1.92 um straps and 2 x 2 um via2 pads: 1.70, 1.35 and 1.19 ohm, carried in the noise budget as about 0.02 dB of NF at tt (an estimate, not a run). bank_in grows to 19513 um2.
+     - the design notes' budget; DRC and LVS of bank_in
+   * - 51
+     - The input bank's bias resistors are RC lines at RF
+     - medium
+     - Each 100 um res_high_po carries 14.6 fF with its fringe, so at 2.2 GHz it loads its switch node with about 32 kohm, not the 100 kohm of the kit's lumped model.
+     - No res_high_po feed avoids it, so the band_bias_line bench runs the band sweep with every feed as a 16-section line: NF rises by up to 0.06 dB (code 7), and the worst NF at ss_hot from 5.247 to 5.307 dB. The rows are judged on the kit's lumped model.
+     - ``make bias-lines``, outside CI
+   * - 52
+     - The core's interior tap column has no metal
+     - low
+     - The interior substrate tap column had licons but no mcon or metal1, 1.0 kohm of li end to end. The cascode MIM already returns through its own metal3 sheet and vias.
+     - The column is strapped in metal1 with 90 mcons and joins the ring at both ends.
+     - DRC and LVS of lna_core

@@ -33,7 +33,9 @@ PLATE_BRIDGE   = 3.0    # metal3 joining cells of one unit
 TAB_WIDTH      = 2.0    # metal3 from a bottom plate to its switch
 FIXED_TAB      = 3.0    # metal3 from the fixed plate down to the rf_in array
 SWITCH_DROP    = 2.6    # tab start to switch top
-BAR_HEIGHT     = 0.6    # metal2 drain and source straps
+BAR_HEIGHT     = 0.6    # metal2 straps of the inverters
+STRAP_VIAS     = 6      # via1 per switch finger strip
+PAD_SIZE       = 2.0    # via2 pads of the switch nodes
 RAIL_WIDTH     = 0.6    # vss and vgh, metal1
 TRACK_PITCH    = 1.0    # gate tracks, metal1
 RESISTOR_PITCH = 1.27   # rpm of neighbouring resistors abut
@@ -213,6 +215,22 @@ def strip_via(strip, y):
     paint(MET2, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
 
 
+def column_height(count):
+    size, space, enclosure = VIA_RULES[VIA1][:3]
+    return count * size + (count - 1) * space + 2 * enclosure
+
+
+def strip_column(strip, y, count):
+    """A column of via1 on a finger strip, centred at y, on its metal1 patch."""
+    size, space = VIA_RULES[VIA1][:2]
+    height = column_height(count)
+    x = strip.center().x
+    paint(MET1, x - 0.13, y - height / 2, x + 0.13, y + height / 2)
+    for rank in range(count):
+        bottom = y - height / 2 + (height - count * size - (count - 1) * space) / 2 + rank * (size + space)
+        paint(VIA1, x - size / 2, bottom, x + size / 2, bottom + size)
+
+
 mim_mid   = Device("mim_mid")
 mim_rf    = Device("mim_rf")
 mim_fixed = Device("mim_fixed")
@@ -314,25 +332,27 @@ for unit, positions in UNITS.items():
     diffusion = placed.boxes(DIFF)[0]
     bottom = placed.outline().bottom
 
-    # drain strap, out past the guard strip to the mid-side riser
-    node_y = strips[0].top - BAR_HEIGHT / 2 - 0.05
+    # drain strap, a via1 column on every strip, out past the guard strip to
+    # the mid-side riser
+    height = column_height(STRAP_VIAS)
+    node_y = strips[0].top - height / 2 - 0.05
     for strip in strips[1::2]:
-        strip_via(strip, node_y)
-    paint(MET2, strips[1].left - 0.03, node_y - BAR_HEIGHT / 2, node_x, node_y + BAR_HEIGHT / 2)
+        strip_column(strip, node_y, STRAP_VIAS)
+    paint(MET2, strips[1].left - 0.03, node_y - height / 2, node_x, node_y + height / 2)
     paint(MET3, node_x - TAB_WIDTH / 2, array_bottom, node_x + TAB_WIDTH / 2, switch_top + 0.2)
-    via(VIA2, node_x - TAB_WIDTH / 2, switch_top + 0.2, node_x + TAB_WIDTH / 2, switch_top + 1.2)
-    paint(MET2, node_x - 0.5, node_y - BAR_HEIGHT / 2, node_x + 0.5, switch_top + 1.2)
+    via(VIA2, node_x - PAD_SIZE / 2, switch_top + 0.2, node_x + PAD_SIZE / 2, switch_top + 0.2 + PAD_SIZE)
+    paint(MET2, node_x - PAD_SIZE / 2, node_y - height / 2, node_x + PAD_SIZE / 2, switch_top + 0.2 + PAD_SIZE)
     mid_nodes[unit] = node_x
 
     # source strap, down to the rf_in-side tab below the device
-    source_y = strips[0].bottom + BAR_HEIGHT / 2 + 0.05
+    source_y = strips[0].bottom + height / 2 + 0.05
     for strip in strips[0::2]:
-        strip_via(strip, source_y)
-    paint(MET2, strips[0].left - 0.03, source_y - BAR_HEIGHT / 2, strips[-1].right + 0.03,
-          source_y + BAR_HEIGHT / 2)
+        strip_column(strip, source_y, STRAP_VIAS)
+    paint(MET2, strips[0].left - 0.03, source_y - height / 2, strips[-1].right + 0.03, source_y + height / 2)
     rf_x = (strips[0].left + strips[-1].right) / 2
-    paint(MET2, rf_x - 0.5, bottom - 1.2, rf_x + 0.5, source_y)
-    via(VIA2, rf_x - 0.5, bottom - 1.2, rf_x + 0.5, bottom - 0.2)
+    pad_bottom = bottom - 0.2 - PAD_SIZE
+    paint(MET2, rf_x - PAD_SIZE / 2, pad_bottom, rf_x + PAD_SIZE / 2, source_y)
+    via(VIA2, rf_x - PAD_SIZE / 2, pad_bottom, rf_x + PAD_SIZE / 2, bottom - 0.2)
     rf_nodes[unit] = (rf_x, bottom - 0.2)
 
     # gate frame with via1 at its foot
@@ -348,7 +368,7 @@ for unit, positions in UNITS.items():
     gates[unit] = (frame_x + 0.2, foot)
 
     guards.append(guard)
-    lowest = min(lowest, foot, bottom - 1.2)
+    lowest = min(lowest, foot, pad_bottom)
 
 # ------------------------------------------------------------------------------
 # Rails and gate tracks

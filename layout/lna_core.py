@@ -70,9 +70,10 @@ M2_CLEAR     = 0.9
 CASC_CLEAR   = 0.39
 TANK_CLEAR   = 0.6
 
-RING_CLEAR  = 0.8
-RING_WIDTH  = 0.6
-PORT_REACH  = 0.6
+RING_CLEAR    = 0.8
+RING_WIDTH    = 0.6
+PORT_REACH    = 0.6
+EXIT_OVERHANG = 0.3
 
 # Heights above the outer edge of the ring. The casc via stack below the MIM
 # must stay 1.34 um from its capm (capm.2b_a), which sets the height of the MIM.
@@ -316,13 +317,15 @@ for left, right in ((X1, x1), (x2, X2)):
     cut_array(MCON, 0.17, 0.19, left + 0.12, y1 + 0.3, right - 0.12, y2 - 0.3)
 
 # Tap column between M1 and the drain1 bus. Without it the middle rows of M1
-# lie more than 15 um from a tap (LU.2).
+# lie more than 15 um from a tap (LU.2). Its metal1 joins the ring's top and
+# bottom sides, since its local interconnect alone is 1 kohm end to end.
 column_left = m1_right + 0.27
 column_right = column_left + 0.41
-for layer in (TAP, LI):
+for layer in (TAP, LI, MET1):
     rect(layer, column_left, y1, column_right, y2)
 rect(PSDM, column_left - 0.125, y1, column_right + 0.125, y2)
 cut_array(LICON, 0.17, 0.17, column_left + 0.12, y1 + 0.3, column_right - 0.12, y2 - 0.3)
+cut_array(MCON, 0.17, 0.19, column_left + 0.12, y1 + 0.3, column_right - 0.12, y2 - 0.3)
 
 # ------------------------------------------------------------------------------
 # Port exits
@@ -351,9 +354,15 @@ label(MET4, "gate", sum(GATE_SPINE) / 2, Y1 - PORT_REACH / 2)
 stack(MET2, MET3, X1 - PORT_REACH, middle - 2.5, SRC_BUS[0], middle + 2.5)
 label(MET2, "src", X1 - PORT_REACH / 2, middle)
 
-# tank leaves on the right
-stack(MET2, MET3, tank_bus[1], middle - 2.0, X2 + PORT_REACH, middle + 2.0)
-label(MET2, "tank", X2 + PORT_REACH / 2, middle)
+# The tank exit spans the straps of M2's two middle rows, which feed it
+# directly, so each bus section beyond it carries one row. At 6.5 mA that
+# holds metal3 under 1 mA/um in the bus and the exit. It overhangs the strap
+# edges, because edges in line with the wide metal2 of bus and exit break
+# met2.3a.
+exit_low = m2_origin[1] + (M2_ROWS // 2 - 1) * m2_pitch + m2_high - band_m2 - EXIT_OVERHANG
+exit_high = m2_origin[1] + (M2_ROWS // 2) * m2_pitch + m2_high + EXIT_OVERHANG
+stack(MET2, MET3, tank_bus[1], exit_low, X2 + PORT_REACH, exit_high)
+label(MET2, "tank", X2 + PORT_REACH / 2, (exit_low + exit_high) / 2)
 
 label(MET1, "vss", (x2 + X2) / 2, (Y1 + y1) / 2)
 

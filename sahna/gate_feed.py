@@ -9,16 +9,17 @@ import numpy as np
 # ------------------------------------------------------------------------------
 # Kit values, Magic technology file of sky130A (ohm per square, ohm per cut)
 # ------------------------------------------------------------------------------
-SHEET = {"metal1": 0.125, "metal4": 0.047}
-CUT   = {"via1": 4.5, "via2": 3.41, "via3": 3.41}
+SHEET = {"metal1": 0.125, "metal2": 0.125, "metal3": 0.047, "metal4": 0.047}
+CUT   = {"mcon": 9.3, "via1": 4.5, "via2": 3.41, "via3": 3.41}
 
 # ------------------------------------------------------------------------------
 # Drawn feed of layout/lna_core.py (um)
 # ------------------------------------------------------------------------------
-# The gate route lands on the metal4 spine at the port pad. Each stitch is a
-# stack of via3, via2 and via1 arrays from the metal4 spine down to the
-# metal1 spine, the lowest one in the port pad, and the rails leave the
-# metal1 spine to the right.
+# The gate route lands on the metal4 spine at the port pad, outside the ring,
+# and reaches the lowest stitch through the spine and the stitch's own metal2
+# and metal3 plates. Each stitch is a stack of via3, via2 and via1 arrays from
+# the metal4 spine down to the metal1 spine, and the rails leave the metal1
+# spine to the right. Every gate pad adds its own mcon.
 RAIL_Y       = [-0.06, 3.565, 7.315, 11.065, 14.815, 18.565, 22.315, 26.065, 29.69]
 RAIL_WIDTH   = [0.68, 0.93, 0.93, 0.93, 0.93, 0.93, 0.93, 0.93, 0.68]
 STITCHES     = [(12, 32, 32), (18, 20, 20), (18, 20, 20), (18, 20, 20), (18, 20, 20),
@@ -29,7 +30,9 @@ PAD_FIRST    = (0.385, 0.865)
 PADS_PER_ROW = 14
 METAL1_SPINE = 1.0
 METAL4_SPINE = 2.9
-LANDING_Y    = -1.53
+STITCH_PLATE = 1.85
+LANDING_Y    = -2.9
+STITCH_Y     = -1.53
 METAL1_END_Y = -0.53
 
 
@@ -115,7 +118,7 @@ def loaded_line(ohm, sections, feed_ends=("start",)):
 # ------------------------------------------------------------------------------
 # M1 gate network
 # ------------------------------------------------------------------------------
-def m1_gate_network(metal4_spine=METAL4_SPINE, stitches=STITCHES):
+def m1_gate_network(metal4_spine=METAL4_SPINE, stitches=STITCHES, pad_contact=CUT["mcon"]):
     """Branches, loads and feeds of the drawn feed, from the port pad to every finger pad."""
     if len(stitches) != len(RAIL_Y) or len(RAIL_WIDTH) != len(RAIL_Y):
         raise ValueError(f"one stitch and one width per rail: {len(RAIL_Y)} rails")
@@ -128,9 +131,12 @@ def m1_gate_network(metal4_spine=METAL4_SPINE, stitches=STITCHES):
         return sum(CUT[name] / _positive(name, count)
                    for name, count in zip(("via1", "via2", "via3"), cuts))
 
-    # port pad: the lowest stitch, under the landing of the route
-    branches.append(("port", ("m1", "port"), stitch(stitches[0])))
-    branches.append(("port", ("m4", 0), metal4 * (RAIL_Y[0] - LANDING_Y)))
+    # lead from the landing to the lowest stitch
+    lead = 1.0 / (STITCH_PLATE / SHEET["metal2"] + STITCH_PLATE / SHEET["metal3"]
+                  + metal4_spine / SHEET["metal4"])
+    branches.append(("port", ("m4", "stitch"), lead * (STITCH_Y - LANDING_Y)))
+    branches.append((("m4", "stitch"), ("m1", "port"), stitch(stitches[0])))
+    branches.append((("m4", "stitch"), ("m4", 0), metal4 * (RAIL_Y[0] - STITCH_Y)))
     branches.append((("m1", "port"), ("m1", 0), metal1 * (RAIL_Y[0] - METAL1_END_Y)))
 
     # spines, stitched at each rail above the port pad
@@ -151,7 +157,8 @@ def m1_gate_network(metal4_spine=METAL4_SPINE, stitches=STITCHES):
         for pad_x in sorted(pads):
             node = ("pad", rail, pad_x)
             branches.append((previous, node, SHEET["metal1"] * (pad_x - x) / width))
-            loads[node] = 1.0
+            branches.append((node, ("poly", rail, pad_x), _positive("pad contact", pad_contact)))
+            loads[("poly", rail, pad_x)] = 1.0
             previous, x = node, pad_x
     return branches, loads, ["port"]
 

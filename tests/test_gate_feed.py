@@ -12,6 +12,7 @@ from sahna import gate_feed
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build/gds/lna_core.gds"
 
+MET1, MCON = (68, 20), (67, 44)
 MET2, VIA1, VIA2, VIA3, MET4 = (69, 20), (68, 44), (69, 44), (70, 44), (71, 20)
 MET4_LABEL = (71, 5)
 STITCH_BOX = (-1.7, -3.3, 0.3, 30.1)
@@ -76,7 +77,13 @@ def test_short_stitch_list_is_rejected():
 # ------------------------------------------------------------------------------
 def test_drawn_feed_value():
     value = gate_feed.m1_gate_resistance()
-    assert 0.25 < value < 0.35
+    assert 0.34 < value < 0.40
+
+
+def test_pad_contacts_add_their_share():
+    # each of the 224 loads sits behind its own mcon, which adds exactly 9.3 ohm / 224
+    without = gate_feed.m1_gate_resistance(pad_contact=1e-9)
+    assert gate_feed.m1_gate_resistance() - without == pytest.approx(9.3 / 224, rel=1e-4)
 
 
 def test_narrow_spine_costs_more():
@@ -115,3 +122,11 @@ def test_drawn_stitches_match_the_network():
               if text.string == "gate"]
     assert len(labels) == 1 and upper.interacting(db.Region(db.Box(labels[0].position(),
                                                                   labels[0].position()).enlarged(1))).count()
+    assert labels[0].position().y * dbu == pytest.approx(gate_feed.LANDING_Y, abs=1e-3)
+
+    # one mcon on every gate pad of the rails
+    rails = layer(layout, cell, MET1).merged().interacting(
+        db.Region(db.DBox(-0.95, 10.0, -0.85, 10.1).to_itype(dbu)))
+    pads = layer(layout, cell, MCON) & rails
+    loads = gate_feed.m1_gate_network()[1]
+    assert pads.count() == len(loads) == 224

@@ -22,9 +22,9 @@ The blocks are hand-written SPICE subcircuits, one a file, in circuits/. lna_cor
 | bias | circuits/bias.sp | replica of M1 and M2 at 1/64 on the reference, level shift to the gate line, loop and RF-ground MIMs, start-up clamp, 20 kohm res_high_po gate feed; bank levels: a ladder for vgh (0.94 vdd) and 0.75 vdd, and vgh-level copies of the bits |
 | coil | circuits/coil.sp | metal5 spiral: L with its winding resistance, which follows the corner's sheet resistance and temperature and gives the coil's Q at 2.2 GHz and 27 C, the capacitance across it and from each end to the substrate, scaled per nH from the kit's sky130_fd_pr__ind_05_220 |
 | route | circuits/route.sp | strip of metal5 over metal4 from a block to a coil: the kit's metal resistors, its inductance and its capacitance |
-| sahna_lna | circuits/sahna_lna.sp | top level: the four blocks, the four coils (L_c 4.9 nH, L_g 5.5 nH, L_s 0.387 nH at Q 12, L_d 4.5 nH at Q 10), M1's 2.32 ohm gate and feed resistance and the five routes to the coils |
+| sahna_lna | circuits/sahna_lna.sp | top level: the four blocks, the four coils (L_c 4.9 nH, L_g 5.5 nH, L_s 0.387 nH at Q 12, L_d 4.5 nH at Q 10), M1's 2.37 ohm gate and feed resistance and the five routes to the coils |
 
-The drawn blocks are shown below, lna_core (3234 um2) first and bank_in (19330 um2) second, both areas from LVS.
+The drawn blocks are shown below, lna_core (3234 um2) first and bank_in (19513 um2) second, both areas from LVS.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
@@ -117,7 +117,7 @@ make install && make layout && make sim
 make install && make test
 ```
 
-`make signoff` runs every bench at every corner and the mismatch run on signoff/sahna.toml, as CI does after the tests, and CI also runs signoff/lna_core.toml and signoff/bank_in.toml, which check each drawn block's DRC, LVS and extraction. `make pictures` redraws the layout pictures, and `make plots` redraws the datasheet plots from build/signoff/sahna, the folder that `make signoff` leaves (RUN and MODEL name another run folder and another model bench folder). The following targets run outside CI: `make tuning` and `make corners` run the tuning and band benches at every corner, `make crossings` runs the band, band_full_noise, stability, power, tuning, bank_in and compression benches at the crossings of the ranges as well (tests/cases/crossings.toml), `make mim-scaled` runs the band bench at the slow corners with every input-bank MIM 4.6% larger on the schematic, `make route-loads` runs the band bench at ss_hot and the tuning bench at tt on the design and with every route shorted, `make coil-tolerance` runs the band bench at ss_hot and ff_cold with every coil's capacitance, at its ends and across it, scaled by 0.5 to 2, and prints the largest factor that keeps every band row, `make coil-loads` runs the band bench at ss_hot and tt on the design and with the constant-Q coils of the earlier model (no capacitance, no corner or temperature), `make mirror` prints the core current, its ratio to the reference and the bias loop's phase margin at the five corners and at the supply and temperature range ends at tt (tests/cases/range_ends.toml), `make switch-noise` compares the noise of an on input-bank switch with that of a resistor at every corner, `make coupling` finds at ff_cold the largest coupling of each coil pair that keeps Rollett K above 1, and `make full-noise-check` compares, on the schematic at tt and ff_cold, the switch-noise restoration of the band_full_noise bench with the same noise placed at each switch. `make touchstone` writes one Touchstone 2.0 file a code at tt into build/touchstone/ (sahna_code0.s2p to sahna_code7.s2p), holding the S-parameters of the extracted amplifier on 50 ohm at rf_in and 200 ohm at rf_out with the 300 fF mixer load inside, and the noise parameters fitted from a source-pull at rf_in.
+`make signoff` runs every bench at every corner and the mismatch run on signoff/sahna.toml, as CI does after the tests, and CI also runs signoff/lna_core.toml and signoff/bank_in.toml, which check each drawn block's DRC, LVS and extraction. `make pictures` redraws the layout pictures, and `make plots` redraws the datasheet plots from build/signoff/sahna, the folder that `make signoff` leaves (RUN and MODEL name another run folder and another model bench folder). The following targets run outside CI: `make tuning` and `make corners` run the tuning and band benches at every corner, `make crossings` runs the band, band_full_noise, stability, power, tuning, bank_in and compression benches at the crossings of the ranges as well (tests/cases/crossings.toml), `make mim-scaled` runs the band bench at the slow corners with every input-bank MIM 4.6% larger on the schematic, `make route-loads` runs the band bench at ss_hot and the tuning bench at tt on the design and with every route shorted, `make coil-tolerance` runs the band bench at ss_hot and ff_cold with every coil's capacitance, at its ends and across it, scaled by 0.5 to 2, and prints the largest factor that keeps every band row, `make coil-loads` runs the band bench at ss_hot and tt on the design and with the constant-Q coils of the earlier model (no capacitance, no corner or temperature), `make mirror` prints the core current, its ratio to the reference and the bias loop's phase margin at the five corners and at the supply and temperature range ends at tt (tests/cases/range_ends.toml), `make switch-noise` compares the noise of an on input-bank switch with that of a resistor at every corner, `make coupling` finds at ff_cold the largest coupling of each coil pair that keeps Rollett K above 1, and `make full-noise-check` compares, on the schematic at tt and ff_cold, the switch-noise restoration of the band_full_noise bench with the same noise placed at each switch. `make bias-lines` runs the band bench at tt and ss_hot with the input bank's bias resistors as the RC lines they are, beside the kit's lumped model. `make touchstone` writes one Touchstone 2.0 file a code at tt into build/touchstone/ (sahna_code0.s2p to sahna_code7.s2p), holding the S-parameters of the extracted amplifier on 50 ohm at rf_in and 200 ohm at rf_out with the 300 fF mixer load inside, and the noise parameters fitted from a source-pull at rf_in.
 
 ## 5. Files
 
