@@ -112,19 +112,19 @@ stacks, which draw up to 25 uA (0.05 mW) at code 7 and 1.98 V. The ratio stays w
 
 The input levels that every transistor of a bank survives within 1.98 V, at
 2.2 GHz and codes 0 and 7, are listed in the following table (compression
-bench of ``signoff run signoff/sahna.toml --only spec``, lna_core and bank_in
-extracted). M2 exceeds 1.98 V from -20 dBm at every corner but ss_hot, where
-it does from -17.7 dBm (section 11), so the IP as a whole has no input level
-that it survives without stress.
+bench of ``.ci/run`` on a clean clone, lna_core and bank_in extracted). M2
+exceeds 1.98 V from -20 dBm at every corner but ss_hot, where it does from
+-17.7 dBm (section 11), so the IP as a whole has no input level that it
+survives without stress.
 
 ================  =========  ==========
 corner            bank_in    bank_out
 ================  =========  ==========
 tt                +2.7 dBm   +0.6 dBm
 ss_hot            +5.5 dBm   above +8
-ss_cold           +4.8 dBm   above +8
+ss_cold           +4.9 dBm   above +8
 ff_cold           -4.4 dBm   -5.7 dBm
-ff_slow_passives  -4.7 dBm   -4.9 dBm
+ff_slow_passives  -4.7 dBm   -5.0 dBm
 ================  =========  ==========
 
 The corners are tt
@@ -141,7 +141,7 @@ sign-off tool sets. Without it the same deck gives S21 about 1 dB lower.
 ==============
 
 Every figure in the following table was made by ``signoff run
-signoff/sahna.toml --only spec`` on the final design. The rows are on the amplifier with lna_core and bank_in extracted by
+signoff/sahna.toml`` in ``.ci/run`` on a clean clone of the final design. The rows are on the amplifier with lna_core and bank_in extracted by
 Magic (capacitance only), the coil models attached, the routes of section 8,
 and bank_out and bias simulated from their schematics with estimated wire
 loads. The value is the worst over the corners or samples named in the row,
@@ -156,33 +156,33 @@ band span in no sub-band                    0 MHz      0 MHz        every corner
 band span in no sub-band, mismatch          0 MHz      0 MHz        every sample      extracted  band
 least overlap of adjacent sub-bands         630 MHz    20 MHz min   ss_hot            extracted  band
 least overlap, mismatch                     750 MHz    20 MHz min   sample 5          extracted  band
-least rise of the centre from code to code  20 MHz     5 MHz min    ss_cold           extracted  band
-least rise of the centre, mismatch          25 MHz     5 MHz min    sample 3          extracted  band
-least S21 at a sub-band centre              12.41 dB   10 dB min    ss_hot            extracted  band
-least S21 at a centre, mismatch             14.38 dB   10 dB min    sample 5          extracted  band
-worst NF across the sub-bands               5.24 dB    5.5 dB       ss_hot            extracted  band
-worst NF across the sub-bands, tt           3.08 dB    4.5 dB       tt                extracted  band
-worst NF, mismatch                          3.18 dB    4.5 dB       sample 5          extracted  band
-worst NF, switches' full noise              5.24 dB    5.5 dB       ss_hot            extracted  band_full_noise
-worst NF, switches' full noise, tt          3.08 dB    4.5 dB       tt                extracted  band_full_noise
-worst S11 across the sub-bands              -8.97 dB   -6 dB        ff_slow_passives  extracted  band
-worst S11, mismatch                         -11.29 dB  -6 dB        sample 5          extracted  band
-worst S11, tt (stretch)                     -11.50 dB  -10 dB       tt                extracted  band
+least rise of the centre from code to code  25 MHz     5 MHz min    ss_hot            extracted  band
+least rise of the centre, mismatch          25 MHz     5 MHz min    sample 1          extracted  band
+least S21 at a sub-band centre              12.40 dB   10 dB min    ss_hot            extracted  band
+least S21 at a centre, mismatch             14.43 dB   10 dB min    sample 5          extracted  band
+worst NF across the sub-bands               5.25 dB    5.5 dB       ss_hot            extracted  band
+worst NF across the sub-bands, tt           3.09 dB    4.5 dB       tt                extracted  band
+worst NF, mismatch                          3.19 dB    4.5 dB       sample 5          extracted  band
+worst NF, switches' full noise              5.25 dB    5.5 dB       ss_hot            extracted  band_full_noise
+worst NF, switches' full noise, tt          3.09 dB    4.5 dB       tt                extracted  band_full_noise
+worst S11 across the sub-bands              -8.93 dB   -6 dB        ff_slow_passives  extracted  band
+worst S11, mismatch                         -11.22 dB  -6 dB        sample 5          extracted  band
+worst S11, tt (stretch)                     -11.43 dB  -10 dB       tt                extracted  band
 C_bank against the C_m equation             13.8 %     15 %         ss_hot            extracted  tuning
 C_bank against the C_m equation, mismatch   12.8 %     15 %         sample 5          extracted  tuning
-least Rollett K, 0.1 to 10 GHz              2.48       above 1      ff_cold           extracted  stability
-least Rollett K, mismatch                   4.15       above 1      sample 10         extracted  stability
+least Rollett K, 0.1 to 10 GHz              2.49       above 1      ff_cold           extracted  stability
+least Rollett K, mismatch                   4.16       above 1      sample 10         extracted  stability
 least Rollett K, coils coupled              1.08       above 1      ff_cold           extracted  stability
 largest delta, 0.1 to 10 GHz                0.903      below 1      ss_hot            extracted  stability
-largest delta, mismatch                     0.897      below 1      sample 2          extracted  stability
-largest delta, coils coupled                0.903      below 1      ss_hot            extracted  stability
+largest delta, mismatch                     0.898      below 1      sample 2          extracted  stability
+largest delta, coils coupled                0.904      below 1      ss_hot            extracted  stability
 supply power at 1.8 V and 27 C              11.85 mW   15 mW        ff transistors    extracted  power
 supply power at 1.8 V and 27 C, mismatch    12.11 mW   15 mW        sample 10         extracted  power
-IIP3 at 2.2 GHz, code 4 (stretch)           +2.47 dBm  -12 dBm min  tt                extracted  twotone
+IIP3 at 2.2 GHz, code 4 (stretch)           +2.49 dBm  -12 dBm min  tt                extracted  twotone
 model NF against the transistors            0.066 dB   0.5 dB       ff_cold           model      model
 noise parameters of a synthetic two-port    0.0015 %   5 %          no corner         synthetic  fitter
-off input-bank nodes above the input P1dB   14.33 dB   0 dB min     ss_hot            extracted  compression
-share of F - 1 from M1's gate resistance    0.075      0.005 min    tt                extracted  breakdown
+off input-bank nodes above the input P1dB   14.34 dB   0 dB min     ss_hot            extracted  compression
+share of F - 1 from M1's gate resistance    0.076      0.005 min    tt                extracted  breakdown
 NF above the amplifier's NFmin at a centre  0.068 dB   0.5 dB       tt                extracted  noise_match
 input bank's Q at a sub-band centre         10.6       10 min       tt                extracted  noise_match
 core current against 64 x reference         3.5 %      10 %         ss_hot            extracted  mirror
@@ -222,14 +222,14 @@ are from the amplifier runs of the model bench in the same run.
 ====  ============  ==========  =============  =============  ===========  ===========
 code  lowest point  centre      highest point  NF at centre   S21 centre   S11 centre
 ====  ============  ==========  =============  =============  ===========  ===========
-0     1.43 GHz      2.010 GHz   2.59 GHz       2.65 dB        14.82 dB     -13.24 dB
-1     1.47 GHz      2.040 GHz   2.61 GHz       2.67 dB        15.13 dB     -13.38 dB
-2     1.52 GHz      2.085 GHz   2.65 GHz       2.70 dB        15.31 dB     -13.43 dB
-3     1.58 GHz      2.125 GHz   2.67 GHz       2.73 dB        15.49 dB     -14.02 dB
-4     1.66 GHz      2.205 GHz   2.75 GHz       2.77 dB        15.47 dB     -13.91 dB
-5     1.77 GHz      2.290 GHz   2.81 GHz       2.82 dB        15.38 dB     -14.51 dB
-6     1.92 GHz      2.410 GHz   2.90 GHz       2.84 dB        15.29 dB     -15.35 dB
-7     2.13 GHz      2.575 GHz   3.02 GHz       2.85 dB        15.13 dB     -16.69 dB
+0     1.43 GHz      2.010 GHz   2.59 GHz       2.66 dB        14.80 dB     -13.28 dB
+1     1.47 GHz      2.040 GHz   2.61 GHz       2.68 dB        15.12 dB     -13.41 dB
+2     1.52 GHz      2.085 GHz   2.65 GHz       2.71 dB        15.30 dB     -13.46 dB
+3     1.58 GHz      2.130 GHz   2.68 GHz       2.74 dB        15.44 dB     -13.88 dB
+4     1.66 GHz      2.210 GHz   2.76 GHz       2.78 dB        15.42 dB     -13.77 dB
+5     1.76 GHz      2.285 GHz   2.81 GHz       2.82 dB        15.40 dB     -14.69 dB
+6     1.92 GHz      2.410 GHz   2.90 GHz       2.85 dB        15.28 dB     -15.31 dB
+7     2.13 GHz      2.575 GHz   3.02 GHz       2.85 dB        15.12 dB     -16.55 dB
 ====  ============  ==========  =============  =============  ===========  ===========
 
 6. Typical curves

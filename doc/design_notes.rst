@@ -101,7 +101,7 @@ drawn gate net on metal1 to metal4 with every cut, read from the GDS, gave
 resistor sits in the top level between the gate route and the core, because
 the kit model has none and the drawn block's schematic may hold kit devices
 only. The project row gate_resistance holds its share of F - 1 above 0.005
-(0.075 at the code 4 centre at tt, breakdown bench).
+(0.076 at the code 4 centre at tt, breakdown bench).
 
 The cascode gate's 1.8 pF MIM returns to the substrate ring through its own
 metal3 sheet and via row. The bias is a replica of the cascode (section 18),
@@ -154,12 +154,12 @@ code  low     centre  high    NF min
 ====  ======  ======  ======  =======
 0     1.43    2.010   2.59    2.62
 1     1.47    2.040   2.61    2.64
-2     1.52    2.085   2.65    2.66
-3     1.58    2.125   2.67    2.70
-4     1.66    2.205   2.75    2.72
-5     1.77    2.290   2.81    2.76
-6     1.92    2.410   2.90    2.78
-7     2.13    2.575   3.02    2.77
+2     1.52    2.085   2.65    2.67
+3     1.58    2.130   2.68    2.70
+4     1.66    2.210   2.76    2.73
+5     1.76    2.285   2.81    2.77
+6     1.92    2.410   2.90    2.79
+7     2.13    2.575   3.02    2.78
 ====  ======  ======  ======  =======
 
 Frequencies are in GHz and NF in dB. Every sub-band is limited by S11 at tt.
@@ -168,15 +168,15 @@ The same ladder at every corner is listed in the following table (band bench).
 ================  ===================  ====================  =============  ==========  ========
 corner            code 0 lowest point  code 7 highest point  least overlap  least step  S21 min
 ================  ===================  ====================  =============  ==========  ========
-tt                1.43 GHz             3.02 GHz              770 MHz        30 MHz      14.82 dB
-ss_hot            1.40 GHz             2.75 GHz              630 MHz        25 MHz      12.41 dB
-ss_cold           1.39 GHz             2.94 GHz              780 MHz        20 MHz      15.37 dB
-ff_cold           1.54 GHz             3.08 GHz              720 MHz        25 MHz      16.24 dB
-ff_slow_passives  1.35 GHz             2.94 GHz              810 MHz        25 MHz      14.17 dB
+tt                1.43 GHz             3.02 GHz              770 MHz        30 MHz      14.80 dB
+ss_hot            1.40 GHz             2.75 GHz              630 MHz        25 MHz      12.40 dB
+ss_cold           1.39 GHz             2.94 GHz              790 MHz        25 MHz      15.36 dB
+ff_cold           1.54 GHz             3.08 GHz              720 MHz        25 MHz      16.23 dB
+ff_slow_passives  1.35 GHz             2.94 GHz              810 MHz        25 MHz      14.16 dB
 ================  ===================  ====================  =============  ==========  ========
 
 At ss_hot the sub-bands are limited by NF at both edges, and code 7 reaches
-2.75 GHz with NF of 5.24 dB at worst. The replica bias gives ss_hot 6.17 mA
+2.75 GHz with NF of 5.25 dB at worst. The replica bias gives ss_hot 6.17 mA
 against 5.40 mA with the diode mirror, which raised code 7's highest point
 there from 2.72 GHz. The top of the band at ss_hot and the C_m error of code 7
 at ss_hot pull the fixed plate in opposite directions (section 7).
@@ -266,23 +266,23 @@ poly across the tank damps it at ff_cold (section 14).
 ===============
 
 The contributions at the code 4 centre (2.205 GHz, tt) are listed in the
-following table, as shares of F - 1 (breakdown bench). The NF there is
-2.77 dB. The extracted core lists each finger as a transistor of its own, so
+following table, as shares of F - 1 (breakdown bench of ``.ci/run`` on the
+final design). The NF there is 2.78 dB. The extracted core lists each finger as a transistor of its own, so
 the bench sums the shares by block.
 
 =====================================  ==========
 source                                 F - 1
 =====================================  ==========
-core transistors (M1 and M2)           0.381
-L_g, winding and substrate             0.235
-bank_in switches                       0.094
-gate resistance                        0.075
+core transistors (M1 and M2)           0.383
+L_g, winding and substrate             0.234
+bank_in switches                       0.093
+gate resistance                        0.076
 L_c, winding and substrate             0.057
-L_d, L_s, R_bias, routes and the rest  0.051
-total                                  0.893
+L_d, L_s, R_bias, routes and the rest  0.052
+total                                  0.895
 =====================================  ==========
 
-The worst NF over the band is 3.06 dB at tt and 5.40 dB at ss_hot, where the
+The worst NF over the band is 3.09 dB at tt and 5.25 dB at ss_hot, where the
 coils' Q is 6.5 to 8.0 and the core is at 125 C with slow transistors. A
 3 nH load coil left S21 at 8.15 dB at ss_hot on the schematic, because the
 hot coil's Q of 6.5 cuts the tank's resistance (Sahna design failures, section
@@ -697,14 +697,14 @@ following table (noise_match bench).
 ====  ==========  ========  ========  ======
 code  centre      NF        NFmin     bank Q
 ====  ==========  ========  ========  ======
-0     2.010 GHz   2.65 dB   2.58 dB   10.6
-1     2.040 GHz   2.67 dB   2.60 dB   10.9
-2     2.085 GHz   2.70 dB   2.64 dB   11.4
-3     2.125 GHz   2.73 dB   2.67 dB   11.9
-4     2.205 GHz   2.77 dB   2.73 dB   15.6
-5     2.290 GHz   2.82 dB   2.77 dB   18.1
-6     2.410 GHz   2.84 dB   2.81 dB   32.3
-7     2.575 GHz   2.85 dB   2.82 dB   no loss
+0     2.010 GHz   2.66 dB   2.59 dB   10.6
+1     2.040 GHz   2.68 dB   2.61 dB   10.9
+2     2.085 GHz   2.71 dB   2.64 dB   11.4
+3     2.130 GHz   2.74 dB   2.68 dB   11.9
+4     2.210 GHz   2.78 dB   2.73 dB   15.5
+5     2.285 GHz   2.82 dB   2.78 dB   18.2
+6     2.410 GHz   2.85 dB   2.82 dB   32.4
+7     2.575 GHz   2.85 dB   2.83 dB   no loss
 ====  ==========  ========  ========  ======
 
 NF lies within 0.068 dB of NFmin at every centre, against 0.5 dB for the
@@ -751,19 +751,19 @@ The compression bench drives codes 0 and 7 with one 2.2 GHz tone from -20 to
 +8 dBm and prints, for each block, the largest voltage between two terminals
 of any transistor and the largest junction forward bias, up to each code's
 input P1dB, and the highest input level at which every transistor of the block
-is still within 1.98 V. The figures of ``signoff run signoff/sahna.toml
---only spec`` on the final design (lna_core and bank_in extracted) are listed
-in the following table.
+is still within 1.98 V. The figures of the compression bench in
+``.ci/run`` on a clean clone of the final design (lna_core and bank_in
+extracted) are listed in the following table.
 
 ================  =======  =======  =======  =======  ========  =======  ========  ========  ========
 corner            P1dB     P1dB     bank_in  core     bank_out  bias     forward   bank_in   bank_out
                   code 7   code 0   V max    V max    V max     V max    any       survives  survives
 ================  =======  =======  =======  =======  ========  =======  ========  ========  ========
-tt                -6.94    -6.84    1.782    3.446    1.725     1.800    0.128     +2.69     +0.58
-ss_hot            -6.33    -3.95    1.646    2.974    1.563     1.620    0.175     +5.47     above +8
-ss_cold           -8.30    -5.76    1.627    3.222    1.555     1.620    0.144     +4.84     above +8
-ff_cold           -8.17    -9.96    1.924    3.643    1.885     1.980    0.091     -4.41     -5.70
-ff_slow_passives  -7.51    -4.98    1.976    3.530    1.883     1.980    0.164     -4.66     -4.95
+tt                -6.97    -6.82    1.782    3.444    1.725     1.800    0.128     +2.73     +0.61
+ss_hot            -6.34    -3.94    1.646    2.972    1.563     1.620    0.175     +5.54     above +8
+ss_cold           -8.33    -5.74    1.627    3.219    1.555     1.620    0.144     +4.89     above +8
+ff_cold           -8.21    -9.97    1.924    3.642    1.885     1.980    0.090     -4.42     -5.73
+ff_slow_passives  -7.53    -4.98    1.976    3.529    1.883     1.980    0.164     -4.66     -4.95
 ================  =======  =======  =======  =======  ========  =======  ========  ========  ========
 
 Levels are in dBm and voltages in V. The input bank's worst device is unit
@@ -774,8 +774,8 @@ of the stack's gate swing, and every stack device stays lower. The bias
 block's 1.98 V at the fast corners is the first inverter of each bit, which
 holds the bit between its gate and its grounded source. Junction forward bias
 stays at or below 0.18 V in every block. The stack lowered code 7's P1dB by
-about 1 dB against the single output switches (-8.17 against -7.25 dBm at
-ff_cold, -6.94 against -5.86 dBm at tt).
+about 1 dB against the single output switches (-8.21 against -7.25 dBm at
+ff_cold, -6.97 against -5.86 dBm at tt).
 
 The core misses 1.98 V from the first level of the sweep. M2's drain is the
 tank, which sits at vdd and swings about it by up to 1.8 V at the input P1dB,

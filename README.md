@@ -45,32 +45,32 @@ The top-level pins are listed in the following table.
 
 ## 3. Results
 
-The results are listed in the following table. Every figure was made by `signoff run signoff/sahna.toml --only spec` on the final design, whose bench is named beside it, on the amplifier with lna_core and bank_in extracted by Magic (capacitance only), the coil models and the routes attached, and bank_out and bias simulated from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_slow_passives (fast transistors with slow passives at 1.98 V and 27 C), and the mismatch run has ten fixed-seed samples at tt. The design, its budgets and the attempts that led to it are in the design notes.
+The results are listed in the following table. Every figure was made by `signoff run signoff/sahna.toml` in `.ci/run` on a clean clone of the final design, whose bench is named beside it, on the amplifier with lna_core and bank_in extracted by Magic (capacitance only), the coil models and the routes attached, and bank_out and bias simulated from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_slow_passives (fast transistors with slow passives at 1.98 V and 27 C), and the mismatch run has ten fixed-seed samples at tt. The design, its budgets and the attempts that led to it are in the design notes.
 
 | figure | value (worst) | limit | from | run |
 |---|---|---|---|---|
 | span of 1.7 to 2.7 GHz in no sub-band, tt | 0 MHz | 0 MHz | extracted | signoff run, band bench |
 | span in no sub-band, every corner and sample | 0 MHz | 0 MHz | extracted | signoff run, band bench |
 | least overlap of adjacent sub-bands | 630 MHz at ss_hot | 20 MHz or more | extracted | signoff run, band bench |
-| least rise of the centre from code to code | 20 MHz at ss_cold | 5 MHz or more | extracted | signoff run, band bench |
-| least S21 at a centre | 12.41 dB at ss_hot | 10 dB or more | extracted | signoff run, band bench |
-| worst NF of the serving code, tt | 3.08 dB | 4.5 dB | extracted | signoff run, band bench |
-| worst NF of the serving code | 5.24 dB at ss_hot | 5.5 dB | extracted | signoff run, band bench |
-| worst NF, mismatch | 3.18 dB in sample 5 | 4.5 dB | extracted | signoff run, band bench |
-| worst NF with the switches' full noise, tt | 3.08 dB | 4.5 dB | extracted | signoff run, band_full_noise bench |
-| worst NF with the switches' full noise | 5.24 dB at ss_hot | 5.5 dB | extracted | signoff run, band_full_noise bench |
-| worst S11 of the serving code | -8.97 dB at ff_slow_passives | -6 dB | extracted | signoff run, band bench |
-| worst S11, tt (stretch) | -11.50 dB | -10 dB | extracted | signoff run, band bench |
+| least rise of the centre from code to code | 25 MHz at ss_hot | 5 MHz or more | extracted | signoff run, band bench |
+| least S21 at a centre | 12.40 dB at ss_hot | 10 dB or more | extracted | signoff run, band bench |
+| worst NF of the serving code, tt | 3.09 dB | 4.5 dB | extracted | signoff run, band bench |
+| worst NF of the serving code | 5.25 dB at ss_hot | 5.5 dB | extracted | signoff run, band bench |
+| worst NF, mismatch | 3.19 dB in sample 5 | 4.5 dB | extracted | signoff run, band bench |
+| worst NF with the switches' full noise, tt | 3.09 dB | 4.5 dB | extracted | signoff run, band_full_noise bench |
+| worst NF with the switches' full noise | 5.25 dB at ss_hot | 5.5 dB | extracted | signoff run, band_full_noise bench |
+| worst S11 of the serving code | -8.93 dB at ff_slow_passives | -6 dB | extracted | signoff run, band bench |
+| worst S11, tt (stretch) | -11.43 dB | -10 dB | extracted | signoff run, band bench |
 | C_bank against the C_m equation | 13.8 % at ss_hot | 15 % | extracted | signoff run, tuning bench |
 | C_bank against the C_m equation, mismatch | 12.8 % in sample 5 | 15 % | extracted | signoff run, tuning bench |
-| least Rollett K, 0.1 to 10 GHz | 2.48 at ff_cold | above 1 | extracted | signoff run, stability bench |
+| least Rollett K, 0.1 to 10 GHz | 2.49 at ff_cold | above 1 | extracted | signoff run, stability bench |
 | least Rollett K, coils coupled at k of +0.02 and -0.02 | 1.08 at ff_cold | above 1 | extracted | signoff run, stability bench |
-| largest delta, 0.1 to 10 GHz, coupled or not | 0.903 at ss_hot | below 1 | extracted | signoff run, stability bench |
+| largest delta, 0.1 to 10 GHz, coupled or not | 0.904 at ss_hot | below 1 | extracted | signoff run, stability bench |
 | supply power at 1.8 V and 27 C | 11.85 mW with ff_cold transistors | 15 mW | extracted | signoff run, power bench |
-| IIP3 at 2.2 GHz, tt (stretch) | +2.47 dBm | -12 dBm or more | extracted | signoff run, twotone bench |
-| off input-bank nodes above the input P1dB, code 7 | 14.33 dB or more at ss_hot | 0 dB or more | extracted | signoff run, compression bench |
+| IIP3 at 2.2 GHz, tt (stretch) | +2.49 dBm | -12 dBm or more | extracted | signoff run, twotone bench |
+| off input-bank nodes above the input P1dB, code 7 | 14.34 dB or more at ss_hot | 0 dB or more | extracted | signoff run, compression bench |
 | fitter error on a synthetic two-port | 0.0015 % | 5 % | synthetic two-port | signoff run, fitter bench |
-| share of F - 1 from M1's gate resistance | 0.075 at tt | 0.005 or more | extracted | signoff run, breakdown bench |
+| share of F - 1 from M1's gate resistance | 0.076 at tt | 0.005 or more | extracted | signoff run, breakdown bench |
 | model NF against the transistors at the sub-band centres | 0.066 dB at ff_cold | 0.5 dB | model against extracted | signoff run, model bench |
 | NF above the amplifier's NFmin at rf_in, sub-band centres, tt | 0.068 dB | 0.5 dB | extracted | signoff run, noise_match bench |
 | input bank's Q at the sub-band centres, tt | 10.6 at code 0 | 10 or more | extracted | signoff run, noise_match bench |
@@ -88,12 +88,12 @@ The sub-bands at tt, from the band bench of the same run (extracted), are listed
 |---|---|---|---|---|
 | 0 | 1.43 GHz | 2.010 GHz | 2.59 GHz | 2.62 dB |
 | 1 | 1.47 GHz | 2.040 GHz | 2.61 GHz | 2.64 dB |
-| 2 | 1.52 GHz | 2.085 GHz | 2.65 GHz | 2.66 dB |
-| 3 | 1.58 GHz | 2.125 GHz | 2.67 GHz | 2.70 dB |
-| 4 | 1.66 GHz | 2.205 GHz | 2.75 GHz | 2.72 dB |
-| 5 | 1.77 GHz | 2.290 GHz | 2.81 GHz | 2.76 dB |
-| 6 | 1.92 GHz | 2.410 GHz | 2.90 GHz | 2.78 dB |
-| 7 | 2.13 GHz | 2.575 GHz | 3.02 GHz | 2.77 dB |
+| 2 | 1.52 GHz | 2.085 GHz | 2.65 GHz | 2.67 dB |
+| 3 | 1.58 GHz | 2.130 GHz | 2.68 GHz | 2.70 dB |
+| 4 | 1.66 GHz | 2.210 GHz | 2.76 GHz | 2.73 dB |
+| 5 | 1.76 GHz | 2.285 GHz | 2.81 GHz | 2.77 dB |
+| 6 | 1.92 GHz | 2.410 GHz | 2.90 GHz | 2.79 dB |
+| 7 | 2.13 GHz | 2.575 GHz | 3.02 GHz | 2.78 dB |
 
 The curves of the datasheet are drawn by doc/plot_datasheet.py from the tables of one signoff run, and are listed in the following table.
 
