@@ -185,7 +185,7 @@ at ss_hot pull the fixed plate in opposite directions (section 7).
 ========
 
 Each input unit is a MIM on each side of an nfet_01v8 switch, top plates
-outward, and both switch nodes are biased from the bit through 93 kohm of
+outward, and both switch nodes are biased from the bit through 100 kohm of
 res_high_po from the bias block's levels, so an off switch has 0 V on its
 gate and 0.75 vdd on both nodes (section 17). The
 mid-side cell is 12.88 um (0.340 pF) and the rf_in-side cell 22.49 um
@@ -435,7 +435,7 @@ Every off switch of the input bank must stay off up to the amplifier's input
 1 dB compression point. The compression bench drives code 7 with one 2.2 GHz
 tone from -20 to +8 dBm of available power, each level 70 ns long with the
 last 10 ns kept, and then runs +8 dBm for 500 ns so that the off nodes settle
-through their 93 kohm feeds. The same sweep at code 0 gives the device
+through their 100 kohm feeds. The same sweep at code 0 gives the device
 voltages of section 17. The project row switch_off_margin holds the margin of
 the nodes above the P1dB at 0 dB or more at every corner. When no node has
 moved by 0.1 V at +8 dBm, the margin is counted from +8 dBm, which is below
