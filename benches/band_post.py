@@ -3,11 +3,8 @@
 # band_post.py  Sub-band figures from the band bench tables
 # ==============================================================================
 
-import os
-from pathlib import Path
-
 from sahna.subband import COLUMNS, analyse_band, figure_lines, interpolate
-from sahna.report import environment_number, fail as report_failure, print_figures
+from sahna.report import environment_number, fail as report_failure, print_figures, run_folder
 from sahna.tables import TableError, read_table
 
 CODES = range(8)
@@ -20,14 +17,12 @@ def fail(message):
 
 def main():
     # environment
-    directory = os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        fail("SIGNOFF_DIR is not set")
+    folder = run_folder(fail)
     nf_limit = environment_number("SIGNOFF_NF_LIMIT_DB", fail)
 
     # tables and analysis
     try:
-        sweeps = [read_table(Path(directory) / f"band_c{code}.txt", COLUMNS) for code in CODES]
+        sweeps = [read_table(folder / f"band_c{code}.txt", COLUMNS) for code in CODES]
         report = analyse_band(sweeps, nf_limit)
         probes = [(name, interpolate(sweeps[0]["frequency"], sweeps[0]["s11_db"], hertz))
                   for name, hertz in S11_PROBES]

@@ -3,11 +3,8 @@
 # mirror_post.py  Core current ratio and bias loop margin
 # ==============================================================================
 
-import os
-from pathlib import Path
-
 from sahna.mirror import margins, ratio, read_loop, read_operating_point
-from sahna.report import fail as report_failure, print_figures
+from sahna.report import fail as report_failure, print_figures, run_folder
 from sahna.tables import TableError
 
 
@@ -16,10 +13,7 @@ def fail(message):
 
 
 def main():
-    directory = os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        fail("SIGNOFF_DIR is not set")
-    folder = Path(directory)
+    folder = run_folder(fail)
 
     try:
         core_a, reference_a, headroom_v = read_operating_point(folder / "mirror_op.txt")

@@ -3,11 +3,8 @@
 # stability_post.py  Least K and largest |Delta|, uncoupled and coupled
 # ==============================================================================
 
-import os
-from pathlib import Path
-
 from sahna.stability import CASES, check_changed, read_sweep, summarise, summarise_cases
-from sahna.report import fail as report_failure, print_figures
+from sahna.report import fail as report_failure, print_figures, run_folder
 from sahna.tables import TableError
 
 CODES = range(8)
@@ -18,10 +15,7 @@ def fail(message):
 
 
 def main():
-    directory = os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        fail("SIGNOFF_DIR is not set")
-    folder = Path(directory)
+    folder = run_folder(fail)
 
     # uncoupled
     try:

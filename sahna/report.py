@@ -5,6 +5,7 @@
 import math
 import os
 import sys
+from pathlib import Path
 
 
 def number(value):
@@ -38,6 +39,14 @@ def environment_number(name, fail):
     if not math.isfinite(value):
         fail(f"{name} is not finite: '{text}'")
     return value
+
+
+def run_folder(fail):
+    """The folder that signoff names in SIGNOFF_DIR for a post script, or fail(message)."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        fail("SIGNOFF_DIR is not set")
+    return Path(folder)
 
 
 def simulation_files(fail):

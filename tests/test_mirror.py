@@ -3,10 +3,7 @@
 # ==============================================================================
 
 import math
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +11,7 @@ import pytest
 
 from sahna.mirror import DESIGN_RATIO, margins, ratio, read_loop, read_operating_point, tian
 from sahna.tables import TableError
+from posts import figures_of, run_post as run_script
 from table_files import write_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -237,16 +235,7 @@ def test_read_operating_point_garbled(tmp_path):
 
 
 def run_post(folder):
-    environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    environment.pop("SIGNOFF_DIR", None)
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, str(MIRROR_POST)], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=120)
-
-
-def figures_of(result):
-    return dict(line.split(" = ") for line in result.stdout.splitlines())
+    return run_script(MIRROR_POST, folder)
 
 
 def test_post_figures(tmp_path):
@@ -296,3 +285,4 @@ def test_deck_writes_what_the_post_reads():
     assert re.search(r"(?m)^iloop\s+0\s+xdut\.xbias\.gm\s", deck)
     bias = (ROOT / "circuits" / "bias.sp").read_text()
     assert re.search(r"(?m)^vloop\s+gm\s+g\s+0$", bias)
+

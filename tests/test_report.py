@@ -2,9 +2,11 @@
 # test_report.py  Environment readers of the command benches
 # ==============================================================================
 
+from pathlib import Path
+
 import pytest
 
-from sahna.report import environment_number, simulation_files
+from sahna.report import environment_number, run_folder, simulation_files
 
 
 class Failed(Exception):
@@ -47,3 +49,17 @@ def test_simulation_files_missing(monkeypatch, missing):
     monkeypatch.delenv(missing)
     with pytest.raises(Failed, match="must name"):
         simulation_files(fail)
+
+
+def test_run_folder(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert run_folder(fail) == Path(tmp_path)
+
+
+@pytest.mark.parametrize("text", [None, ""])
+def test_run_folder_missing(monkeypatch, text):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    if text is not None:
+        monkeypatch.setenv("SIGNOFF_DIR", text)
+    with pytest.raises(Failed, match="SIGNOFF_DIR is not set"):
+        run_folder(fail)

@@ -3,10 +3,7 @@
 # ==============================================================================
 
 import math
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +12,7 @@ import pytest
 from sahna.stability import (CASES, COLUMNS, GRID_HZ, PAIRS, StabilitySummary, check_changed,
                              coupling_limit, from_table, on_grid, read_sweep, rollett, summarise,
                              summarise_cases)
+from posts import figures_of, run_post as run_script
 
 ROOT = Path(__file__).resolve().parents[1]
 STABILITY_POST = ROOT / "benches" / "stability_post.py"
@@ -349,20 +347,8 @@ def coupled_cases(swap):
         (4, 7):    two_port(delta_peak_at=50, reflection=0.1),
     }, deep
 
-
 def run_post(directory):
-    environment = dict(os.environ)
-    environment["PYTHONPATH"] = os.pathsep.join(
-        filter(None, [str(ROOT), environment.get("PYTHONPATH")]))
-    environment.pop("SIGNOFF_DIR", None)
-    if directory is not None:
-        environment["SIGNOFF_DIR"] = str(directory)
-    return subprocess.run([sys.executable, str(STABILITY_POST)], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=120)
-
-
-def figures_of(result):
-    return dict(line.split(" = ") for line in result.stdout.splitlines())
+    return run_script(STABILITY_POST, directory)
 
 
 def test_post_figures(tmp_path):

@@ -3,15 +3,13 @@
 # ==============================================================================
 
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from sahna.subband import GRID_MHZ, analyse_band, grid_mhz, interpolate
+from posts import run_post as run_script
 
 ROOT = Path(__file__).resolve().parents[1]
 BAND_POST = ROOT / "benches" / "band_post.py"
@@ -363,17 +361,7 @@ def write_tables(directory, sweeps):
 
 
 def run_post(directory, nf_limit="4.5"):
-    environment = dict(os.environ)
-    environment["PYTHONPATH"] = os.pathsep.join(
-        filter(None, [str(ROOT), environment.get("PYTHONPATH")]))
-    environment.pop("SIGNOFF_DIR", None)
-    environment.pop("SIGNOFF_NF_LIMIT_DB", None)
-    if directory is not None:
-        environment["SIGNOFF_DIR"] = str(directory)
-    if nf_limit is not None:
-        environment["SIGNOFF_NF_LIMIT_DB"] = nf_limit
-    return subprocess.run([sys.executable, str(BAND_POST)], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=120)
+    return run_script(BAND_POST, directory, {"SIGNOFF_NF_LIMIT_DB": nf_limit})
 
 
 def parse(stdout):
