@@ -57,6 +57,7 @@ xr0     b0      n0     vss    sky130_fd_pr__res_high_po  w=0.35 l=126
 * ------------------------------------------------------------------------------
 xcu1a   tank    n1           sky130_fd_pr__cap_mim_m3_1 w=8.17 l=8.17
 xcu1b   tank    n1           sky130_fd_pr__cap_mim_m3_1 w=8.17 l=8.17
+* three of 240 um: 9.5 ohm on, as a lone 80 um switch
 xsw1a   n1      g1a    n1a    w1a  sky130_fd_pr__nfet_01v8  l=0.15 w=240 nf=48
 +       ad=34.8 as=34.8 pd=28.8 ps=28.8
 xsw1b   n1a     g1b    n1b    w1b  sky130_fd_pr__nfet_01v8  l=0.15 w=240 nf=48
@@ -83,6 +84,7 @@ xcu2a   tank    n2           sky130_fd_pr__cap_mim_m3_1 w=8.17 l=8.17
 xcu2b   tank    n2           sky130_fd_pr__cap_mim_m3_1 w=8.17 l=8.17
 xcu2c   tank    n2           sky130_fd_pr__cap_mim_m3_1 w=8.17 l=8.17
 xcu2d   tank    n2           sky130_fd_pr__cap_mim_m3_1 w=8.17 l=8.17
+* three of 480 um: 4.8 ohm on, as a lone 160 um switch
 xsw2a   n2      g2a    n2a    w2a  sky130_fd_pr__nfet_01v8  l=0.15 w=480 nf=96
 +       ad=69.6 as=69.6 pd=57.6 ps=57.6
 xsw2b   n2a     g2b    n2b    w2b  sky130_fd_pr__nfet_01v8  l=0.15 w=480 nf=96

@@ -99,6 +99,7 @@ xcmid   mid     vss           sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * so no bank device has a full-vdd gate against a node that rides the swing.
 * The first stage is 4 um: the second stage's gates carry a little of the
 * swing on mN and cN back to the inverse line, whose nfet holds the full bit.
+* The second stage is 1 um, since the code is static.
 xpi0    inverse0 b0    vgh    vgh  sky130_fd_pr__pfet_01v8  l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xni0    inverse0 b0    vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpc0    c0      inverse0 vgh vgh  sky130_fd_pr__pfet_01v8  l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

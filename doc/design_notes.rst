@@ -414,7 +414,7 @@ standard cells gives average-current limits at 90 C of 2.8 mA/um for metal1
 and metal2 and 6.8 mA/um for metal3 and metal4. Scaled to 125 C by Black's
 law (exponent 2 and 0.9 eV, assumed), the core uses 0.78 mA/um for metal1 and
 metal2 and 1.0 mA/um for metal3 and metal4. At 6.5 mA, above the highest core
-current of the corners, M1's straps carry 0.71 mA/um and M2's 0.68 mA/um of
+current of the corners, and read from the drawn GDS by tests/test_current_density.py, M1's straps carry 0.71 mA/um and M2's 0.68 mA/um of
 metal2. The tank exit covers the strap ends of M2's two middle rows, so each
 bus section carries one row, 0.59 mA/um of metal3, and the exit 0.51 mA/um.
 tests/test_current_density.py reads every strap, bus section and exit from

@@ -418,3 +418,12 @@ transient stopped with a timestep too small on a well node, and on vdd alone
 one 70 ns level ran for over ten minutes against one minute without them.
 The wells carry fixed capacitors at the junction's value for about 1 V of
 reverse bias instead, as the other estimated loads are.
+
+39. The widened tank exit against the metal2 spacing rule
+========================================================
+
+The tank exit was first drawn taller with its edges on the edges of M2's
+metal2 straps, so that each bus section carries one row. Magic's DRC flagged
+four met2.3a errors, the wider spacing that metal2 next to a wide shape needs.
+The exit now overhangs the strap ends by 0.3 um, which clears them with no
+area added.
