@@ -19,6 +19,18 @@ where R' + jX' is the 50 ohm source in parallel with L_c. A second switched
 bank tunes the load tank with the same code, and a MIM capacitor couples the
 tank to the 200 ohm mixer input. No figure is trimmed.
 
+The C_m row of section 4 takes the equation on the coil models' impedances at
+each code's lowest-NF frequency and at the corner: R' + jX' is the 50 ohm
+source in parallel with L_c's one-port admittance, and w L_g is the reactance
+of L_g's series branch (its winding and the capacitance across it). C_bank is
+measured between the outer ends of the rf_in and mid routes, and X_opt is
+fitted with L_g's gate-end branch inside the core. The spirals act as about
+5.4 and 6.2 nH at 2.2 GHz (Sahna design notes, section 1), so with the drawn
+4.9 and 5.5 nH in the equation the bank lies below it at every code and
+corner, by up to 28.0% (code 7, ff_cold; tuning bench of the run of
+section 4). A bank sized on the drawn values therefore misses the noise
+match.
+
 The amplifier is shown in the following block diagram. lna_core and bank_in
 are drawn, bank_out and bias are delivered as schematics, and the four coils
 are lumped models of SKY130 metal5 spirals that the chip must provide
@@ -112,10 +124,12 @@ stacks, which draw up to 25 uA (0.05 mW) at code 7 and 1.98 V. The ratio stays w
 
 The input levels that every transistor of a bank survives within 1.98 V, at
 2.2 GHz and codes 0 and 7, are listed in the following table (compression
-bench of ``.ci/run`` on a clean clone, lna_core and bank_in extracted). M2
-exceeds 1.98 V from -20 dBm at every corner but ss_hot, where it does from
--17.7 dBm (section 11), so the IP as a whole has no input level that it
-survives without stress.
+bench of ``.ci/run`` on a clean clone, lna_core and bank_in extracted). M2's
+drain is the tank, which sits at vdd, so with a 1.98 V supply even a small
+input takes M2 above 1.98 V. At tt and ss_cold M2 already exceeds 1.98 V at
+the compression bench's lowest level, -20 dBm, and at ss_hot it does from
+-17.7 dBm (section 11). The IP as a whole therefore has no input level that
+it survives without stress.
 
 ================  =========  ==========
 corner            bank_in    bank_out
@@ -168,8 +182,8 @@ worst NF, switches' full noise, tt          3.09 dB    4.5 dB       tt          
 worst S11 across the sub-bands              -8.93 dB   -6 dB        ff_slow_passives  extracted  band
 worst S11, mismatch                         -11.22 dB  -6 dB        sample 5          extracted  band
 worst S11, tt (stretch)                     -11.43 dB  -10 dB       tt                extracted  band
-C_bank against the C_m equation             13.8 %     15 %         ss_hot            extracted  tuning
-C_bank against the C_m equation, mismatch   12.8 %     15 %         sample 5          extracted  tuning
+C_bank against C_m equation on coil models  13.7 %     15 %         ss_hot            extracted  tuning
+C_bank against C_m equation, mismatch       12.8 %     15 %         sample 5          extracted  tuning
 least Rollett K, 0.1 to 10 GHz              2.49       above 1      ff_cold           extracted  stability
 least Rollett K, mismatch                   4.16       above 1      sample 10         extracted  stability
 least Rollett K, coils coupled              1.08       above 1      ff_cold           extracted  stability
@@ -206,7 +220,8 @@ thermal noise of an on switch in ngspice, and that bench restores the rest
 coupled coils, off-switch margin, gate resistance, noise match and bank Q are
 the project's own. NFmin is the whole amplifier's at rf_in, from a source-pull
 at rf_in, and the bank's Q condition is that of the source paper (Yelten and
-Gard, on tunable matching networks in LNAs, section III).
+Gard, on tunable matching networks in LNAs, section III). The C_m rows take
+the equation on the coil models' impedances, as section 1 defines them.
 The coupled rows run every code with L_g and L_d, L_c and L_d, or L_g and L_c
 coupled in turn at k = +0.02 and -0.02.
 

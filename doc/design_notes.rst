@@ -123,14 +123,14 @@ are listed in the following table (tuning bench).
 ====  =====  =====  =====  =====  =====  =====  =====  =======  =======
 code  f*     R_opt  X_opt  R'     X'     X_Lg   D      C_bank   C_eq
 ====  =====  =====  =====  =====  =====  =====  =====  =======  =======
-0     1.904  31.6   61.6   30.3   22.3   72.2   32.9   2.567    2.541
-1     1.937  31.1   60.5   30.7   22.2   73.7   35.3   2.312    2.325
-2     1.975  30.5   59.3   31.2   22.1   75.4   38.3   2.051    2.107
-3     2.024  29.8   57.8   31.8   22.0   77.7   41.9   1.797    1.878
-4     2.087  29.0   55.9   32.6   21.8   80.7   46.6   1.532    1.638
-5     2.170  28.0   53.6   33.6   21.5   84.7   52.6   1.280    1.394
-6     2.289  26.7   50.5   34.9   21.0   90.7   61.2   1.022    1.136
-7     2.457  25.1   46.6   36.6   20.3   99.6   73.3   0.773    0.883
+0     1.905  31.7   61.6   30.3   22.3   72.2   32.9   2.565    2.541
+1     1.937  31.2   60.5   30.7   22.2   73.7   35.3   2.312    2.325
+2     1.976  30.6   59.3   31.2   22.1   75.5   38.3   2.051    2.105
+3     2.024  29.9   57.8   31.9   22.0   77.7   41.9   1.798    1.876
+4     2.087  29.1   55.9   32.6   21.8   80.7   46.6   1.534    1.637
+5     2.170  28.1   53.6   33.6   21.5   84.8   52.6   1.284    1.394
+6     2.287  26.8   50.6   34.9   21.0   90.6   61.1   1.027    1.140
+7     2.452  25.3   46.7   36.5   20.3   99.3   72.9   0.779    0.891
 ====  =====  =====  =====  =====  =====  =====  =====  =======  =======
 
 Frequencies are in GHz, resistances and reactances in ohm, and capacitances in
@@ -145,7 +145,7 @@ section 24).
 =========
 
 The ladder was set on the amplifier with both blocks extracted. The bank
-realises C_bank of 2.57 pF at code 0 and 0.77 pF at code 7 at tt, measured
+realises C_bank of 2.57 pF at code 0 and 0.78 pF at code 7 at tt, measured
 between the outer ends of the rf_in and mid routes. The sub-bands at tt are
 listed in the following table (band bench, lowest NF over each sub-band).
 
@@ -297,22 +297,24 @@ the 50 ohm source in parallel with L_c's one-port, and X_Lg from L_g's series
 branch (its winding and the capacitance across it). L_g's end branches are
 loads, the mid end's on the bank's mid side and the gate end's inside the
 fitted core. The bench also prints the error with the equation on the drawn
-values (wL_g, and R' and X' of an ideal L_c), which gates nothing and is -11
-to -27% at tt, since the spirals act as larger coils at 2.2 GHz. The row holds
+values (wL_g, and R' and X' of an ideal L_c), which gates nothing. It is -11
+to -27% at tt and reaches -28.0% at ff_cold (code 7), since the spirals act as
+larger coils at 2.2 GHz. The row holds
 at every corner and in the mismatch run. The errors at every corner, in
 percent of the equation, are listed in the following table (tuning bench).
 
 ================  =====  =====  =====  =====  =====  =====  =====  =====
 corner            0      1      2      3      4      5      6      7
 ================  =====  =====  =====  =====  =====  =====  =====  =====
-tt                +1.0   -0.6   -2.7   -4.3   -6.5   -8.1   -10.0  -12.5
-ss_hot            -5.7   -7.0   -8.4   -9.6   -10.5  -11.6  -12.5  -14.0
-ss_cold           -0.7   -2.1   -3.8   -5.2   -6.9   -8.2   -9.7   -11.7
-ff_cold           +3.6   +2.1   -0.0   -1.7   -4.7   -6.3   -8.7   -11.7
-ff_slow_passives  +12.9  +10.0  +6.3   +3.3   -1.1   -4.0   -7.4   -10.8
+tt                +1.0   -0.6   -2.6   -4.2   -6.3   -7.9   -9.9   -12.6
+ss_hot            -2.9   -4.4   -6.0   -7.5   -9.0   -10.4  -11.8  -13.7
+ss_cold           +3.4   +1.6   -0.6   -2.5   -4.7   -6.6   -8.7   -11.3
+ff_cold           +0.9   -0.2   -1.9   -3.2   -5.7   -7.1   -9.2   -12.1
+ff_slow_passives  +8.6   +6.3   +3.2   +0.7   -3.0   -5.4   -8.2   -11.3
 ================  =====  =====  =====  =====  =====  =====  =====  =====
 
-The worst is 14.0% (ss_hot, code 7), and 12.6% in the mismatch run. The
+The worst is 13.7% (ss_hot, code 7), and 12.8% in the mismatch run (sample 5,
+code 7). The
 bench splits each code's error in two. C_full is the series capacitance that
 would present X_opt at the gate at f* in the full input network (the measured
 coils and the bank's measured two-port with its shunt loads and losses), so
@@ -323,24 +325,24 @@ at f_match_full. The split at tt is listed in the following table.
 ====  ======  =======  ============  =======  =======  =======
 code  f*      f_match  f_match_full  error    network  offset
 ====  ======  =======  ============  =======  =======  =======
-0     1.904   1.901    1.954         +1.0     +16.8    -13.5
-1     1.937   1.939    1.987         -0.6     +14.2    -13.0
-2     1.975   1.986    2.033         -2.7     +12.7    -13.6
-3     2.024   2.043    2.084         -4.3     +10.2    -13.2
-4     2.087   2.120    2.161         -6.5     +9.6     -14.7
-5     2.170   2.217    2.247         -8.1     +6.7     -13.9
-6     2.289   2.356    2.370         -10.0    +3.8     -13.3
-7     2.457   2.556    2.534         -12.5    -1.1     -11.5
+0     1.905   1.901    1.956         +1.0     +17.4    -14.0
+1     1.937   1.939    1.989         -0.6     +14.8    -13.4
+2     1.976   1.986    2.035         -2.6     +13.4    -14.1
+3     2.024   2.043    2.086         -4.2     +10.9    -13.6
+4     2.087   2.119    2.163         -6.3     +10.1    -14.9
+5     2.170   2.216    2.248         -7.9     +7.2     -14.1
+6     2.287   2.353    2.369         -9.9     +4.1     -13.4
+7     2.452   2.550    2.528         -12.6    -1.1     -11.6
 ====  ======  =======  ============  =======  =======  =======
 
 Frequencies are in GHz and errors in percent. The network part falls from
-+16.8% at code 0, where the bank's shunt loads are largest, to -1.1% at
-code 7. The offset is about -13% at every code, because the lowest NF sits
++17.4% at code 0, where the bank's shunt loads are largest, to -1.1% at
+code 7. The offset is -12 to -15% at every code, because the lowest NF sits
 50 to 100 MHz below the full network's reactance match: NFmin and the coils'
-loss rise with frequency. At ss_hot the offset grows to -15 to -21%, because
+loss rise with frequency. At ss_hot the offset grows to -14 to -19%, because
 the hot coils lose more, and the row is bound there at code 7. A smaller shunt
 coil moves every code's error up, most at code 0, where ff_slow_passives
-already reaches +12.9%, and smaller units move code 0 up in frequency, which
+already reaches +8.6%, and smaller units move code 0 up in frequency, which
 lowers its error there.
 
 Attempts 1 to 19 were made on the earlier coil model (constant Q, no
@@ -371,9 +373,9 @@ attempt  change                                                                 
 31       L_c 4.8 nH, units 20% smaller, fixed plate 8% larger                   13.7 % ss_hot; NF 5.40 dB
 =======  =====================================================================  ===========================
 
-The design is attempt 30 with switches of 25, 45 and 80 um for the bank's Q
-(14.0% at ss_hot in the run of these notes, with NF of 5.40 dB there). A
-longer gate coil steepens the source reactance, but its loss and the larger
+The design is attempt 30 with switches of 25, 45 and 80 um for the bank's Q,
+which gave 14.0% at ss_hot with NF of 5.40 dB there, before the replica bias
+(section 18) and the 7% wider switches of section 5. A longer gate coil steepens the source reactance, but its loss and the larger
 D it gives move code 7's error down and cost NF at ss_hot (attempts 21 to
 23). Attempt 31 gains 0.2 points of margin but raised the worst NF at
 ss_hot from 5.37 to 5.40 dB before the switches were enlarged, so it was not
@@ -458,7 +460,10 @@ Levels are in dBm and margins in dB. The off nodes now sit at 0.75 vdd
 ===========================
 
 The band, band_full_noise, stability, power, tuning, bank_in and compression
-benches were run once on the final design, outside CI, with lna_core and
+benches were run once outside CI on the spiral-coil design before the replica
+bias (section 18), the bank levels (section 17) and the 7% wider input
+switches (section 5), so their figures at the five configured corners differ
+from those of sections 4 and 7. They were run with lna_core and
 bank_in extracted and the spiral coil models attached, at the crossings of the
 ranges with ``make crossings``, which adds the corners of
 tests/cases/crossings.toml to the five of the configuration. The added corners
@@ -588,7 +593,8 @@ the strip's edges at 2.2 GHz may raise it by a few tens of percent; scaled
 in proportion from the figures below (not run), a 30% rise would cost about
 0.05 dB of NF at ss_hot, where 0.10 dB of the limit is left. ``make route-loads``
 runs the band bench at ss_hot and the tuning bench at tt on the design and on
-a copy with every route shorted. On the final design the routes cost 0.04 dB
+a copy with every route shorted. On the design of the crossings run (section
+10) the routes cost 0.04 dB
 of S21 and 0.15 dB of NF at ss_hot (11.95 against 11.99 dB, and 5.40 against
 5.25 dB), and move code 7's top edge there from 2.75 to 2.72 GHz; at tt they
 lower the C_m error from 12.70 to 12.46% (code 7). The tuning and
@@ -777,9 +783,11 @@ stays at or below 0.18 V in every block. The stack lowered code 7's P1dB by
 about 1 dB against the single output switches (-8.21 against -7.25 dBm at
 ff_cold, -6.97 against -5.86 dBm at tt).
 
-The core misses 1.98 V from the first level of the sweep. M2's drain is the
-tank, which sits at vdd and swings about it by up to 1.8 V at the input P1dB,
-while M2's body is on vss. The tank's swing at the P1dB is set by the supply
+The core misses 1.98 V at the first level of the sweep (-20 dBm) at every
+corner but ss_hot, where it does from -17.7 dBm. M2's drain is the tank, which
+sits at vdd and swings about it by up to 1.8 V at the input P1dB, while M2's
+body is on vss, so with a 1.98 V supply even a small input takes M2 above
+1.98 V. The tank's swing at the P1dB is set by the supply
 headroom of an inductive load, so any device with a terminal on the tank and
 another on vss or vdd sees about vdd plus that swing. Three attempts were run
 on copies of the compression deck at ff_cold, code 7, with the core on its

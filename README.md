@@ -61,8 +61,8 @@ The results are listed in the following table. Every figure was made by `signoff
 | worst NF with the switches' full noise | 5.25 dB at ss_hot | 5.5 dB | extracted | signoff run, band_full_noise bench |
 | worst S11 of the serving code | -8.93 dB at ff_slow_passives | -6 dB | extracted | signoff run, band bench |
 | worst S11, tt (stretch) | -11.43 dB | -10 dB | extracted | signoff run, band bench |
-| C_bank against the C_m equation | 13.8 % at ss_hot | 15 % | extracted | signoff run, tuning bench |
-| C_bank against the C_m equation, mismatch | 12.8 % in sample 5 | 15 % | extracted | signoff run, tuning bench |
+| C_bank against the C_m equation on the coil models' impedances | 13.7 % at ss_hot | 15 % | extracted | signoff run, tuning bench |
+| C_bank against the C_m equation on the coil models' impedances, mismatch | 12.8 % in sample 5 | 15 % | extracted | signoff run, tuning bench |
 | least Rollett K, 0.1 to 10 GHz | 2.49 at ff_cold | above 1 | extracted | signoff run, stability bench |
 | least Rollett K, coils coupled at k of +0.02 and -0.02 | 1.08 at ff_cold | above 1 | extracted | signoff run, stability bench |
 | largest delta, 0.1 to 10 GHz, coupled or not | 0.904 at ss_hot | below 1 | extracted | signoff run, stability bench |
