@@ -118,7 +118,8 @@ gate-end branch) from a source-pull of 16 impedances at L_g's gate end, at
 every 10 MHz from 1.2 to 3.4 GHz. In the same run it measures the bank's
 two-port between the rf_in and mid routes' outer ends and the two input
 coils' own two-ports. The figures at each code's lowest-NF frequency f* at tt
-are listed in the following table (tuning bench).
+are listed in the following table (tuning bench of ``.ci/run`` on a clean
+clone, lna_core and bank_in extracted).
 
 ====  =====  =====  =====  =====  =====  =====  =====  =======  =======
 code  f*     R_opt  X_opt  R'     X'     X_Lg   D      C_bank   C_eq
@@ -299,9 +300,11 @@ loads, the mid end's on the bank's mid side and the gate end's inside the
 fitted core. The bench also prints the error with the equation on the drawn
 values (wL_g, and R' and X' of an ideal L_c), which gates nothing. It is -11
 to -27% at tt and reaches -28.0% at ff_cold (code 7), since the spirals act as
-larger coils at 2.2 GHz. The row holds
-at every corner and in the mismatch run. The errors at every corner, in
-percent of the equation, are listed in the following table (tuning bench).
+larger coils at 2.2 GHz. The row holds at every corner and in the mismatch
+run. The errors at every corner, in percent of the equation, are listed in the
+following table (tuning bench of ``.ci/run`` on a clean clone, lna_core and
+bank_in extracted; the same run gives the split below and the drawn-value
+figures above).
 
 ================  =====  =====  =====  =====  =====  =====  =====  =====
 corner            0      1      2      3      4      5      6      7
@@ -375,11 +378,11 @@ attempt  change                                                                 
 
 The design is attempt 30 with switches of 25, 45 and 80 um for the bank's Q,
 which gave 14.0% at ss_hot with NF of 5.40 dB there, before the replica bias
-(section 18) and the 7% wider switches of section 5. A longer gate coil steepens the source reactance, but its loss and the larger
-D it gives move code 7's error down and cost NF at ss_hot (attempts 21 to
-23). Attempt 31 gains 0.2 points of margin but raised the worst NF at
-ss_hot from 5.37 to 5.40 dB before the switches were enlarged, so it was not
-kept.
+(section 18) and the 7% wider switches of section 5. A longer gate coil
+steepens the source reactance, but its loss and the larger D it gives move
+code 7's error down and cost NF at ss_hot (attempts 21 to 23). Attempt 31
+gains 0.2 points of margin but raised the worst NF at ss_hot from 5.37 to 5.40
+dB before the switches were enlarged, so it was not kept.
 
 8. Drawn blocks
 ===============
@@ -589,18 +592,17 @@ tank     lna_core, L_d        80 um   10 um  0.14 ohm    49 pH       12.6 fF
 
 The src route's 13 pH is part of the 0.40 nH degeneration, so the chip's coil
 is 0.387 nH. The resistance is that of direct current, and current crowding at
-the strip's edges at 2.2 GHz may raise it by a few tens of percent; scaled
-in proportion from the figures below (not run), a 30% rise would cost about
-0.05 dB of NF at ss_hot, where 0.10 dB of the limit is left. ``make route-loads``
+the strip's edges at 2.2 GHz may raise it by a few tens of percent; scaled in
+proportion from the figures below (not run), a 30% rise would cost about 0.05
+dB of NF at ss_hot, where 0.10 dB of the limit is left. ``make route-loads``
 runs the band bench at ss_hot and the tuning bench at tt on the design and on
 a copy with every route shorted. On the design of the crossings run (section
-10) the routes cost 0.04 dB
-of S21 and 0.15 dB of NF at ss_hot (11.95 against 11.99 dB, and 5.40 against
-5.25 dB), and move code 7's top edge there from 2.75 to 2.72 GHz; at tt they
-lower the C_m error from 12.70 to 12.46% (code 7). The tuning and
-model benches take the bank's two-port between the L_c and L_g nodes, so
-C_bank holds the rf_in and mid routes, and the core's noise parameters at L_g's
-output, so the core holds the gate route.
+10) the routes cost 0.04 dB of S21 and 0.15 dB of NF at ss_hot (11.95 against
+11.99 dB, and 5.40 against 5.25 dB), and move code 7's top edge there from
+2.75 to 2.72 GHz; at tt they lower the C_m error from 12.70 to 12.46% (code
+7). The tuning and model benches take the bank's two-port between the L_c and
+L_g nodes, so C_bank holds the rf_in and mid routes, and the core's noise
+parameters at L_g's output, so the core holds the gate route.
 
 14. Coupled coils
 =================
